@@ -2,6 +2,7 @@
 
 import os
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 from gotlume import measure
@@ -10,13 +11,23 @@ from gotlume.waveform import WaveformError, read
 END = 45e-9
 
 
+@dataclass(frozen=True)
+class Burst:
+    pulses: list
+    count: int
+    power: float
+    tail: float
+    handover: float
+
+
 def burst(path, swing):
-    """Edges, widths and count of one burst, with the power and tail figures."""
+    """Edges, widths and count of one burst, with the power, tail and hand-over figures."""
     print(f"reading {path}", file=sys.stderr)
     wave = read(path, until=END)
     time = wave.time
     vdd = measure.median_between(time, wave["v(vdd)"], 0, END)
     load = -wave["i(vemit)"]
+    dummy = -wave["i(vdummy)"]
 
     # Find the enable and the data edges
     enable = measure.first_crossing(time, wave["v(en_mod)"], vdd / 2, "rise")
@@ -40,21 +51,26 @@ def burst(path, swing):
     # Tail headroom during the burst
     inside = (time >= first_edge) & (time <= last_edge + 1e-9)
     tail = float(wave["v(xdut.tail)"][inside].min())
-    return pulses, count, power, tail
+
+    # Summed switch current at the crossings
+    handover, when = measure.handover(time, load, dummy, first_edge, last_edge)
+    print(f"  least summed switch current {handover:.1f}% at {when * 1e9:.3f} ns", file=sys.stderr)
+    return Burst(pulses, count, power, tail, handover)
 
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    pulses, count, power, tail = burst(folder / "burst.txt", 32e-3)
-    for pulse in pulses:
+    run = burst(folder / "burst.txt", 32e-3)
+    for pulse in run.pulses:
         print(f"rise_ps = {pulse.rise * 1e12:.2f}")
-    for pulse in pulses:
+    for pulse in run.pulses:
         print(f"fall_ps = {pulse.fall * 1e12:.2f}")
-    for pulse in pulses:
+    for pulse in run.pulses:
         print(f"pulse_width_ns = {pulse.width * 1e9:.4f}")
-    print(f"pulses = {count}")
-    print(f"power_mw = {power * 1e3:.3f}")
-    print(f"tail_min_v = {tail:.4f}")
+    print(f"pulses = {run.count}")
+    print(f"power_mw = {run.power * 1e3:.3f}")
+    print(f"tail_min_v = {run.tail:.4f}")
+    print(f"handover_pct = {run.handover:.2f}")
 
 
 if __name__ == "__main__":

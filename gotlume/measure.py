@@ -233,3 +233,48 @@ def wake_time(t, y, t_enable, final, tolerance=0.1):
     t0, t1 = times[index], times[index + 1]
     y0, y1 = values[index], values[index + 1]
     return float(t0 + (edge - y0) * (t1 - t0) / (y1 - y0) - t_enable)
+
+
+def handover(t, emitter, dummy, first_edge, last_edge, hold=5e-9, settle=1e-9):
+    """Least summed switch current from the first data edge to settle after the last,
+    in % of its held value, and the time of that least value."""
+    t, emitter = _samples(t, emitter)
+    _, dummy = _samples(t, dummy)
+    if not first_edge < last_edge:
+        raise WaveformError(f"first edge {_seconds(first_edge)} is not before the last, {_seconds(last_edge)}")
+    stop = last_edge + settle
+    if not t[0] <= first_edge - hold or stop > t[-1]:
+        raise WaveformError(
+            f"window {_seconds(first_edge - hold)} to {_seconds(stop)} is not inside the record,"
+            f" {_seconds(t[0])} to {_seconds(t[-1])}"
+        )
+
+    # Take out the bias held with data low
+    bias = median_between(t, emitter, first_edge - hold, first_edge)
+    summed = emitter + dummy - bias
+    held = median_between(t, summed, first_edge - hold, first_edge)
+    if held <= 0:
+        raise WaveformError(f"summed switch current before the first edge is {held:.6g}, not positive")
+
+    # Find the least value in the burst
+    inside = np.nonzero((t >= first_edge) & (t <= stop))[0]
+    least = inside[np.argmin(summed[inside])]
+    return float(100 * summed[least] / held), float(t[least])
+
+
+def excursion(t, vdd, nodes, start):
+    """Largest excursion of any node beyond vss (0 V) and vdd from start on, with the
+    node's name; 0 when every node stays between the rails."""
+    t, vdd = _samples(t, vdd)
+    if not t[0] <= start < t[-1]:
+        raise WaveformError(f"start {_seconds(start)} is outside the record, {_seconds(t[0])} to {_seconds(t[-1])}")
+    if not nodes:
+        raise WaveformError("no node to check")
+    later = t >= start
+    worst, worst_name = 0.0, None
+    for name, volts in nodes.items():
+        _, volts = _samples(t, volts)
+        beyond = float(np.max(np.maximum(volts[later] - vdd[later], -volts[later])))
+        if worst_name is None or beyond > worst:
+            worst, worst_name = beyond, name
+    return max(worst, 0.0), worst_name
