@@ -22,6 +22,9 @@ def main():
     print(f"high_ma = {(level(25e-9) - level(35e-9)) * 1e3:.4f}")
     print(f"low_ma = {(level(55e-9) - level(65e-9)) * 1e3:.4f}")
 
+    # Take the bias alone from the data-low hold in the high range
+    print(f"bias_ma = {level(35e-9) * 1e3:.4f}")
+
 
 if __name__ == "__main__":
     try:
