@@ -13,7 +13,7 @@ Vrange range 0 {vdd}
 Vdata_p data_p 0 1.6
 Vdata_n data_n 0 2.4
 
-.save v(en_mod) i(Vdd) i(Vemit) i(Vdummy) i(Vref_mod) i(Vref_bias) i(Vref_core)
+.save allv v(en_mod) i(Vdd) i(Vemit) i(Vdummy) i(Vref_mod) i(Vref_bias) i(Vref_core)
 .tran 50p 65n 0 200p
 
 .control
@@ -21,6 +21,7 @@ run
 set wr_singlescale
 set wr_vecnames
 wrdata sleep.txt v(en_mod) i(Vdd) i(Vemit) i(Vdummy) i(Vref_mod) i(Vref_bias) i(Vref_core)
+wrdata sleep_nodes.txt allv
 .endc
 
 .end

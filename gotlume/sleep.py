@@ -7,6 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from gotlume import measure
+from gotlume.netlist import inside_device
 from gotlume.waveform import WaveformError, read
 
 PINS = ["i(vdd)", "i(vemit)", "i(vdummy)", "i(vref_mod)", "i(vref_bias)", "i(vref_core)"]
@@ -26,6 +27,14 @@ def main():
         each = -measure.average(time, wave[pin], sleep + 30e-9, sleep + 50e-9)
         print(f"  {pin} {each * 1e6:.4f} uA", file=sys.stderr)
     print(f"sleep_ua = {measure.average(time, total, sleep + 30e-9, sleep + 50e-9) * 1e6:.4f}")
+
+    # Check every internal node against the rails once asleep
+    print(f"reading {folder / 'sleep_nodes.txt'}", file=sys.stderr)
+    nodes = read(folder / "sleep_nodes.txt", until=65e-9)
+    names = [name for name in nodes.names[1:] if name.startswith("xdut.") and not inside_device(name)]
+    volts, worst = measure.excursion(nodes.time, nodes["vdd"], {name: nodes[name] for name in names}, sleep)
+    print(f"  {len(names)} nodes, worst {worst} at {volts:.4f} V beyond the rails", file=sys.stderr)
+    print(f"excursion_v = {volts:.4f}")
 
 
 if __name__ == "__main__":
