@@ -21,7 +21,7 @@ signoff:
 	@echo "Open items (signoff/pending):"; grep -v '^#' signoff/pending
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 
-# Write the node table at tt, ss_cold and ff_hot
+# Write the node, tail current and device voltage tables
 nodes:
-	signoff sim signoff/gotlume.toml nodes --corner tt,ss_cold,ff_hot --samples 0
+	signoff sim signoff/gotlume.toml nodes --corner tt,ss_cold,ss_hot,ff_hot --samples 0
 	$(PYTHON) -m gotlume.nodes doc/nodes.rst

@@ -30,12 +30,14 @@ class Subcircuit:
 @dataclass(frozen=True)
 class Device:
     path: str
+    model: str
     kind: str
     drain: str
     gate: str
     source: str
     length: float
     cell: str
+    local_drain: str
 
 
 def logical_lines(text):
@@ -103,7 +105,7 @@ def devices(cells, top, instance_name="xdut"):
     return found
 
 
-def _walk(cells, each, outside, prefix, found):
+def _walk(cells, each, outside, prefix, found, cell=""):
     # Name a net as the parent does, or as a node inside this instance
     def net(node):
         if node == "0" or node in ("gnd", "gnd!"):
@@ -118,16 +120,18 @@ def _walk(cells, each, outside, prefix, found):
             raise WaveformError(f"{each.where}: {each.name} has no l")
         drain, gate, source, _ = each.nodes
         path = prefix + each.name
-        found.append(Device(path, kind[1].lower() + "mos", net(drain), net(gate), net(source), value(each.parameters["l"]), prefix.rstrip(".")))
+        found.append(Device(path, each.model, kind[1].lower() + "mos", net(drain), net(gate), net(source), value(each.parameters["l"]), cell, drain))
         return
     if each.model not in cells:
         return
-    cell = cells[each.model]
-    if len(cell.ports) != len(each.nodes):
-        raise WaveformError(f"{each.where}: {each.name} has {len(each.nodes)} nodes, {cell.name} has {len(cell.ports)} ports")
-    inside = {port: net(node) for port, node in zip(cell.ports, each.nodes)}
-    for child in cell.instances:
-        _walk(cells, child, inside, f"{prefix}{each.name}.", found)
+    definition = cells[each.model]
+    if len(definition.ports) != len(each.nodes):
+        raise WaveformError(
+            f"{each.where}: {each.name} has {len(each.nodes)} nodes, {definition.name} has {len(definition.ports)} ports"
+        )
+    inside = {port: net(node) for port, node in zip(definition.ports, each.nodes)}
+    for child in definition.instances:
+        _walk(cells, child, inside, f"{prefix}{each.name}.", found, definition.name)
 
 
 def read(paths):

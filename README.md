@@ -66,7 +66,7 @@ Then `make sim` runs the burst at the typical corner, prints its figures and wri
 
 The project needs the `signoff` command, installed on the machine, to judge its benches against the limits of the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. While any item stands in signoff/pending the verdict is SIGNOFF OPEN at best.
 
-`make nodes` rewrites doc/nodes.rst, the table of every node's level with data held low and high at tt, ss_cold and ff_hot.
+`make nodes` rewrites doc/nodes.rst, the table of every node's level with data held low and high and asleep at tt, ss_cold, ss_hot and ff_hot, beside each tail's current, and a table of each device's largest gate and drain voltage at ff_hot.
 
 ## Run time
 
