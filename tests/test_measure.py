@@ -11,7 +11,9 @@ from gotlume.measure import (
     average,
     count_pulses,
     crossings,
+    excursion,
     first_crossing,
+    handover,
     median_between,
     pulses,
     wake_time,
@@ -399,3 +401,116 @@ def test_average_window_outside_record():
     for start, stop in [(1.5, 1.0), (1.0, 1.0)]:
         with pytest.raises(WaveformError, match="empty"):
             average(t, y, start, stop)
+
+
+# Hand-over
+
+def crossing_pair(t, delay, bias=8 * MA, current=32 * MA):
+    # The dummy falls from 1 ns and the emitter rises delay later, each in 125 ps from 0 to
+    # 100%, then both swap back at 3 ns with the emitter late, so the sum rises there.
+    dummy = current * np.interp(t, [1 * NS, 1.125 * NS, 3 * NS, 3.125 * NS], [1.0, 0.0, 0.0, 1.0])
+    share = np.interp(t, [1 * NS + delay, 1.125 * NS + delay, 3 * NS + delay, 3.125 * NS + delay], [0.0, 1.0, 1.0, 0.0])
+    return bias + current * share, dummy
+
+
+@pytest.mark.parametrize("delay, least", [(31.25 * PS, 75.0), (62.5 * PS, 50.0), (0.0, 100.0)])
+def test_handover_known_dip(delay, least):
+    t = np.arange(-6 * NS, 6 * NS, 1 * PS)
+    emitter, dummy = crossing_pair(t, delay)
+    share, when = handover(t, emitter, dummy, 1 * NS, 3 * NS)
+    assert share == pytest.approx(least, abs=0.01)
+    assert 1 * NS + delay - 1 * PS <= when <= 1.125 * NS + 1 * PS
+
+
+def test_handover_takes_out_the_bias():
+    # With the 8 mA bias left in, the 75% dip would read (8 + 24) / 40 = 80%
+    t = np.arange(-6 * NS, 6 * NS, 1 * PS)
+    for bias in (0.0, 8 * MA, 30 * MA):
+        emitter, dummy = crossing_pair(t, 31.25 * PS, bias=bias)
+        assert handover(t, emitter, dummy, 1 * NS, 3 * NS)[0] == pytest.approx(75.0, abs=0.01)
+
+
+def test_handover_window():
+    t = np.arange(-6 * NS, 6 * NS, 1 * PS)
+    emitter, dummy = crossing_pair(t, 0.0)
+
+    # Dip before the first edge and later than 1 ns after the last, both ignored
+    dummy[(t > -2 * NS) & (t < -1.9 * NS)] -= 16 * MA
+    dummy[(t > 4.1 * NS) & (t < 4.2 * NS)] -= 16 * MA
+    assert handover(t, emitter, dummy, 1 * NS, 3 * NS)[0] == pytest.approx(100.0, abs=0.01)
+
+    # Dip 0.9 ns after the last edge, counted
+    dummy[(t > 3.85 * NS) & (t < 3.9 * NS)] -= 8 * MA
+    share, when = handover(t, emitter, dummy, 1 * NS, 3 * NS)
+    assert share == pytest.approx(75.0, abs=0.01)
+    assert 3.85 * NS < when < 3.9 * NS
+
+
+def test_handover_errors():
+    t = np.arange(-6 * NS, 6 * NS, 1 * PS)
+    emitter, dummy = crossing_pair(t, 31.25 * PS)
+
+    # Currents as ngspice reports them, into the supplies, are not positive
+    with pytest.raises(WaveformError, match="not positive"):
+        handover(t, -emitter, -dummy, 1 * NS, 3 * NS)
+    with pytest.raises(WaveformError, match="not inside the record"):
+        handover(t, emitter, dummy, 1 * NS, 5.5 * NS)
+    with pytest.raises(WaveformError, match="not inside the record"):
+        handover(t, emitter, dummy, -2 * NS, 3 * NS)
+    with pytest.raises(WaveformError, match="not before"):
+        handover(t, emitter, dummy, 3 * NS, 1 * NS)
+    with pytest.raises(WaveformError, match="shape"):
+        handover(t, emitter, dummy[:-1], 1 * NS, 3 * NS)
+
+
+# Excursion beyond the rails
+
+def rails_case():
+    t = np.arange(0.0, 20 * NS, 10 * PS)
+    vdd = np.full_like(t, 3.6)
+    inside = np.full_like(t, 1.8)
+    return t, vdd, inside
+
+
+def test_excursion_both_rails():
+    t, vdd, inside = rails_case()
+    below = inside.copy()
+    below[(t > 12 * NS) & (t < 13 * NS)] = -0.2
+    above = inside.copy()
+    above[(t > 14 * NS) & (t < 15 * NS)] = 3.75
+    assert excursion(t, vdd, {"a": inside, "b": below}, 10 * NS) == (pytest.approx(0.2), "b")
+    assert excursion(t, vdd, {"a": inside, "c": above}, 10 * NS) == (pytest.approx(0.15), "c")
+
+
+@pytest.mark.parametrize("low, high, worst", [(-0.2, 3.7, "below"), (-0.05, 3.75, "above")])
+def test_excursion_picks_the_worst(low, high, worst):
+    t, vdd, inside = rails_case()
+    below = np.where((t > 12 * NS) & (t < 13 * NS), low, inside)
+    above = np.where((t > 14 * NS) & (t < 15 * NS), high, inside)
+    expected = max(-low, high - 3.6)
+    for nodes in ({"below": below, "above": above}, {"above": above, "below": below}):
+        assert excursion(t, vdd, nodes, 10 * NS) == (pytest.approx(expected), worst)
+
+
+def test_excursion_follows_vdd_and_start():
+    t, vdd, inside = rails_case()
+
+    # A node at 3.4 V is inside a 3.6 V rail and 0.1 V over a 3.3 V one
+    node = np.full_like(t, 3.4)
+    assert excursion(t, vdd, {"n": node}, 10 * NS)[0] == 0.0
+    assert excursion(t, vdd - 0.3, {"n": node}, 10 * NS)[0] == pytest.approx(0.1)
+
+    # A kick before the start is not counted
+    node = np.where((t > 2 * NS) & (t < 3 * NS), -0.5, inside)
+    assert excursion(t, vdd, {"n": node}, 10 * NS) == (0.0, "n")
+    assert excursion(t, vdd, {"n": node}, 1 * NS)[0] == pytest.approx(0.5)
+
+
+def test_excursion_errors():
+    t, vdd, inside = rails_case()
+    with pytest.raises(WaveformError, match="no node"):
+        excursion(t, vdd, {}, 10 * NS)
+    with pytest.raises(WaveformError, match="outside the record"):
+        excursion(t, vdd, {"n": inside}, 30 * NS)
+    with pytest.raises(WaveformError, match="NaN"):
+        excursion(t, vdd, {"n": np.where(t > 15 * NS, np.nan, inside)}, 10 * NS)

@@ -58,6 +58,43 @@ def ac_rows():
     return ["frequency", "v(a)", "v(a)", "v(b)", "v(b)"], rows
 
 
+def burst_rows():
+    # Eight pulses of 32 mA on 8 mA of bias, data edges at 22 ns plus 1.25 ns steps. At each
+    # rising edge the dummy falls 31.25 ps before the emitter rises, both in 125 ps from 0
+    # to 100%, so the summed switch current dips to 75%. At each falling edge the emitter
+    # falls late, so the sum rises instead. Every signal is piecewise linear, so a sample
+    # at each corner and on a 250 ps grid holds it exactly.
+    bias, current = 8e-3, 32e-3
+    data_p, data_n, emitter, dummy = [], [], [], []
+    for index in range(8):
+        start = 22e-9 + index * 2.5e-9
+        stop = start + 1.25e-9
+        data_p += [(start - 31.25e-12, 1.6), (start + 31.25e-12, 2.4), (stop - 31.25e-12, 2.4), (stop + 31.25e-12, 1.6)]
+        data_n += [(start - 31.25e-12, 2.4), (start + 31.25e-12, 1.6), (stop - 31.25e-12, 1.6), (stop + 31.25e-12, 2.4)]
+        emitter += [(start + 31.25e-12 - 62.5e-12, bias), (start + 31.25e-12 + 62.5e-12, bias + current),
+                    (stop + 31.25e-12 - 62.5e-12, bias + current), (stop + 31.25e-12 + 62.5e-12, bias)]
+        dummy += [(start - 62.5e-12, current), (start + 62.5e-12, 0.0),
+                  (stop - 62.5e-12, 0.0), (stop + 62.5e-12, current)]
+    enable = [(1.95e-9, 0.0), (2.05e-9, 3.3)]
+
+    # Sample every corner and a coarse grid
+    corners = [point for wave in (data_p, data_n, emitter, dummy, enable) for point, _ in wave]
+    times = sorted({round(t, 15) for t in corners + [step * 250e-12 for step in range(181)]})
+
+    def level(t, wave, before):
+        return ramp(t, [point for point, _ in wave], [value for _, value in wave]) if wave else before
+
+    rows = []
+    for t in times:
+        rows.append([
+            t, 3.3, level(t, enable, 0.0), level(t, data_p, 1.6), level(t, data_n, 2.4),
+            -level(t, emitter, bias), -level(t, dummy, current), -20e-3, -100e-6, -100e-6, -100e-6, 1.0,
+        ])
+    names = ["time", "v(vdd)", "v(en_mod)", "v(data_p)", "v(data_n)", "i(Vemit)", "i(Vdummy)",
+             "i(Vdd)", "i(Vref_mod)", "i(Vref_bias)", "i(Vref_core)", "v(xdut.tail)"]
+    return names, rows
+
+
 def edit(line, field, text):
     fields = line.split()
     fields[field] = text
@@ -76,6 +113,7 @@ def cases():
     yield "pulse.txt", pulse
     yield "wake.txt", wrdata(*wake_rows())
     yield "ac.txt", wrdata(*ac_rows())
+    yield "burst.txt", wrdata(*burst_rows())
 
     # Record cut inside the row at 1.62 ns, and at the line before it
     cut = pulse[82]

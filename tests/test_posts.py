@@ -1,0 +1,108 @@
+"""Bench post scripts on written records."""
+
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from gotlume import netlist, nodes
+from gotlume.burst import burst
+from gotlume.waveform import WaveformError
+
+CASES = Path(__file__).resolve().parent / "cases"
+PS = 1e-12
+NS = 1e-9
+MA = 1e-3
+
+
+# Burst record
+
+def test_burst_from_file():
+    run = burst(CASES / "burst.txt", 32 * MA)
+    assert run.count == 8
+    assert run.handover == pytest.approx(75.0, abs=0.01)
+    assert run.power == pytest.approx(3.3 * 20.3 * MA, rel=1e-6)
+    assert run.tail == 1.0
+    assert len(run.pulses) == 8
+    for pulse in run.pulses:
+        assert pulse.rise == pytest.approx(100 * PS, rel=1e-4)
+        assert pulse.fall == pytest.approx(100 * PS, rel=1e-4)
+        assert pulse.width == pytest.approx(1.25 * NS, rel=1e-5)
+
+
+def test_burst_counts_against_the_setting_swing():
+    # 32 mA pulses pass the 8 mA count, and none reaches 80% of 64 mA
+    assert burst(CASES / "burst.txt", 8 * MA).count == 8
+    assert burst(CASES / "burst.txt", 64 * MA).count == 0
+
+
+@pytest.mark.parametrize("column", ["i(Vdummy)", "i(Vemit)", "v(data_n)"])
+def test_burst_needs_each_column(tmp_path, column):
+    lines = (CASES / "burst.txt").read_text().split("\n")
+    lines[1] = lines[1].replace(column, "v(spare)")
+    path = tmp_path / "burst.txt"
+    path.write_text("\n".join(lines))
+    with pytest.raises(WaveformError, match="no column"):
+        burst(path, 32 * MA)
+
+
+def test_burst_cut_short(tmp_path):
+    lines = (CASES / "burst.txt").read_text().split("\n")
+    path = tmp_path / "burst.txt"
+    path.write_text("\n".join(lines[:200]) + "\n")
+    with pytest.raises(WaveformError, match="record ends"):
+        burst(path, 32 * MA)
+
+
+# Device voltages
+
+def test_stress_takes_the_larger_gate_voltage():
+    t = np.arange(0.0, 10 * NS, 10 * PS)
+    source = np.zeros_like(t)
+    drain = np.where(t > 6 * NS, 3.6, 1.0)
+    gate = np.where(t > 6 * NS, 0.0, 2.0)
+
+    # Awake the gate sees 2 V to its source, asleep 3.6 V to its drain
+    assert nodes.stress(t, drain, gate, source, 0.0, 5 * NS) == (pytest.approx(2.0), pytest.approx(1.0))
+    assert nodes.stress(t, drain, gate, source, 6.5 * NS, 10 * NS) == (pytest.approx(3.6), pytest.approx(3.6))
+
+    # Swap drain and source, and a PMOS's negative voltages give the same
+    assert nodes.stress(t, source, gate, drain, 6.5 * NS, 10 * NS) == (pytest.approx(3.6), pytest.approx(3.6))
+    assert nodes.stress(t, -drain, -gate, source, 0.0, 5 * NS) == (pytest.approx(2.0), pytest.approx(1.0))
+    with pytest.raises(WaveformError, match="no samples"):
+        nodes.stress(t, drain, gate, source, 20 * NS, 30 * NS)
+
+
+def device(kind, length):
+    return netlist.Device("xdut.xb.xm1", f"sg13_hv_{kind}", kind, "d", "g", "s", length, "block", "d")
+
+
+@pytest.mark.parametrize(
+    "kind, length, most, note",
+    [
+        ("nmos", 0.45e-6, 3.4, "above 3.3 V at L under 0.6 um"),
+        ("nmos", 0.6e-6, 3.4, ""),
+        ("pmos", 0.45e-6, 3.4, "above 3.3 V at L under 0.5 um"),
+        ("pmos", 0.5e-6, 3.4, ""),
+        ("nmos", 0.45e-6, 3.2, ""),
+        ("nmos", 1e-6, 3.65, "above the supply"),
+        ("nmos", 0.5e-6, 3.65, "above the supply, above 3.3 V at L under 0.6 um"),
+    ],
+)
+def test_flags(kind, length, most, note):
+    assert nodes.flags(device(kind, length), most, 3.6) == note
+
+
+# Tail devices
+
+def test_tail_devices_by_drain_net():
+    devices = netlist.devices(*netlist.read([CASES / "netlist.spice"]))
+    tails = [("pre-driver tail", "predriver", "tail"), ("load", "plain_load", "out")]
+    found = nodes.tail_devices(devices, tails)
+    assert {label: [device.path for device in chosen] for label, chosen in found.items()} == {
+        "pre-driver tail": ["xdut.xpd.xmtail"],
+        "load": ["xdut.xload.xp"],
+    }
+    assert nodes.current_column(found["load"][0]) == "@n.xdut.xload.xp.nsg13_hv_pmos[ids]"
+    with pytest.raises(WaveformError, match="no device of predriver has its drain on sleep_cut"):
+        nodes.tail_devices(devices, [("missing", "predriver", "sleep_cut")])
