@@ -70,8 +70,8 @@ The plan was reviewed before any circuit was drawn, and again later by a second 
    * - R2
      - No burst ran in the low range, where at 2 mA the tail cannot follow the crossing dip, both switches cut off and each pulse loses about 100 ps.
      - serious
-     - The burst_low bench runs 2 and 8 mA bursts in the low range at every corner with its own rows. Narrower cascodes cut the modulation source's capacitance in the low range from about 3.1 to 1.2 pF (hand AC run at tt), which lifted the worst width in burst_low from 0.98 to 1.10 ns (ss_cold, 2 mA), still short of 1.20 ns.
-     - burst_low: function_low, rise_low, fall_low, pulse_width_low (open, on the pending list)
+     - The burst_settings bench runs 2 and 8 mA bursts in the low range, and 8 mA in the high range, at every corner with its own rows. Narrower cascodes cut the modulation source's capacitance in the low range from about 3.1 to 1.2 pF (hand AC run at tt), which lifted the worst low-range width from 0.98 to 1.10 ns (ss_cold, 2 mA), still short of 1.20 ns.
+     - burst_settings: function_low, rise_low, fall_low, pulse_width_low (open, on the pending list)
    * - R3
      - On wake the pin sits near vdd, so a follower gate tied to it drives the mirror line far above its level and the emitter sees several times its set current for a few nanoseconds.
      - serious
