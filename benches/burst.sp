@@ -13,7 +13,7 @@ Vrange range 0 {vdd}
 run
 set wr_singlescale
 set wr_vecnames
-wrdata burst.txt v(vdd) v(en_mod) v(data_p) v(data_n) i(Vemit) i(Vdummy) i(Vdd) i(Vref_mod) i(Vref_bias) i(Vref_core) v(xdut.tail)
+wrdata burst.txt v(vdd) v(en_mod) v(data_p) v(data_n) i(Vemit) i(Vdummy) i(Vdd) i(Vref_mod) i(Vref_bias) i(Vref_core) v(xdut.tail_80) v(xdut.tail_240)
 .endc
 
 .end

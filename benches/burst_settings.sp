@@ -13,20 +13,20 @@ Vrange range 0 {vdd*range_high}
 run
 set wr_singlescale
 set wr_vecnames
-wrdata burst_high8.txt v(vdd) v(en_mod) v(data_p) v(data_n) i(Vemit) i(Vdummy) i(Vdd) i(Vref_mod) i(Vref_bias) i(Vref_core) v(xdut.tail)
+wrdata burst_high8.txt v(vdd) v(en_mod) v(data_p) v(data_n) i(Vemit) i(Vdummy) i(Vdd) i(Vref_mod) i(Vref_bias) i(Vref_core) v(xdut.tail_80) v(xdut.tail_240)
 
 * Rerun at 8 mA in the low range
 alterparam ref_mod=100u
 alterparam range_high=0
 reset
 tran 5p 45n 0 10p
-wrdata burst_low8.txt v(vdd) v(en_mod) v(data_p) v(data_n) i(Vemit) i(Vdummy) i(Vdd) i(Vref_mod) i(Vref_bias) i(Vref_core) v(xdut.tail)
+wrdata burst_low8.txt v(vdd) v(en_mod) v(data_p) v(data_n) i(Vemit) i(Vdummy) i(Vdd) i(Vref_mod) i(Vref_bias) i(Vref_core) v(xdut.tail_80) v(xdut.tail_240)
 
 * Rerun at 2 mA in the low range
 alterparam ref_mod=25u
 reset
 tran 5p 45n 0 10p
-wrdata burst_low2.txt v(vdd) v(en_mod) v(data_p) v(data_n) i(Vemit) i(Vdummy) i(Vdd) i(Vref_mod) i(Vref_bias) i(Vref_core) v(xdut.tail)
+wrdata burst_low2.txt v(vdd) v(en_mod) v(data_p) v(data_n) i(Vemit) i(Vdummy) i(Vdd) i(Vref_mod) i(Vref_bias) i(Vref_core) v(xdut.tail_80) v(xdut.tail_240)
 .endc
 
 .end

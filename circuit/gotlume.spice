@@ -5,10 +5,10 @@
 * Data path
 XIN inp inn pre_p pre_n iref_core vbias en_mod en_bias vdd vss input_stage
 XPD pre_p pre_n gate_p gate_n vbias en_mod vdd vss predriver
-XOS gate_p gate_n outp outn tail vss output_stage
+XOS gate_p gate_n outp outn tail_80 tail_240 vss output_stage
 
 * Current sources
-XMS tail iref_mod range en_mod vbias vdd vss modulation_source
+XMS tail_80 tail_240 iref_mod range en_mod vbias vdd vss modulation_source
 XBS outp iref_bias en_bias vbias vdd vss bias_source
 
 .ends

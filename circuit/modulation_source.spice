@@ -1,6 +1,6 @@
 * Modulation current source
 
-.subckt modulation_source tail iref_mod range en_mod vbias vdd vss
+.subckt modulation_source tail_80 tail_240 iref_mod range en_mod vbias vdd vss
 
 * Enable inverters
 XMen_n  en_b en_mod vss vss sg13_hv_nmos w=4u l=0.6u
@@ -86,9 +86,9 @@ XMroff  cascode_240 range_b vss vss sg13_hv_nmos w=6u l=0.6u
 
 * Output segments
 XMo80   drain_80 gate vss vss sg13_hv_nmos w=10u l=1u ng=2 m=80
-XMc80   tail cascode drain_80 vss sg13_hv_nmos w=6u l=0.5u ng=2 m=80      $ narrow, so the tail follows the switch crossing; 0.6% low at 0.7 V, ss_cold
+XMc80   tail_80 cascode drain_80 vss sg13_hv_nmos w=6u l=0.5u ng=2 m=80      $ narrow, so the tail follows the switch crossing; 0.6% low at 0.7 V, ss_cold
 XMo240  drain_240 gate_240 vss vss sg13_hv_nmos w=10u l=1u ng=2 m=240
-XMc240  tail cascode_240 drain_240 vss sg13_hv_nmos w=6u l=0.5u ng=2 m=240
+XMc240  tail_240 cascode_240 drain_240 vss sg13_hv_nmos w=6u l=0.5u ng=2 m=240
 * Clamp the mirror drains in sleep. The falling gate lines kick them about
 * 0.1 V below vss, and the cascodes then leak microamps for tens of ns.
 XMd80   drain_80 en_b vss vss sg13_hv_nmos w=2u l=0.6u
@@ -99,6 +99,7 @@ Cw_gate    gate vss 60f
 Cw_g240    gate_240 vss 60f
 Cw_cascode cascode vss 60f
 Cw_c240    cascode_240 vss 60f
-Cw_tail    tail vss 60f
+Cw_tail80  tail_80 vss 30f
+Cw_tail240 tail_240 vss 30f
 
 .ends

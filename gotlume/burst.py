@@ -49,8 +49,9 @@ def burst(path, swing):
     power = vdd * measure.average(time, supply, enable + 20e-9, last_edge)
 
     # Tail headroom during the burst
+    # An idle segment's tail floats near the switch gates, so the lowest of both is the one that carries current.
     inside = (time >= first_edge) & (time <= last_edge + 1e-9)
-    tail = float(wave["v(xdut.tail)"][inside].min())
+    tail = min(float(wave[name][inside].min()) for name in ("v(xdut.tail_80)", "v(xdut.tail_240)"))
 
     # Summed switch current at the crossings
     handover, when = measure.handover(time, load, dummy, first_edge, last_edge)

@@ -22,7 +22,8 @@ PHASES = {"low": (20e-9, 25e-9), "high": (45e-9, 50e-9), "asleep": (75e-9, 80e-9
 TAILS = [
     ("input stage tail", "input_stage", "tail"),
     ("pre-driver tail", "predriver", "tail"),
-    ("modulation source output", "modulation_source", "tail"),
+    ("modulation source, 80-unit output", "modulation_source", "tail_80"),
+    ("modulation source, 240-unit output", "modulation_source", "tail_240"),
     ("bias source output", "bias_source", "out"),
 ]
 RATED_LENGTH = {"nmos": 0.6e-6, "pmos": 0.5e-6}

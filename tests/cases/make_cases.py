@@ -10,7 +10,7 @@ HERE = Path(__file__).resolve().parent
 
 
 def wrdata(names, rows):
-    lines = [" " + "".join(name.ljust(15) for name in names) + "\n"]
+    lines = [" " + "".join(f"{name:<14} " for name in names) + "\n"]
     lines += ["".join(f"{value: .7e} " for value in row) + "\n" for row in rows]
     return lines
 
@@ -88,10 +88,11 @@ def burst_rows():
     for t in times:
         rows.append([
             t, 3.3, level(t, enable, 0.0), level(t, data_p, 1.6), level(t, data_n, 2.4),
-            -level(t, emitter, bias), -level(t, dummy, current), -20e-3, -100e-6, -100e-6, -100e-6, 1.0,
+            -level(t, emitter, bias), -level(t, dummy, current), -20e-3, -100e-6, -100e-6, -100e-6, 1.2, 1.0,
         ])
     names = ["time", "v(vdd)", "v(en_mod)", "v(data_p)", "v(data_n)", "i(Vemit)", "i(Vdummy)",
-             "i(Vdd)", "i(Vref_mod)", "i(Vref_bias)", "i(Vref_core)", "v(xdut.tail)"]
+             "i(Vdd)", "i(Vref_mod)", "i(Vref_bias)", "i(Vref_core)", "v(xdut.tail_80)",
+             "v(xdut.tail_240)"]
     return names, rows
 
 
