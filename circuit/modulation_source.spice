@@ -30,8 +30,8 @@ XMpass  iref_mod load_gate mirror_sense vdd sg13_hv_pmos w=40u l=0.5u ng=4
 * Preset the sense node at vss in sleep and kick it up on wake, so that the
 * loop always approaches its level from below.
 XMpre   mirror_sense en_b vss vss sg13_hv_nmos w=1u l=0.6u
-XCsk    enable mirror_sense cap_cmim w=6u l=6u              $ 54 fF stops short of the lowest level, ff_hot at 25 uA
-XMrc    mirror_sense cascode_ref ref_drain vss sg13_hv_nmos w=6u l=0.5u ng=2
+XCsk    enable mirror_sense cap_cmim w=6.6u l=6.6u          $ 66 fF stops short of the lowest level, ff_hot at 25 uA
+XMrc    mirror_sense cascode_ref ref_drain vss sg13_hv_nmos w=6u l=0.6u ng=2   $ 0.6u because cascode_ref sits at vdd in sleep
 XMref   ref_drain gate_near vss vss sg13_hv_nmos w=10u l=1u ng=2
 
 * Mirror gate buffer
@@ -39,12 +39,13 @@ XMref   ref_drain gate_near vss vss sg13_hv_nmos w=10u l=1u ng=2
 * so the sense node stays put while the line charges. With a plain follower
 * the sense node drifts down after wake, and the reference device discharges
 * it on top of the pin current.
-XMfol   push_sense mirror_sense gate_near vss sg13_hv_nmos w=80u l=0.5u ng=8
+XMfol   push_sense mirror_sense gate_near vss sg13_hv_nmos w=80u l=0.6u ng=8  $ 0.6u because push_sense sits at vdd in sleep
 XMfload push_sense load_gate vdd vdd sg13_hv_pmos w=10u l=1u   $ 200 uA keeps the inner loop well ahead of the mirror loop
 XMpup   push_sense enable vdd vdd sg13_hv_pmos w=1u l=0.5u
 XMpush  gate_near push_sense vdd vdd sg13_hv_pmos w=60u l=0.5u ng=6  $ several mA for the line at ss_hot, small enough for 60 degrees
 XMfsink gate_near vbias mirror_sink vss sg13_hv_nmos w=5u l=0.5u
 XMfcut  mirror_sink enable vss vss sg13_hv_nmos w=10u l=0.6u
+XMfclamp mirror_sink en_b vss vss sg13_hv_nmos w=1u l=0.6u  $ the node floats between two off devices in sleep
 XRbleed gate_near vss vss rppd w=2u l=20u b=0               $ 2.6 kohm, pulls down before vbias is up
 * Isolate each segment's line by its own resistor. The 240-unit line settles
 * slower and filters the bench source's overshoot after wake, and in range
@@ -73,9 +74,10 @@ XMbo    cascode_sense bias_gate vdd vdd sg13_hv_pmos w=8u l=1u m=2
 XMcr    cascode_sense cascode_near bias_degen vss sg13_hv_nmos w=6u l=0.5u ng=2
 XRcr    bias_degen vss vss rppd w=2u l=48u b=0              $ 6.3 kohm, keeps the bias PMOS saturated at ss_cold
 XMcpre  cascode_sense en_b vss vss sg13_hv_nmos w=1u l=0.6u
-XMcfol  vdd cascode_sense cascode_near vss sg13_hv_nmos w=60u l=0.5u ng=6
+XMcfol  vdd cascode_sense cascode_near vss sg13_hv_nmos w=72u l=0.6u ng=6  $ 0.6u because it takes vdd in sleep
 XMcsink cascode_near vbias cascode_sink vss sg13_hv_nmos w=5u l=0.5u
 XMccut  cascode_sink enable vss vss sg13_hv_nmos w=10u l=0.6u
+XMcclamp cascode_sink en_b vss vss sg13_hv_nmos w=1u l=0.6u  $ the node floats between two off devices in sleep
 XRcasc  cascode_near cascode vss rppd w=4u l=1.5u b=0       $ 97 ohm line isolation
 XMcoff  cascode en_b vss vss sg13_hv_nmos w=8u l=0.6u
 
@@ -89,10 +91,11 @@ XMo80   drain_80 gate vss vss sg13_hv_nmos w=10u l=1u ng=2 m=80
 XMc80   tail cascode drain_80 vss sg13_hv_nmos w=6u l=0.5u ng=2 m=80      $ narrow, so the tail follows the switch crossing; 0.6% low at 0.7 V, ss_cold
 XMo240  drain_240 gate_240 vss vss sg13_hv_nmos w=10u l=1u ng=2 m=240
 XMc240  tail cascode_240 drain_240 vss sg13_hv_nmos w=6u l=0.5u ng=2 m=240
-* Clamp the mirror drains in sleep. The falling gate lines kick them about
-* 0.1 V below vss, and the cascodes then leak microamps for tens of ns.
-XMd80   drain_80 en_b vss vss sg13_hv_nmos w=2u l=0.6u
-XMd240  drain_240 en_b vss vss sg13_hv_nmos w=2u l=0.6u
+* Clamp the mirror drains in sleep, each in proportion to its segment. The falling
+* lines kick the drains 0.2 V below vss at ss_cold through 2 um clamps, and the
+* cascodes then leak microamps for tens of ns.
+XMd80   drain_80 en_b vss vss sg13_hv_nmos w=6u l=0.6u
+XMd240  drain_240 en_b vss vss sg13_hv_nmos w=18u l=0.6u
 
 * Wire loads, 300 um of Metal2 each
 Cw_gate    gate vss 60f
