@@ -12,6 +12,7 @@ XM1 outn inp tail vss sg13_hv_nmos w=150u l=0.45u ng=15  $ low overdrive, steers
 XM2 outp inn tail vss sg13_hv_nmos w=150u l=0.45u ng=15
 XMtail sleep_cut vbias vss vss sg13_hv_nmos w=5u l=0.5u m=50  $ 50 core units, 5 mA
 XMsw tail en_mod sleep_cut vss sg13_hv_nmos w=100u l=0.6u ng=10
+XMtail_clamp sleep_cut core_off vss vss sg13_hv_nmos w=1u l=0.6u  $ holds the tail drain once vbias has fallen
 
 * Loads and level shift
 XRp outp shift vss rppd w=4u l=2.81u b=0  $ 200 ohm, 0.85 V swing turns the pre-driver fully off at ss_hot
@@ -19,18 +20,22 @@ XRn outn shift vss rppd w=4u l=2.81u b=0
 XRs shift vdd vss rppd w=8u l=4.04u b=0  $ 140 ohm keeps the pre-driver's on device saturated at ss_cold
 
 * Core enable, either enable keeps the core bias alive
-XMnor1 core_off en_mod vss vss sg13_hv_nmos w=1u l=0.6u
-XMnor2 core_off en_bias vss vss sg13_hv_nmos w=1u l=0.6u
-XMnor3 nor_mid en_mod vdd vdd sg13_hv_pmos w=4u l=0.5u
-XMnor4 core_off en_bias nor_mid vdd sg13_hv_pmos w=4u l=0.5u
+XMnor1 core_off en_mod vss vss sg13_hv_nmos w=0.3u l=0.6u  $ small, a wider gate kicks core_off below vss as the enables fall
+XMnor2 core_off en_bias vss vss sg13_hv_nmos w=0.3u l=0.6u
+XMnor3 nor_mid en_mod vdd vdd sg13_hv_pmos w=1u l=0.5u
+XMnor4 core_off en_bias nor_mid vdd sg13_hv_pmos w=1u l=0.5u
 XMinv1 core_on core_off vss vss sg13_hv_nmos w=1u l=0.6u
 XMinv2 core_on core_off vdd vdd sg13_hv_pmos w=2u l=0.5u
 
 * Core bias diode with its buffer
 XMpin iref_core core_off core_sense vdd sg13_hv_pmos w=4u l=0.5u  $ opens the reference leg in sleep
 XMpreset core_sense core_on vdd vdd sg13_hv_pmos w=1u l=0.5u
-XMcore core_sense vbias vss vss sg13_hv_nmos w=5u l=0.5u  $ the core unit, 100 uA
-XMfollow follow_drain core_sense vbias vss sg13_hv_nmos w=20u l=0.45u ng=2
+* Cascode the core unit from core_on, so that it never takes the preset level
+* of core_sense, and hold its drain at vss in sleep.
+XMcore_casc core_sense core_on core_drain vss sg13_hv_nmos w=20u l=0.6u ng=2
+XMcore core_drain vbias vss vss sg13_hv_nmos w=5u l=0.5u  $ the core unit, 100 uA
+XMcore_clamp core_drain core_off vss vss sg13_hv_nmos w=1u l=0.6u
+XMfollow follow_drain core_sense vbias vss sg13_hv_nmos w=40u l=0.6u ng=4  $ 0.6u because core_sense sits at vdd in sleep
 XMfsw follow_drain core_off vdd vdd sg13_hv_pmos w=20u l=0.5u ng=2
 XMfbias vbias vbias vss vss sg13_hv_nmos w=5u l=0.5u m=3  $ 300 uA keeps the follower pole above the loop's crossover
 XMoff vbias core_off vss vss sg13_hv_nmos w=2u l=0.6u
