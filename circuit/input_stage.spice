@@ -39,7 +39,7 @@ XMfollow follow_drain core_sense vbias vss sg13_hv_nmos w=40u l=0.6u ng=4  $ 0.6
 XMfsw follow_drain core_off vdd vdd sg13_hv_pmos w=20u l=0.5u ng=2
 XMfbias vbias vbias vss vss sg13_hv_nmos w=5u l=0.5u m=3  $ 300 uA keeps the follower pole above the loop's crossover
 XMoff vbias core_off vss vss sg13_hv_nmos w=2u l=0.6u
-XCcomp core_sense vss cap_cmim w=14u l=14u  $ 0.3 pF sets the dominant pole, about 63 degrees at tt with the vbias line
+XCcomp core_sense vss cap_cmim w=14u l=14u  $ 0.3 pF sets the dominant pole, about 64 degrees at tt with the vbias line
 
 * Wire loads, vbias runs 600 um across the core
 Cwb vbias vss 120f
