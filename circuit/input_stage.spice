@@ -11,28 +11,40 @@ XCc center vss cap_cmim w=30u l=30u  $ 1.35 pF, a common-mode short above 100 MH
 XM1 outn inp tail vss sg13_hv_nmos w=150u l=0.45u ng=15  $ low overdrive, steers 5 mA with the 0.4 V differential input
 XM2 outp inn tail vss sg13_hv_nmos w=150u l=0.45u ng=15
 XMtail sleep_cut vbias vss vss sg13_hv_nmos w=5u l=0.5u m=50  $ 50 core units, 5 mA
-XMsw tail en_mod sleep_cut vss sg13_hv_nmos w=100u l=0.6u ng=10
-XMtail_clamp sleep_cut core_off vss vss sg13_hv_nmos w=1u l=0.6u  $ holds the tail drain once vbias has fallen
+XMsw tail sleep_on sleep_cut vss sg13_hv_nmos w=200u l=0.6u ng=20
+XMtail_clamp sleep_cut en_b vss vss sg13_hv_nmos w=4u l=0.6u
+
+* Enable inverters
+* Open the sleep switch one inverter after the clamp closes, so that the clamp
+* takes the charge that the switch's gate kicks into the mirror drain.
+XMen_n en_b en_mod vss vss sg13_hv_nmos w=1u l=0.6u
+XMen_p en_b en_mod vdd vdd sg13_hv_pmos w=2u l=0.5u
+XMsw_n sleep_on en_b vss vss sg13_hv_nmos w=4u l=0.6u
+XMsw_p sleep_on en_b vdd vdd sg13_hv_pmos w=8u l=0.5u
 
 * Loads and level shift
 XRp outp shift vss rppd w=4u l=2.81u b=0  $ 200 ohm, 0.85 V swing turns the pre-driver fully off at ss_hot
 XRn outn shift vss rppd w=4u l=2.81u b=0
-XRs shift vdd vss rppd w=8u l=4.04u b=0  $ 140 ohm keeps the pre-driver's on device saturated at ss_cold
+XRs shift vdd vss rppd w=8u l=1.87u b=0  $ 70 ohm lifts the pre-driver's tail, and its on device stays saturated at ss_cold
 
 * Core enable, either enable keeps the core bias alive
 XMnor1 core_off en_mod vss vss sg13_hv_nmos w=0.3u l=0.6u  $ small, a wider gate kicks core_off below vss as the enables fall
 XMnor2 core_off en_bias vss vss sg13_hv_nmos w=0.3u l=0.6u
 XMnor3 nor_mid en_mod vdd vdd sg13_hv_pmos w=1u l=0.5u
 XMnor4 core_off en_bias nor_mid vdd sg13_hv_pmos w=1u l=0.5u
+XMnor_keep nor_mid core_off vdd vdd sg13_hv_pmos w=1u l=0.5u  $ holds the stack node at vdd while awake, where it would float above it
 XMinv1 core_on core_off vss vss sg13_hv_nmos w=1u l=0.6u
 XMinv2 core_on core_off vdd vdd sg13_hv_pmos w=2u l=0.5u
 
 * Core bias diode with its buffer
 XMpin iref_core core_off core_sense vdd sg13_hv_pmos w=4u l=0.5u  $ opens the reference leg in sleep
 XMpreset core_sense core_on vdd vdd sg13_hv_pmos w=1u l=0.5u
+* Drop the core unit's drain to about one gate-source voltage, as the tail units see,
+* so that the mirrors copy 100 uA within a few percent despite channel-length modulation.
+XMcore_level core_sense core_sense core_mid vss sg13_hv_nmos w=2u l=0.45u
 * Cascode the core unit from core_on, so that it never takes the preset level
 * of core_sense, and hold its drain at vss in sleep.
-XMcore_casc core_sense core_on core_drain vss sg13_hv_nmos w=20u l=0.6u ng=2
+XMcore_casc core_mid core_on core_drain vss sg13_hv_nmos w=20u l=0.6u ng=2
 XMcore core_drain vbias vss vss sg13_hv_nmos w=5u l=0.5u  $ the core unit, 100 uA
 XMcore_clamp core_drain core_off vss vss sg13_hv_nmos w=1u l=0.6u
 XMfollow follow_drain core_sense vbias vss sg13_hv_nmos w=40u l=0.6u ng=4  $ 0.6u because core_sense sits at vdd in sleep

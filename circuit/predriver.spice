@@ -6,13 +6,22 @@
 XM1 outn inp tail vss sg13_hv_nmos w=110u l=0.45u ng=11  $ small drain for the load's resonance, off within 0.1 V of vdd at ss_hot
 XM2 outp inn tail vss sg13_hv_nmos w=110u l=0.45u ng=11
 
+* Enable inverters
+* Open the sleep switch one inverter after the clamp closes, so that the clamp
+* takes the charge that the switch's gate kicks into the mirror drain.
+XMen_n en_b en_mod vss vss sg13_hv_nmos w=2u l=0.6u
+XMen_p en_b en_mod vdd vdd sg13_hv_pmos w=4u l=0.5u
+XMsw_n sleep_on en_b vss vss sg13_hv_nmos w=8u l=0.6u
+XMsw_p sleep_on en_b vdd vdd sg13_hv_pmos w=16u l=0.5u
+
 * Tail from the core bias
-XMsw tail en_mod sleep_cut vss sg13_hv_nmos w=200u l=0.6u ng=20  $ sleep cut in the drain, so it cannot degenerate the source
-XMtail sleep_cut vbias vss vss sg13_hv_nmos w=5u l=0.5u m=130  $ 130 core units, 13 mA
+XMsw tail sleep_on sleep_cut vss sg13_hv_nmos w=600u l=0.6u ng=60  $ sleep cut in the drain, 70 mV at ss_hot leaves the mirror 0.6 V
+XMtail sleep_cut vbias vss vss sg13_hv_nmos w=5u l=0.5u m=120  $ 120 core units, 12 mA
+XMtail_clamp sleep_cut en_b vss vss sg13_hv_nmos w=8u l=0.6u
 
 * Resistive loads
-XRp outp vdd vss rppd w=2u l=1.4u b=0  $ 215 ohm, holds the off side at vdd
-XRn outn vdd vss rppd w=2u l=1.4u b=0
+XRp outp vdd vss rppd w=2u l=1.2u b=0  $ 190 ohm, holds the off side at vdd
+XRn outn vdd vss rppd w=2u l=1.2u b=0
 
 * Active inductors
 XPp outp gp vdd vdd sg13_hv_pmos w=400u l=0.4u ng=40  $ carries most of the on-side current, so its gate lag drives both edges
