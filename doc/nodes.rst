@@ -23,317 +23,304 @@ Each level is the median of the last 5 ns of its hold, in volts.
      - ff_hot high
      - ff_hot asleep
    * - gate_n
-     - 3.251
-     - 2.120
+     - 3.273
+     - 2.103
      - 3.300
-     - 2.999
-     - 1.749
      - 3.000
-     - 2.914
-     - 1.806
+     - 1.727
      - 3.000
-     - 3.418
-     - 2.518
+     - 2.931
+     - 1.773
+     - 3.000
+     - 3.453
+     - 2.506
      - 3.600
    * - gate_p
-     - 2.120
-     - 3.251
+     - 2.103
+     - 3.273
      - 3.300
-     - 1.749
-     - 2.999
+     - 1.727
      - 3.000
-     - 1.806
-     - 2.914
      - 3.000
-     - 2.518
-     - 3.418
+     - 1.773
+     - 2.931
+     - 3.000
+     - 2.506
+     - 3.453
      - 3.600
    * - pre_n
-     - 2.655
-     - 1.854
+     - 2.895
+     - 2.000
      - 3.300
-     - 2.349
-     - 1.468
+     - 2.600
+     - 1.592
      - 3.000
-     - 2.286
-     - 1.475
+     - 2.541
+     - 1.635
      - 3.000
-     - 2.966
-     - 2.262
+     - 3.189
+     - 2.415
      - 3.600
    * - pre_p
-     - 1.854
-     - 2.655
+     - 2.000
+     - 2.895
      - 3.300
-     - 1.468
-     - 2.349
+     - 1.592
+     - 2.600
      - 3.000
-     - 1.475
-     - 2.286
+     - 1.635
+     - 2.541
      - 3.000
-     - 2.262
-     - 2.966
+     - 2.415
+     - 3.189
      - 3.600
-   * - tail
-     - 1.474
-     - 1.459
-     - 2.465
-     - 1.217
-     - 1.206
-     - 2.082
-     - 1.040
-     - 1.027
-     - 2.173
-     - 1.667
-     - 1.654
-     - 2.846
+   * - tail_80
+     - 1.504
+     - 1.487
+     - 2.469
+     - 1.238
+     - 1.226
+     - 2.087
+     - 1.053
+     - 1.038
+     - 2.177
+     - 1.699
+     - 1.683
+     - 2.850
+   * - tail_240
+     - 1.504
+     - 1.487
+     - 2.471
+     - 1.238
+     - 1.226
+     - 2.088
+     - 1.053
+     - 1.038
+     - 2.178
+     - 1.699
+     - 1.683
+     - 2.852
    * - vbias
-     - 0.997
-     - 0.997
+     - 1.024
+     - 1.024
      - 0.000
-     - 1.051
-     - 1.051
+     - 1.077
+     - 1.077
      - 0.000
-     - 1.076
-     - 1.076
+     - 1.108
+     - 1.108
      - 0.000
-     - 0.939
-     - 0.939
+     - 0.968
+     - 0.968
      - 0.000
    * - xbs.bias_p
-     - 2.156
-     - 2.156
+     - 2.163
+     - 2.163
      - 3.300
-     - 1.862
-     - 1.862
+     - 1.866
+     - 1.866
      - 3.000
-     - 1.895
-     - 1.895
+     - 1.903
+     - 1.903
      - 3.000
-     - 2.441
-     - 2.441
+     - 2.452
+     - 2.452
      - 3.600
    * - xbs.en_b
      - 0.000
-     - 0.000
+     - -0.000
      - 3.300
      - 0.000
-     - 0.000
+     - -0.000
      - 3.000
      - 0.000
-     - 0.000
+     - -0.000
      - 3.000
      - 0.000
      - 0.000
      - 3.600
    * - xbs.out_drain
-     - 0.563
-     - 0.552
-     - -0.199
-     - 0.374
-     - 0.364
-     - -0.287
-     - 0.370
-     - 0.361
-     - -0.231
-     - 0.753
-     - 0.742
-     - -0.130
+     - 0.573
+     - 0.562
+     - 0.000
+     - 0.377
+     - 0.367
+     - -0.000
+     - 0.371
+     - 0.362
+     - 0.000
+     - 0.771
+     - 0.760
+     - 0.000
    * - xbs.ref_drain
-     - 0.568
-     - 0.568
+     - 0.587
+     - 0.587
      - 2.402
-     - 0.386
-     - 0.386
+     - 0.398
+     - 0.398
      - 2.034
-     - 0.389
-     - 0.389
-     - 2.130
-     - 0.750
-     - 0.750
-     - 2.771
+     - 0.409
+     - 0.409
+     - 2.131
+     - 0.778
+     - 0.778
+     - 2.772
    * - xbs.vc
-     - 1.610
-     - 1.610
+     - 1.622
+     - 1.622
      - 0.000
-     - 1.443
-     - 1.443
+     - 1.447
+     - 1.447
      - 0.000
-     - 1.441
-     - 1.441
-     - 0.000
-     - 1.772
-     - 1.772
+     - 1.440
+     - 1.440
+     - -0.000
+     - 1.794
+     - 1.794
      - 0.000
    * - xbs.vc_ref
-     - 1.632
-     - 1.632
+     - 1.654
+     - 1.654
      - 3.300
-     - 1.467
-     - 1.467
+     - 1.480
+     - 1.480
      - 3.000
-     - 1.474
-     - 1.474
+     - 1.497
+     - 1.497
      - 3.000
-     - 1.793
-     - 1.793
+     - 1.825
+     - 1.825
      - 3.600
    * - xbs.vc_ref_foot
-     - 0.037
-     - 0.037
-     - 2.348
-     - 0.022
-     - 0.022
+     - 0.075
+     - 0.075
+     - 2.349
+     - 0.044
+     - 0.044
      - 1.990
-     - 0.037
-     - 0.037
-     - 2.090
-     - 0.054
-     - 0.054
-     - 2.709
-   * - xbs.vc_ref_tail
-     - 0.662
-     - 0.662
-     - 2.348
-     - 0.493
-     - 0.493
-     - 1.990
-     - 0.539
-     - 0.539
+     - 0.075
+     - 0.075
      - 2.091
-     - 0.828
-     - 0.828
-     - 2.709
+     - 0.110
+     - 0.110
+     - 2.710
+   * - xbs.vc_ref_tail
+     - 0.682
+     - 0.682
+     - 2.349
+     - 0.505
+     - 0.505
+     - 1.991
+     - 0.561
+     - 0.561
+     - 2.092
+     - 0.857
+     - 0.857
+     - 2.710
    * - xbs.vc_rep_foot
-     - 0.036
-     - 0.036
-     - -0.281
-     - 0.021
-     - 0.021
-     - -0.314
-     - 0.036
-     - 0.036
-     - -0.232
-     - 0.054
-     - 0.054
-     - -0.209
+     - 0.073
+     - 0.073
+     - 0.000
+     - 0.042
+     - 0.042
+     - 0.000
+     - 0.071
+     - 0.071
+     - 0.000
+     - 0.108
+     - 0.108
+     - 0.000
    * - xbs.vc_rep_tail
-     - 0.653
-     - 0.653
-     - -0.281
-     - 0.483
-     - 0.483
-     - -0.314
-     - 0.524
-     - 0.524
-     - -0.232
-     - 0.820
-     - 0.820
-     - -0.209
+     - 0.667
+     - 0.667
+     - 0.000
+     - 0.488
+     - 0.488
+     - -0.000
+     - 0.529
+     - 0.529
+     - -0.000
+     - 0.843
+     - 0.843
+     - -0.000
    * - xbs.vc_sense
-     - 2.745
-     - 2.745
+     - 2.851
+     - 2.851
      - -0.000
-     - 2.616
-     - 2.616
+     - 2.692
+     - 2.692
+     - -0.000
+     - 2.686
+     - 2.686
+     - -0.000
+     - 3.007
+     - 3.007
      - 0.000
-     - 2.604
-     - 2.604
-     - -0.000
-     - 2.872
-     - 2.872
-     - -0.000
    * - xbs.vc_sink
-     - 0.070
-     - 0.070
+     - 0.072
+     - 0.072
      - 0.000
-     - 0.052
-     - 0.052
+     - 0.054
+     - 0.054
+     - -0.000
+     - 0.084
+     - 0.084
+     - -0.000
+     - 0.090
+     - 0.090
      - 0.000
-     - 0.081
-     - 0.081
-     - 0.000
-     - 0.087
-     - 0.087
-     - 0.000
-   * - xbs.vc_supply
-     - 3.122
-     - 3.122
-     - 2.333
-     - 2.817
-     - 2.817
-     - 1.986
-     - 2.779
-     - 2.779
-     - 1.982
-     - 3.419
-     - 3.419
-     - 2.718
    * - xbs.vg
-     - 1.063
-     - 1.063
+     - 1.062
+     - 1.062
      - 0.000
-     - 1.122
-     - 1.122
+     - 1.121
+     - 1.121
      - 0.000
-     - 1.140
-     - 1.140
+     - 1.137
+     - 1.137
      - 0.000
-     - 1.004
-     - 1.004
+     - 1.003
+     - 1.003
      - 0.000
    * - xbs.vg_ref
-     - 1.063
-     - 1.063
+     - 1.062
+     - 1.062
      - 0.000
-     - 1.122
-     - 1.122
+     - 1.121
+     - 1.121
      - 0.000
-     - 1.140
-     - 1.140
+     - 1.137
+     - 1.137
      - 0.000
-     - 1.004
-     - 1.004
+     - 1.003
+     - 1.003
      - 0.000
    * - xbs.vg_sense
-     - 2.161
-     - 2.161
-     - -0.000
-     - 2.301
-     - 2.301
+     - 2.239
+     - 2.239
      - 0.000
-     - 2.332
-     - 2.332
+     - 2.367
+     - 2.367
+     - 0.000
+     - 2.400
+     - 2.400
      - -0.000
-     - 2.020
-     - 2.020
+     - 2.109
+     - 2.109
      - -0.000
    * - xbs.vg_sink
-     - 0.042
-     - 0.042
+     - 0.099
+     - 0.099
      - 0.000
-     - 0.036
-     - 0.036
+     - 0.084
+     - 0.084
      - 0.000
-     - 0.056
-     - 0.056
+     - 0.130
+     - 0.130
      - 0.000
-     - 0.047
-     - 0.047
-     - 0.000
-   * - xbs.vg_supply
-     - 3.165
-     - 3.165
-     - 3.303
-     - 2.843
-     - 2.843
-     - 2.779
-     - 2.804
-     - 2.804
-     - 2.765
-     - 3.478
-     - 3.478
-     - 3.727
+     - 0.108
+     - 0.108
+     - -0.000
    * - xin.center
      - 2.000
      - 2.000
@@ -347,12 +334,38 @@ Each level is the median of the last 5 ns of its hold, in volts.
      - 2.000
      - 2.000
      - 2.000
+   * - xin.core_drain
+     - 0.814
+     - 0.814
+     - -0.000
+     - 0.913
+     - 0.913
+     - 0.000
+     - 0.831
+     - 0.831
+     - 0.000
+     - 0.720
+     - 0.720
+     - 0.000
+   * - xin.core_mid
+     - 0.826
+     - 0.826
+     - 2.437
+     - 0.926
+     - 0.926
+     - 2.061
+     - 0.851
+     - 0.851
+     - 2.119
+     - 0.732
+     - 0.732
+     - 2.814
    * - xin.core_off
      - 0.000
-     - 0.000
+     - -0.000
      - 3.300
      - 0.000
-     - 0.000
+     - -0.000
      - 3.000
      - 0.000
      - 0.000
@@ -374,100 +387,126 @@ Each level is the median of the last 5 ns of its hold, in volts.
      - 3.600
      - 0.000
    * - xin.core_sense
-     - 2.067
-     - 2.067
+     - 2.134
+     - 2.134
      - 3.300
-     - 2.213
-     - 2.213
+     - 2.271
+     - 2.271
      - 3.000
-     - 2.253
-     - 2.253
+     - 2.304
+     - 2.304
+     - 2.996
+     - 1.994
+     - 1.994
+     - 3.600
+   * - xin.en_b
+     - 0.000
+     - -0.000
+     - 3.300
+     - 0.000
+     - -0.000
      - 3.000
-     - 1.917
-     - 1.917
+     - 0.000
+     - 0.000
+     - 3.000
+     - 0.000
+     - 0.000
      - 3.600
    * - xin.follow_drain
-     - 3.220
-     - 3.220
+     - 3.207
+     - 3.207
      - 0.000
-     - 2.907
-     - 2.907
+     - 2.891
+     - 2.891
      - 0.000
-     - 2.880
-     - 2.880
+     - 2.861
+     - 2.861
      - 0.000
-     - 3.528
-     - 3.528
+     - 3.518
+     - 3.518
      - 0.000
    * - xin.nor_mid
-     - 3.277
-     - 3.277
      - 3.300
-     - 1.512
-     - 1.512
+     - 3.300
+     - 3.300
      - 3.000
-     - 2.978
-     - 2.978
      - 3.000
-     - 3.574
-     - 3.574
+     - 3.000
+     - 3.000
+     - 3.000
+     - 3.000
+     - 3.600
+     - 3.600
      - 3.600
    * - xin.shift
-     - 2.690
-     - 2.690
+     - 2.950
+     - 2.950
      - 3.300
-     - 2.363
-     - 2.363
+     - 2.629
+     - 2.629
      - 3.000
-     - 2.346
-     - 2.346
+     - 2.627
+     - 2.627
      - 3.000
-     - 3.025
-     - 3.025
+     - 3.272
+     - 3.272
      - 3.600
    * - xin.sleep_cut
-     - 0.843
-     - 0.843
-     - -0.248
-     - 0.795
-     - 0.795
-     - -0.299
-     - 0.705
-     - 0.705
-     - -0.223
-     - 0.894
-     - 0.894
-     - -0.171
-   * - xin.tail
-     - 0.959
-     - 0.959
-     - 1.532
-     - 0.900
-     - 0.900
-     - 1.415
-     - 0.875
-     - 0.875
-     - 1.518
-     - 1.018
-     - 1.018
-     - 1.641
-   * - xms.bias_degen
-     - 0.596
-     - 0.596
+     - 0.871
+     - 0.871
+     - -0.000
+     - 0.817
+     - 0.817
+     - -0.000
+     - 0.756
+     - 0.756
+     - -0.000
+     - 0.927
+     - 0.927
      - 0.000
-     - 0.499
-     - 0.499
+   * - xin.sleep_on
+     - 3.300
+     - 3.300
+     - 0.000
+     - 3.000
+     - 3.000
+     - 0.000
+     - 3.000
+     - 3.000
+     - 0.000
+     - 3.600
+     - 3.600
+     - 0.000
+   * - xin.tail
+     - 0.938
+     - 0.938
+     - 1.526
+     - 0.878
+     - 0.878
+     - 1.410
+     - 0.854
+     - 0.854
+     - 1.511
+     - 0.998
+     - 0.998
+     - 1.638
+   * - xms.bias_degen
+     - 0.594
+     - 0.594
      - -0.000
-     - 0.489
-     - 0.489
+     - 0.495
+     - 0.495
      - -0.000
-     - 0.682
-     - 0.682
+     - 0.483
+     - 0.483
      - -0.000
+     - 0.681
+     - 0.681
+     - 0.000
    * - xms.bias_gate
      - 2.021
      - 2.021
-     - 2.713
+     - 2.712
      - 1.727
      - 1.727
      - 2.281
@@ -491,43 +530,43 @@ Each level is the median of the last 5 ns of its hold, in volts.
      - 0.064
      - 3.139
    * - xms.cascode
-     - 1.645
-     - 1.645
+     - 1.641
+     - 1.641
      - 0.000
-     - 1.540
-     - 1.540
+     - 1.532
+     - 1.532
      - 0.000
-     - 1.551
-     - 1.551
+     - 1.541
+     - 1.541
      - 0.000
-     - 1.738
-     - 1.738
+     - 1.736
+     - 1.736
      - 0.000
    * - xms.cascode_240
-     - 1.645
-     - 1.645
+     - 1.641
+     - 1.641
      - 0.000
-     - 1.540
-     - 1.540
+     - 1.532
+     - 1.532
      - 0.000
-     - 1.551
-     - 1.551
+     - 1.541
+     - 1.541
      - 0.000
-     - 1.738
-     - 1.738
+     - 1.736
+     - 1.736
      - 0.000
    * - xms.cascode_near
-     - 1.645
-     - 1.645
+     - 1.641
+     - 1.641
      - 0.000
-     - 1.540
-     - 1.540
+     - 1.532
+     - 1.532
      - 0.000
-     - 1.551
-     - 1.551
+     - 1.541
+     - 1.541
      - 0.000
-     - 1.738
-     - 1.738
+     - 1.736
+     - 1.736
      - 0.000
    * - xms.cascode_ref
      - 1.648
@@ -543,41 +582,41 @@ Each level is the median of the last 5 ns of its hold, in volts.
      - 1.740
      - 3.600
    * - xms.cascode_sense
-     - 2.644
-     - 2.644
+     - 2.686
+     - 2.686
      - 0.001
-     - 2.617
-     - 2.617
+     - 2.645
+     - 2.645
      - 0.000
-     - 2.588
-     - 2.588
+     - 2.612
+     - 2.612
      - 0.001
-     - 2.656
-     - 2.656
+     - 2.706
+     - 2.707
      - 0.001
    * - xms.cascode_sink
-     - 0.016
-     - 0.016
-     - -0.099
-     - 0.013
-     - 0.013
-     - -0.113
-     - 0.022
-     - 0.022
-     - -0.111
      - 0.018
      - 0.018
-     - -0.094
+     - 0.000
+     - 0.015
+     - 0.015
+     - 0.000
+     - 0.024
+     - 0.024
+     - -0.000
+     - 0.020
+     - 0.020
+     - -0.000
    * - xms.diode_degen
      - 0.598
      - 0.598
      - 2.423
      - 0.506
      - 0.506
-     - 2.053
+     - 2.052
      - 0.526
      - 0.526
-     - 2.138
+     - 2.137
      - 0.691
      - 0.691
      - 2.794
@@ -587,42 +626,42 @@ Each level is the median of the last 5 ns of its hold, in volts.
      - 2.423
      - 0.055
      - 0.055
-     - 2.053
+     - 2.052
      - 0.087
      - 0.087
-     - 2.138
+     - 2.137
      - 0.109
      - 0.109
      - 2.794
    * - xms.drain_80
-     - 0.566
-     - 0.566
+     - 0.563
+     - 0.562
      - -0.000
-     - 0.438
-     - 0.437
+     - 0.431
+     - 0.430
      - -0.000
-     - 0.406
-     - 0.405
+     - 0.396
+     - 0.395
      - -0.000
-     - 0.692
-     - 0.692
+     - 0.690
+     - 0.689
      - 0.000
    * - xms.drain_240
-     - 0.566
-     - 0.566
+     - 0.563
+     - 0.562
      - -0.000
-     - 0.438
-     - 0.437
+     - 0.431
+     - 0.430
      - -0.000
-     - 0.406
-     - 0.405
+     - 0.396
+     - 0.395
      - -0.000
-     - 0.692
-     - 0.692
-     - -0.000
+     - 0.690
+     - 0.689
+     - 0.000
    * - xms.en_b
      - 0.000
-     - -0.000
+     - 0.000
      - 3.300
      - 0.000
      - 0.000
@@ -645,45 +684,45 @@ Each level is the median of the last 5 ns of its hold, in volts.
      - 0.000
      - 3.600
      - 3.600
-     - 0.000
-   * - xms.gate
-     - 1.062
-     - 1.062
-     - 0.000
-     - 1.117
-     - 1.117
      - -0.000
-     - 1.130
-     - 1.130
-     - 0.000
-     - 1.004
-     - 1.004
+   * - xms.gate
+     - 1.064
+     - 1.064
+     - -0.000
+     - 1.119
+     - 1.119
+     - -0.000
+     - 1.136
+     - 1.136
+     - -0.000
+     - 1.006
+     - 1.006
      - 0.000
    * - xms.gate_240
-     - 1.062
-     - 1.062
+     - 1.064
+     - 1.064
      - 0.000
-     - 1.117
-     - 1.117
+     - 1.119
+     - 1.119
      - -0.000
-     - 1.130
-     - 1.130
-     - 0.000
-     - 1.004
-     - 1.004
+     - 1.136
+     - 1.136
+     - -0.000
+     - 1.006
+     - 1.006
      - 0.000
    * - xms.gate_near
-     - 1.062
-     - 1.062
+     - 1.064
+     - 1.064
      - -0.000
-     - 1.117
-     - 1.117
+     - 1.119
+     - 1.119
      - -0.000
-     - 1.130
-     - 1.130
+     - 1.136
+     - 1.136
      - 0.000
-     - 1.004
-     - 1.004
+     - 1.006
+     - 1.006
      - 0.000
    * - xms.load_gate
      - 1.618
@@ -712,31 +751,31 @@ Each level is the median of the last 5 ns of its hold, in volts.
      - 0.217
      - 3.600
    * - xms.mirror_sense
-     - 2.003
-     - 2.003
+     - 2.046
+     - 2.046
      - 0.000
-     - 2.154
-     - 2.154
+     - 2.186
+     - 2.186
      - 0.000
-     - 2.118
-     - 2.118
+     - 2.155
+     - 2.155
      - 0.000
-     - 1.852
-     - 1.852
-     - 0.000
+     - 1.903
+     - 1.903
+     - -0.000
    * - xms.mirror_sink
-     - 0.015
-     - 0.015
-     - 0.042
-     - 0.013
-     - 0.013
-     - 0.023
-     - 0.021
-     - 0.021
-     - 0.113
      - 0.017
      - 0.017
-     - 0.066
+     - 0.000
+     - 0.015
+     - 0.015
+     - 0.000
+     - 0.024
+     - 0.024
+     - -0.000
+     - 0.019
+     - 0.019
+     - -0.000
    * - xms.nand_mid
      - 0.000
      - 0.000
@@ -745,23 +784,23 @@ Each level is the median of the last 5 ns of its hold, in volts.
      - -0.000
      - 2.047
      - 0.000
-     - -0.000
+     - 0.000
      - 2.140
      - 0.000
-     - -0.000
+     - 0.000
      - 2.780
    * - xms.push_sense
-     - 2.277
-     - 2.277
+     - 2.269
+     - 2.269
      - 3.300
-     - 1.872
-     - 1.872
+     - 1.864
+     - 1.864
      - 3.000
-     - 1.919
-     - 1.919
+     - 1.910
+     - 1.910
      - 3.000
-     - 2.686
-     - 2.686
+     - 2.678
+     - 2.678
      - 3.600
    * - xms.range_b
      - 0.000
@@ -774,86 +813,112 @@ Each level is the median of the last 5 ns of its hold, in volts.
      - 0.000
      - 3.000
      - 0.000
-     - -0.000
+     - 0.000
      - 3.600
    * - xms.range_high
      - 3.300
      - 3.300
-     - 0.000
-     - 3.000
-     - 3.000
      - -0.000
+     - 3.000
+     - 3.000
+     - 0.000
      - 3.000
      - 3.000
      - -0.000
      - 3.600
      - 3.600
-     - 0.000
+     - -0.000
    * - xms.ref_drain
-     - 0.579
-     - 0.579
+     - 0.521
+     - 0.521
      - 0.000
-     - 0.471
-     - 0.471
+     - 0.417
+     - 0.417
      - 0.000
-     - 0.466
-     - 0.466
+     - 0.413
+     - 0.413
      - 0.000
-     - 0.698
-     - 0.698
+     - 0.634
+     - 0.634
      - 0.000
-   * - xpd.gn
-     - 3.251
-     - 2.120
+   * - xpd.en_b
+     - 0.000
+     - -0.000
      - 3.300
-     - 2.999
-     - 1.749
+     - 0.000
+     - -0.000
      - 3.000
-     - 2.914
-     - 1.806
+     - 0.000
+     - 0.000
      - 3.000
-     - 3.418
-     - 2.518
+     - 0.000
+     - 0.000
+     - 3.600
+   * - xpd.gn
+     - 3.273
+     - 2.103
+     - 3.300
+     - 3.000
+     - 1.727
+     - 3.000
+     - 2.931
+     - 1.773
+     - 3.000
+     - 3.453
+     - 2.506
      - 3.600
    * - xpd.gp
-     - 2.120
-     - 3.251
+     - 2.103
+     - 3.273
      - 3.300
-     - 1.749
-     - 2.999
+     - 1.727
      - 3.000
-     - 1.806
-     - 2.914
      - 3.000
-     - 2.518
-     - 3.418
+     - 1.773
+     - 2.931
+     - 3.000
+     - 2.506
+     - 3.453
      - 3.600
    * - xpd.sleep_cut
-     - 0.833
-     - 0.833
-     - -0.258
-     - 0.590
-     - 0.590
-     - -0.314
-     - 0.411
-     - 0.411
-     - -0.231
-     - 1.103
-     - 1.103
-     - -0.174
+     - 1.073
+     - 1.073
+     - -0.000
+     - 0.812
+     - 0.812
+     - -0.000
+     - 0.649
+     - 0.649
+     - -0.000
+     - 1.358
+     - 1.358
+     - 0.000
+   * - xpd.sleep_on
+     - 3.300
+     - 3.300
+     - 0.000
+     - 3.000
+     - 3.000
+     - 0.000
+     - 3.000
+     - 3.000
+     - 0.000
+     - 3.600
+     - 3.600
+     - 0.000
    * - xpd.tail
-     - 0.985
-     - 0.985
-     - 2.490
-     - 0.703
-     - 0.703
-     - 2.104
-     - 0.579
-     - 0.579
-     - 2.204
-     - 1.294
-     - 1.294
-     - 2.867
+     - 1.136
+     - 1.136
+     - 2.475
+     - 0.860
+     - 0.860
+     - 2.090
+     - 0.719
+     - 0.719
+     - 2.186
+     - 1.436
+     - 1.436
+     - 2.859
    * - inp
      - 1.800
      - 2.200
@@ -882,75 +947,75 @@ Each level is the median of the last 5 ns of its hold, in volts.
      - 1.809
    * - outp
      - 3.100
-     - 2.304
+     - 2.298
      - 3.300
-     - 2.801
-     - 2.011
-     - 3.000
      - 2.802
-     - 2.026
+     - 2.004
      - 3.000
-     - 3.389
-     - 2.614
+     - 2.804
+     - 2.016
+     - 3.000
+     - 3.394
+     - 2.603
      - 3.600
    * - outn
-     - 2.504
+     - 2.497
      - 3.300
      - 3.300
-     - 2.209
+     - 2.202
      - 3.000
      - 3.000
-     - 2.222
-     - 2.999
+     - 2.210
      - 3.000
-     - 2.811
-     - 3.587
+     - 3.000
+     - 2.801
+     - 3.592
      - 3.600
    * - iref_mod
      - 2.737
      - 2.737
      - 3.300
-     - 2.570
-     - 2.570
+     - 2.571
+     - 2.571
      - 3.000
-     - 2.501
-     - 2.501
+     - 2.503
+     - 2.503
      - 3.000
-     - 2.893
-     - 2.893
+     - 2.894
+     - 2.894
      - 3.600
    * - iref_bias
-     - 2.161
-     - 2.161
+     - 2.239
+     - 2.239
      - 3.300
-     - 2.301
-     - 2.301
+     - 2.367
+     - 2.367
      - 3.000
-     - 2.332
-     - 2.332
+     - 2.400
+     - 2.400
      - 3.000
-     - 2.020
-     - 2.020
+     - 2.109
+     - 2.109
      - 3.600
    * - iref_core
-     - 2.355
-     - 2.355
+     - 2.406
+     - 2.406
      - 3.300
-     - 2.452
-     - 2.452
+     - 2.501
+     - 2.501
      - 3.000
-     - 2.543
-     - 2.543
+     - 2.585
+     - 2.585
      - 3.000
-     - 2.272
-     - 2.272
+     - 2.321
+     - 2.321
      - 3.600
 
 Tail currents
 -------------
 
 Each tail current is the summed drain current of the devices whose drains are on that tail, in mA, over the same holds.
-The devices are: input stage tail (xin.xmsw), pre-driver tail (xpd.xmsw), modulation source output (xms.xmc80 + xms.xmc240), bias source output (xbs.xmout_casc).
+The devices are: input stage tail (xin.xmsw), pre-driver tail (xpd.xmsw), modulation source, 80-unit output (xms.xmc80), modulation source, 240-unit output (xms.xmc240), bias source output (xbs.xmout_casc).
 
 .. list-table::
    :header-rows: 1
@@ -969,56 +1034,69 @@ The devices are: input stage tail (xin.xmsw), pre-driver tail (xpd.xmsw), modula
      - ff_hot high
      - ff_hot asleep
    * - input stage tail
-     - 4.362
-     - 4.362
+     - 5.039
+     - 5.039
      - 0.000
-     - 4.188
-     - 4.188
+     - 4.914
+     - 4.914
      - 0.000
-     - 4.246
-     - 4.246
+     - 4.921
+     - 4.921
      - 0.000
-     - 4.508
-     - 4.508
+     - 5.162
+     - 5.162
      - 0.000
    * - pre-driver tail
-     - 11.326
-     - 11.326
+     - 12.402
+     - 12.402
      - 0.000
-     - 10.517
-     - 10.517
+     - 11.785
+     - 11.784
      - 0.000
-     - 10.231
-     - 10.231
+     - 11.598
+     - 11.598
      - 0.000
-     - 12.021
-     - 12.021
+     - 12.983
+     - 12.983
      - 0.000
-   * - modulation source output
-     - 31.853
-     - 31.852
+   * - modulation source, 80-unit output
+     - 8.029
+     - 8.029
      - 0.000
-     - 31.632
-     - 31.630
+     - 7.985
+     - 7.984
      - 0.000
-     - 31.160
-     - 31.154
+     - 7.904
+     - 7.902
      - 0.000
-     - 31.957
-     - 31.956
+     - 8.044
+     - 8.044
+     - 0.000
+   * - modulation source, 240-unit output
+     - 24.088
+     - 24.086
+     - 0.000
+     - 23.954
+     - 23.952
+     - 0.000
+     - 23.712
+     - 23.706
+     - 0.000
+     - 24.131
+     - 24.131
      - 0.000
    * - bias source output
-     - 8.005
-     - 7.992
+     - 7.993
+     - 7.980
      - 0.000
-     - 7.951
-     - 7.922
+     - 7.927
+     - 7.898
      - 0.000
-     - 7.897
-     - 7.849
+     - 7.822
+     - 7.774
      - 0.000
-     - 8.033
-     - 8.025
+     - 8.024
+     - 8.017
      - 0.000
 
 Device voltages
@@ -1027,6 +1105,7 @@ Device voltages
 Each MOS device's largest gate voltage (the larger of its gate-source and gate-drain voltage) and largest drain-source voltage at ff_hot, with the supply at 3.60 V, in volts.
 Awake runs from the start to the enables' 50% fall, and asleep from there to the end of the run, so the data step and the fall of the enables are included.
 A device is flagged when either voltage is above the supply by more than 10 mV, or above 3.3 V on an NMOS shorter than 0.6 um or a PMOS shorter than 0.5 um.
+The flag says 'at an edge only' where every hold's median stays within the supply, so the excess comes from the data step or an enable edge.
 
 .. list-table::
    :header-rows: 1
@@ -1042,615 +1121,767 @@ A device is flagged when either voltage is above the supply by more than 10 mV, 
    * - xin.xm1
      - NMOS
      - 0.45
-     - 1.377
-     - 1.965
-     - 1.409
-     - 2.113
+     - 1.380
+     - 2.204
+     - 1.414
+     - 2.173
      - 
    * - xin.xm2
      - NMOS
      - 0.45
-     - 1.172
-     - 2.002
-     - 1.796
-     - 2.124
+     - 1.389
+     - 2.201
+     - 1.831
+     - 2.292
      - 
    * - xin.xmtail
      - NMOS
      - 0.5
-     - 0.940
-     - 0.898
-     - 0.822
-     - 0.238
+     - 0.969
+     - 0.930
+     - 0.972
+     - 0.932
      - 
    * - xin.xmsw
      - NMOS
      - 0.6
-     - 2.734
-     - 0.340
-     - 1.644
-     - 1.814
+     - 2.679
+     - 0.072
+     - 2.689
+     - 1.641
      - 
+   * - xin.xmtail_clamp
+     - NMOS
+     - 0.6
+     - 1.002
+     - 0.930
+     - 3.611
+     - 0.932
+     - above the supply at an edge only
+   * - xin.xmen_n
+     - NMOS
+     - 0.6
+     - 3.607
+     - 0.075
+     - 3.600
+     - 3.600
+     - 
+   * - xin.xmen_p
+     - PMOS
+     - 0.5
+     - 3.607
+     - 3.675
+     - 3.600
+     - 3.631
+     - above the supply at an edge only
+   * - xin.xmsw_n
+     - NMOS
+     - 0.6
+     - 3.675
+     - 3.607
+     - 3.633
+     - 3.617
+     - above the supply at an edge only
+   * - xin.xmsw_p
+     - PMOS
+     - 0.5
+     - 3.675
+     - 0.026
+     - 3.633
+     - 3.600
+     - above the supply at an edge only
    * - xin.xmnor1
      - NMOS
      - 0.6
-     - 3.600
-     - 0.090
+     - 3.601
+     - 0.031
      - 3.600
      - 3.600
      - 
    * - xin.xmnor2
      - NMOS
      - 0.6
-     - 3.600
-     - 0.090
+     - 3.601
+     - 0.031
      - 3.600
      - 3.600
      - 
    * - xin.xmnor3
      - PMOS
      - 0.5
-     - 1.783
-     - 0.917
+     - 1.671
+     - 0.287
      - 3.600
-     - 1.016
+     - 0.554
      - 
    * - xin.xmnor4
      - PMOS
      - 0.5
+     - 3.601
+     - 3.601
      - 3.600
-     - 3.575
-     - 3.600
-     - 2.871
+     - 3.244
      - 
+   * - xin.xmnor_keep
+     - PMOS
+     - 0.5
+     - 3.631
+     - 0.287
+     - 3.633
+     - 0.554
+     - above the supply at an edge only
    * - xin.xminv1
      - NMOS
      - 0.6
-     - 3.678
-     - 3.600
-     - 3.744
-     - 3.648
-     - above the supply
+     - 3.629
+     - 3.602
+     - 3.632
+     - 3.617
+     - above the supply at an edge only
    * - xin.xminv2
      - PMOS
      - 0.5
-     - 3.690
-     - 0.011
-     - 3.752
+     - 3.631
+     - 0.002
+     - 3.633
      - 3.600
-     - above the supply
+     - above the supply at an edge only
    * - xin.xmpin
      - PMOS
      - 0.5
-     - 2.352
-     - 0.355
-     - 2.405
-     - 1.340
+     - 2.349
+     - 0.328
+     - 2.351
+     - 1.996
      - 
    * - xin.xmpreset
      - PMOS
      - 0.5
-     - 1.683
-     - 1.690
+     - 1.609
+     - 1.607
      - 3.600
-     - 1.696
+     - 2.103
+     - 
+   * - xin.xmcore_level
+     - NMOS
+     - 0.45
+     - 1.262
+     - 1.262
+     - 1.496
+     - 1.496
+     - 
+   * - xin.xmcore_casc
+     - NMOS
+     - 0.6
+     - 2.881
+     - 0.013
+     - 2.886
+     - 2.819
      - 
    * - xin.xmcore
      - NMOS
      - 0.5
-     - 1.052
-     - 1.918
+     - 0.969
+     - 0.723
+     - 0.972
+     - 0.733
+     - 
+   * - xin.xmcore_clamp
+     - NMOS
+     - 0.6
+     - 0.749
+     - 0.723
      - 3.600
-     - 3.600
-     - above 3.3 V at L under 0.6 um
+     - 0.733
+     - 
    * - xin.xmfollow
      - NMOS
-     - 0.45
-     - 1.611
-     - 2.632
+     - 0.6
+     - 1.524
+     - 2.553
      - 3.600
-     - 2.700
-     - above 3.3 V at L under 0.6 um
+     - 2.659
+     - 
    * - xin.xmfsw
      - PMOS
      - 0.5
-     - 3.690
-     - 0.110
-     - 3.752
+     - 3.631
+     - 0.087
+     - 3.633
      - 3.600
-     - above the supply
+     - above the supply at an edge only
    * - xin.xmfbias
      - NMOS
      - 0.5
-     - 0.940
-     - 0.940
-     - 0.822
-     - 0.822
+     - 0.969
+     - 0.969
+     - 0.972
+     - 0.972
      - 
    * - xin.xmoff
      - NMOS
      - 0.6
-     - 0.950
-     - 0.940
+     - 0.998
+     - 0.969
      - 3.600
-     - 0.822
+     - 0.972
      - 
    * - xpd.xm1
      - NMOS
      - 0.45
-     - 1.763
-     - 2.124
-     - 1.709
-     - 1.500
+     - 1.766
+     - 2.017
+     - 1.855
+     - 1.243
      - 
    * - xpd.xm2
      - NMOS
      - 0.45
-     - 1.674
-     - 2.525
-     - 1.734
-     - 2.549
+     - 1.755
+     - 2.018
+     - 1.506
+     - 2.417
      - 
+   * - xpd.xmen_n
+     - NMOS
+     - 0.6
+     - 3.611
+     - 0.075
+     - 3.600
+     - 3.600
+     - above the supply at an edge only
+   * - xpd.xmen_p
+     - PMOS
+     - 0.5
+     - 3.611
+     - 3.675
+     - 3.600
+     - 3.628
+     - above the supply at an edge only
+   * - xpd.xmsw_n
+     - NMOS
+     - 0.6
+     - 3.675
+     - 3.608
+     - 3.632
+     - 3.622
+     - above the supply at an edge only
+   * - xpd.xmsw_p
+     - PMOS
+     - 0.5
+     - 3.675
+     - 0.048
+     - 3.632
+     - 3.600
+     - above the supply at an edge only
    * - xpd.xmsw
      - NMOS
      - 0.6
-     - 2.540
-     - 0.262
-     - 2.869
-     - 3.041
+     - 2.253
+     - 0.078
+     - 2.862
+     - 2.862
      - 
    * - xpd.xmtail
      - NMOS
      - 0.5
-     - 0.940
-     - 1.109
-     - 0.822
-     - 0.352
+     - 0.969
+     - 1.363
+     - 0.972
+     - 1.367
      - 
+   * - xpd.xmtail_clamp
+     - NMOS
+     - 0.6
+     - 1.434
+     - 1.363
+     - 3.613
+     - 1.367
+     - above the supply at an edge only
    * - xpd.xpp
      - PMOS
      - 0.4
-     - 1.082
-     - 1.082
-     - 0.212
-     - 0.231
+     - 1.094
+     - 1.094
+     - 0.163
+     - 0.171
      - 
    * - xpd.xpn
      - PMOS
      - 0.4
-     - 1.123
-     - 1.259
-     - 1.140
-     - 1.280
+     - 1.096
+     - 1.271
+     - 1.225
+     - 1.256
      - 
-   * - xos.xmp
+   * - xos.xmp80
      - NMOS
      - 0.45
-     - 1.767
-     - 1.771
-     - 1.805
-     - 1.011
+     - 1.773
+     - 1.754
+     - 1.772
+     - 0.927
      - 
-   * - xos.xmn
+   * - xos.xmn80
      - NMOS
      - 0.45
-     - 1.752
-     - 2.078
-     - 1.388
-     - 1.981
+     - 1.754
+     - 2.053
+     - 1.256
+     - 1.928
+     - 
+   * - xos.xmp240
+     - NMOS
+     - 0.45
+     - 1.773
+     - 1.747
+     - 1.796
+     - 1.139
+     - 
+   * - xos.xmn240
+     - NMOS
+     - 0.45
+     - 1.754
+     - 2.057
+     - 1.256
+     - 1.952
      - 
    * - xms.xmen_n
      - NMOS
      - 0.6
-     - 3.601
-     - 0.097
+     - 3.603
+     - 0.080
      - 3.600
      - 3.600
      - 
    * - xms.xmen_p
      - PMOS
      - 0.5
-     - 3.601
-     - 3.697
+     - 3.603
+     - 3.680
      - 3.600
-     - 3.652
-     - above the supply
+     - 3.637
+     - above the supply at an edge only
    * - xms.xmon_n
      - NMOS
      - 0.6
-     - 3.689
+     - 3.674
      - 3.600
-     - 3.651
-     - 3.679
-     - above the supply
+     - 3.637
+     - 3.663
+     - above the supply at an edge only
    * - xms.xmon_p
      - PMOS
      - 0.5
-     - 3.697
-     - 0.009
-     - 3.652
+     - 3.680
+     - 0.006
+     - 3.637
      - 3.603
-     - above the supply
+     - above the supply at an edge only
    * - xms.xmrb_n1
      - NMOS
      - 0.6
-     - 3.620
-     - 0.010
-     - 3.660
-     - 0.926
-     - above the supply
+     - 3.621
+     - 0.011
+     - 3.661
+     - 0.931
+     - above the supply at an edge only
    * - xms.xmrb_n2
      - NMOS
      - 0.6
      - 3.610
      - 0.010
-     - 3.679
+     - 3.663
      - 2.782
-     - above the supply
+     - above the supply at an edge only
    * - xms.xmrb_p1
      - PMOS
      - 0.5
-     - 3.620
-     - 3.620
-     - 3.656
-     - 3.656
-     - above the supply
+     - 3.621
+     - 3.621
+     - 3.661
+     - 3.661
+     - above the supply at an edge only
    * - xms.xmrb_p2
      - PMOS
      - 0.5
-     - 3.620
-     - 3.620
-     - 3.655
-     - 3.656
-     - above the supply
+     - 3.621
+     - 3.621
+     - 3.660
+     - 3.661
+     - above the supply at an edge only
    * - xms.xmhi_n
      - NMOS
      - 0.6
      - 3.607
-     - 3.610
-     - 3.605
-     - 3.632
-     - above the supply
+     - 3.611
+     - 3.608
+     - 3.602
+     - above the supply at an edge only
    * - xms.xmhi_p
      - PMOS
      - 0.5
-     - 3.620
-     - 0.022
-     - 3.656
-     - 3.607
-     - above the supply
+     - 3.621
+     - 0.023
+     - 3.661
+     - 3.608
+     - above the supply at an edge only
    * - xms.xmlp
      - PMOS
      - 1
      - 1.769
      - 1.769
-     - 1.812
-     - 1.812
+     - 1.806
+     - 1.806
      - 
    * - xms.xmlcut
      - NMOS
      - 0.6
      - 3.600
-     - 0.218
-     - 3.679
+     - 0.217
+     - 3.663
      - 3.600
-     - above the supply
+     - above the supply at an edge only
    * - xms.xmlup
      - PMOS
      - 0.5
      - 1.769
      - 1.769
      - 3.603
-     - 1.812
+     - 1.806
      - 
    * - xms.xmpass
      - PMOS
      - 0.5
      - 1.062
-     - 1.045
-     - 3.602
+     - 0.993
+     - 3.601
      - 3.600
      - 
    * - xms.xmpre
      - NMOS
      - 0.6
-     - 1.947
-     - 1.853
-     - 3.602
-     - 1.881
+     - 1.981
+     - 1.905
+     - 3.601
+     - 1.923
      - 
    * - xms.xmrc
      - NMOS
-     - 0.5
-     - 1.043
-     - 1.157
+     - 0.6
+     - 1.108
+     - 1.273
      - 3.600
-     - 1.190
-     - above 3.3 V at L under 0.6 um
+     - 1.293
+     - 
    * - xms.xmref
      - NMOS
      - 1
-     - 1.006
-     - 0.701
-     - 1.021
-     - 0.702
+     - 1.008
+     - 0.638
+     - 1.012
+     - 0.648
      - 
    * - xms.xmfol
      - NMOS
-     - 0.5
-     - 0.849
-     - 1.686
+     - 0.6
+     - 0.899
+     - 1.676
      - 3.600
      - 3.600
-     - above 3.3 V at L under 0.6 um
+     - 
    * - xms.xmfload
      - PMOS
      - 1
      - 1.769
-     - 0.922
-     - 1.812
-     - 0.926
+     - 0.930
+     - 1.806
+     - 0.942
      - 
    * - xms.xmpup
      - PMOS
      - 0.5
-     - 0.922
-     - 0.922
+     - 0.930
+     - 0.930
      - 3.603
-     - 0.926
+     - 0.942
      - 
    * - xms.xmpush
      - PMOS
      - 0.5
-     - 1.686
-     - 2.600
+     - 1.676
+     - 2.598
      - 3.600
      - 3.600
      - 
    * - xms.xmfsink
      - NMOS
      - 0.5
-     - 0.924
-     - 0.995
-     - 0.931
-     - 1.014
+     - 0.950
+     - 0.989
+     - 0.976
+     - 0.990
      - 
    * - xms.xmfcut
      - NMOS
      - 0.6
      - 3.600
-     - 0.017
-     - 3.679
-     - 0.197
-     - above the supply
+     - 0.019
+     - 3.663
+     - 0.096
+     - above the supply at an edge only
+   * - xms.xmfclamp
+     - NMOS
+     - 0.6
+     - 0.099
+     - 0.019
+     - 3.600
+     - 0.096
+     - 
    * - xms.xmgoff
      - NMOS
      - 0.6
-     - 1.100
-     - 1.006
+     - 1.086
+     - 1.007
      - 3.600
-     - 1.009
+     - 1.007
      - 
    * - xms.xmg240off
      - NMOS
      - 0.6
-     - 1.100
-     - 1.005
+     - 1.086
+     - 1.007
      - 3.600
-     - 1.010
+     - 1.006
      - 
    * - xms.xmbcut
      - NMOS
      - 0.6
      - 3.600
      - 0.064
-     - 3.679
+     - 3.663
      - 3.146
-     - above the supply
+     - above the supply at an edge only
    * - xms.xmbp
      - PMOS
      - 1
      - 1.297
      - 1.297
-     - 1.331
-     - 1.331
+     - 1.321
+     - 1.321
      - 
    * - xms.xmd
      - NMOS
      - 0.5
      - 1.049
      - 1.049
-     - 1.050
-     - 1.050
+     - 1.049
+     - 1.049
      - 
    * - xms.xmdcut
      - NMOS
      - 0.6
      - 3.600
      - 0.110
-     - 3.679
+     - 3.663
      - 2.797
-     - above the supply
+     - above the supply at an edge only
    * - xms.xmbo
      - PMOS
      - 1
      - 1.297
-     - 0.979
-     - 3.146
+     - 0.934
+     - 3.145
      - 3.599
      - 
    * - xms.xmcr
      - NMOS
      - 0.5
-     - 1.061
-     - 1.994
-     - 1.079
-     - 1.981
+     - 1.058
+     - 2.041
+     - 1.057
+     - 2.028
      - 
    * - xms.xmcpre
      - NMOS
      - 0.6
-     - 2.748
-     - 2.680
+     - 2.786
+     - 2.725
      - 3.600
-     - 2.691
+     - 2.712
      - 
    * - xms.xmcfol
      - NMOS
-     - 0.5
-     - 0.979
-     - 1.925
+     - 0.6
+     - 0.995
+     - 1.927
      - 3.599
      - 3.600
-     - above 3.3 V at L under 0.6 um
+     - 
    * - xms.xmcsink
      - NMOS
      - 0.5
-     - 0.922
-     - 1.733
-     - 1.032
-     - 1.799
+     - 0.949
+     - 1.726
+     - 0.974
+     - 1.718
      - 
    * - xms.xmccut
      - NMOS
      - 0.6
      - 3.600
-     - 0.018
-     - 3.679
-     - 0.195
-     - above the supply
+     - 0.020
+     - 3.663
+     - 0.097
+     - above the supply at an edge only
+   * - xms.xmcclamp
+     - NMOS
+     - 0.6
+     - 0.100
+     - 0.020
+     - 3.600
+     - 0.097
+     - 
    * - xms.xmcoff
      - NMOS
      - 0.6
-     - 1.826
-     - 1.750
+     - 1.815
+     - 1.746
      - 3.600
-     - 1.805
+     - 1.741
      - 
    * - xms.xmrs_n
      - NMOS
      - 0.6
-     - 1.941
-     - 0.016
-     - 2.612
-     - 0.995
+     - 1.944
+     - 0.019
+     - 2.659
+     - 0.862
      - 
    * - xms.xmrs_p
      - PMOS
      - 0.5
-     - 1.750
-     - 0.016
+     - 1.745
+     - 0.019
      - 3.600
-     - 0.995
+     - 0.862
      - 
    * - xms.xmroff
      - NMOS
      - 0.6
-     - 1.750
-     - 1.750
-     - 3.600
-     - 1.860
+     - 1.745
+     - 1.745
+     - 3.601
+     - 1.738
      - 
    * - xms.xmo80
      - NMOS
      - 1
-     - 1.006
-     - 0.701
-     - 1.009
-     - 0.743
+     - 1.007
+     - 0.696
+     - 1.007
+     - 0.694
      - 
    * - xms.xmc80
      - NMOS
      - 0.5
-     - 1.050
-     - 0.974
-     - 2.849
-     - 2.849
+     - 1.049
+     - 1.009
+     - 2.853
+     - 2.853
      - 
    * - xms.xmo240
      - NMOS
      - 1
-     - 1.005
-     - 0.700
-     - 1.010
-     - 0.796
+     - 1.007
+     - 0.696
+     - 1.006
+     - 0.692
      - 
    * - xms.xmc240
      - NMOS
      - 0.5
-     - 1.050
-     - 0.974
-     - 2.849
-     - 2.868
+     - 1.049
+     - 1.009
+     - 2.855
+     - 2.855
      - 
    * - xms.xmd80
      - NMOS
      - 0.6
-     - 0.781
-     - 0.701
-     - 3.697
-     - 0.743
-     - above the supply
+     - 0.769
+     - 0.696
+     - 3.648
+     - 0.694
+     - above the supply at an edge only
    * - xms.xmd240
      - NMOS
      - 0.6
-     - 0.781
-     - 0.700
-     - 3.739
-     - 0.796
-     - above the supply
+     - 0.769
+     - 0.696
+     - 3.645
+     - 0.692
+     - above the supply at an edge only
    * - xbs.xmen_n
      - NMOS
      - 0.6
-     - 3.612
-     - 0.035
+     - 3.606
+     - 0.074
      - 3.600
      - 3.600
-     - above the supply
+     - 
    * - xbs.xmen_p
      - PMOS
      - 0.5
-     - 3.612
-     - 3.635
+     - 3.606
+     - 3.674
      - 3.600
-     - 3.624
-     - above the supply
+     - 3.635
+     - above the supply at an edge only
    * - xbs.xmref
      - NMOS
      - 1
-     - 1.006
-     - 0.753
-     - 2.774
-     - 2.774
+     - 1.005
+     - 0.781
+     - 2.775
+     - 2.775
      - 
    * - xbs.xmref_casc
      - NMOS
      - 0.6
-     - 1.044
-     - 1.285
-     - 1.558
-     - 1.252
+     - 1.048
+     - 1.344
+     - 1.343
+     - 1.302
      - 
    * - xbs.xmout
      - NMOS
      - 1
      - 1.007
-     - 0.767
-     - 1.026
-     - 0.845
+     - 0.795
+     - 1.009
+     - 0.768
      - 
    * - xbs.xmout_casc
      - NMOS
      - 0.6
-     - 1.617
-     - 2.636
+     - 1.601
+     - 2.623
      - 3.600
-     - 3.733
-     - above the supply
+     - 3.627
+     - above the supply at an edge only
+   * - xbs.xmout_clamp
+     - NMOS
+     - 0.6
+     - 0.832
+     - 0.795
+     - 3.625
+     - 0.768
+     - above the supply at an edge only
    * - xbs.xmvg_pass
      - PMOS
      - 0.5
-     - 2.049
+     - 2.174
      - 0.019
      - 3.600
      - 3.600
@@ -1658,160 +1889,160 @@ A device is flagged when either voltage is above the supply by more than 10 mV, 
    * - xbs.xmvg_sense_off
      - NMOS
      - 0.6
-     - 2.030
-     - 2.024
+     - 2.156
+     - 2.113
      - 3.600
-     - 2.251
+     - 2.346
      - 
-   * - xbs.xmvg_supply
-     - PMOS
-     - 0.5
-     - 3.635
-     - 0.130
-     - 3.624
-     - 0.138
-     - above the supply
    * - xbs.xmvg_follow
      - NMOS
-     - 0.5
-     - 1.475
-     - 2.498
-     - 3.742
-     - 3.735
-     - above the supply, above 3.3 V at L under 0.6 um
+     - 0.6
+     - 1.519
+     - 2.629
+     - 3.605
+     - 3.600
+     - 
    * - xbs.xmvg_sink
      - NMOS
      - 0.5
-     - 0.963
-     - 1.062
-     - 0.990
-     - 1.219
+     - 0.958
+     - 0.977
+     - 0.945
+     - 0.950
      - 
    * - xbs.xmvg_cut
      - NMOS
      - 0.6
      - 3.600
-     - 0.090
-     - 1.316
-     - 1.265
+     - 0.109
+     - 1.146
+     - 1.146
+     - 
+   * - xbs.xmvg_clamp
+     - NMOS
+     - 0.6
+     - 0.114
+     - 0.109
+     - 3.600
+     - 1.146
      - 
    * - xbs.xmvg_ref_off
      - NMOS
      - 0.6
-     - 1.012
-     - 1.006
+     - 1.045
+     - 1.005
      - 3.600
-     - 1.274
+     - 1.247
      - 
    * - xbs.xmvg_off
      - NMOS
      - 0.6
-     - 1.039
+     - 1.077
      - 1.007
      - 3.600
-     - 1.026
+     - 1.009
      - 
    * - xbs.xmbias_p
      - PMOS
      - 1
-     - 1.161
-     - 1.161
-     - 1.160
-     - 1.160
+     - 1.151
+     - 1.151
+     - 1.149
+     - 1.149
      - 
    * - xbs.xmvc_ref_up
      - PMOS
      - 0.5
-     - 1.808
-     - 1.827
+     - 1.776
+     - 1.795
      - 3.600
-     - 1.794
+     - 1.752
      - 
    * - xbs.xmvc_ref
      - NMOS
      - 1
      - 0.967
      - 0.967
-     - 1.115
-     - 1.115
+     - 1.133
+     - 1.133
      - 
    * - xbs.xmvc_ref_cut
      - NMOS
      - 0.6
      - 3.600
-     - 0.086
-     - 2.712
-     - 2.712
+     - 0.110
+     - 2.713
+     - 2.713
      - 
    * - xbs.xmvc_load
      - PMOS
      - 1
-     - 1.161
-     - 0.822
-     - 3.631
-     - 3.684
-     - above the supply
+     - 1.151
+     - 0.708
+     - 3.600
+     - 3.647
+     - above the supply at an edge only
    * - xbs.xmvc_rep
      - NMOS
      - 1
-     - 1.171
-     - 2.085
-     - 1.105
-     - 2.067
+     - 1.285
+     - 2.209
+     - 1.393
+     - 2.172
      - 
    * - xbs.xmvc_rep_cut
      - NMOS
      - 0.6
      - 3.600
-     - 0.085
-     - 1.305
-     - 1.049
+     - 0.112
+     - 1.103
+     - 0.743
      - 
+   * - xbs.xmvc_rep_clamp
+     - NMOS
+     - 0.6
+     - 0.910
+     - 0.876
+     - 3.626
+     - 0.868
+     - above the supply at an edge only
    * - xbs.xmvc_sense_off
      - NMOS
      - 0.6
-     - 2.913
-     - 2.914
-     - 3.677
-     - 2.924
-     - above the supply
-   * - xbs.xmvc_supply
-     - PMOS
-     - 0.5
-     - 3.635
-     - 0.330
-     - 3.624
-     - 0.928
-     - above the supply
+     - 3.079
+     - 3.068
+     - 3.633
+     - 3.014
+     - above the supply at an edge only
    * - xbs.xmvc_follow
      - NMOS
-     - 0.5
-     - 1.171
-     - 1.688
-     - 2.756
-     - 2.718
-     - 
+     - 0.6
+     - 1.285
+     - 1.988
+     - 3.647
+     - 3.600
+     - above the supply at an edge only
    * - xbs.xmvc_sink
      - NMOS
      - 0.5
-     - 0.931
-     - 1.802
-     - 1.090
-     - 1.836
+     - 0.983
+     - 1.807
+     - 0.984
+     - 1.806
      - 
    * - xbs.xmvc_cut
      - NMOS
      - 0.6
      - 3.600
-     - 0.088
-     - 1.905
-     - 1.905
+     - 0.092
+     - 1.760
+     - 1.760
      - 
    * - xbs.xmvc_off
      - NMOS
      - 0.6
-     - 1.804
-     - 1.804
+     - 1.865
+     - 1.838
      - 3.600
-     - 1.908
+     - 1.807
      - 

@@ -83,11 +83,18 @@ def stress(time, drain, gate, source, start, stop):
     return gate_most, drain_most
 
 
-def flags(device, most, supply):
+def settled_stress(time, drain, gate, source):
+    """Largest of the hold medians of the gate-source, gate-drain and drain-source voltages."""
+    pairs = (gate - source, gate - drain, drain - source)
+    return max(abs(measure.median_between(time, pair, *window)) for pair in pairs for window in PHASES.values())
+
+
+def flags(device, most, supply, settled=None):
     """Notes for a device whose largest voltage passes the supply, or the rating while short."""
     notes = []
     if most > supply + RAIL_SLACK:
-        notes.append("above the supply")
+        edge_only = settled is not None and settled <= supply + RAIL_SLACK
+        notes.append("above the supply at an edge only" if edge_only else "above the supply")
     if most > RATING and device.length < RATED_LENGTH[device.kind]:
         notes.append(f"above {RATING} V at L under {RATED_LENGTH[device.kind] * 1e6:g} um")
     return ", ".join(notes)
@@ -132,7 +139,8 @@ def main(target):
         awake_gate, awake_drain = stress(wave.time, *terminals, 0.0, asleep)
         sleep_gate, sleep_drain = stress(wave.time, *terminals, asleep, END)
         most = max(awake_gate, awake_drain, sleep_gate, sleep_drain)
-        stresses.append((device, (awake_gate, awake_drain, sleep_gate, sleep_drain), flags(device, most, supply)))
+        settled = settled_stress(wave.time, *terminals)
+        stresses.append((device, (awake_gate, awake_drain, sleep_gate, sleep_drain), flags(device, most, supply, settled)))
     flagged = [device.path for device, _, note in stresses if note]
     print(f"{len(devices)} devices at {STRESS_CORNER}, {len(flagged)} flagged", file=sys.stderr)
 
@@ -183,6 +191,7 @@ def main(target):
         f"Each MOS device's largest gate voltage (the larger of its gate-source and gate-drain voltage) and largest drain-source voltage at {STRESS_CORNER}, with the supply at {supply:.2f} V, in volts.",
         "Awake runs from the start to the enables' 50% fall, and asleep from there to the end of the run, so the data step and the fall of the enables are included.",
         f"A device is flagged when either voltage is above the supply by more than {RAIL_SLACK * 1e3:g} mV, or above {RATING} V on an NMOS shorter than {RATED_LENGTH['nmos'] * 1e6:g} um or a PMOS shorter than {RATED_LENGTH['pmos'] * 1e6:g} um.",
+        "The flag says 'at an edge only' where every hold's median stays within the supply, so the excess comes from the data step or an enable edge.",
         "",
     ]
     lines += list_table(

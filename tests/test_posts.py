@@ -93,6 +93,21 @@ def test_flags(kind, length, most, note):
     assert nodes.flags(device(kind, length), most, 3.6) == note
 
 
+@pytest.mark.parametrize("settled, note", [(3.5, "above the supply at an edge only"), (3.65, "above the supply")])
+def test_flags_tell_an_edge_from_a_hold(settled, note):
+    assert nodes.flags(device("nmos", 1e-6), 3.7, 3.6, settled) == note
+
+
+def test_settled_stress_takes_the_hold_medians():
+    t = np.arange(0.0, 80 * NS, 50 * PS)
+    drain = np.where(t < 50 * NS, 1.0, 3.0)
+    drain[(t > 60 * NS) & (t < 60.2 * NS)] = 3.9
+    gate = np.full_like(t, 0.5)
+    source = np.zeros_like(t)
+    assert nodes.settled_stress(t, drain, gate, source) == pytest.approx(3.0)
+    assert nodes.settled_stress(t, source, gate, drain) == pytest.approx(3.0)
+
+
 # Tail devices
 
 def test_tail_devices_by_drain_net():
