@@ -27,7 +27,7 @@ XMvg_follow vdd vg_sense vg_ref vss sg13_hv_nmos w=33u l=0.6u ng=8  $ keeps the 
 XRvg_iso vg_ref vg vss rppd w=1u l=4.5u b=0  $ 1.2k, keeps the 2.5 pF line out of the loop and filters the wake step
 XMvg_sink vg_ref vbias vg_sink vss sg13_hv_nmos w=5u l=0.5u
 * Carry most of the follower current in a resistor, because vbias settles later than this loop
-XRvg_sink vg_ref vg_sink vss rppd w=1u l=10u b=0  $ 2.6k, 0.3 to 0.4 mA
+XRvg_sink vg_ref vg_sink vss rppd w=1u l=10u b=0  $ 2.7k, 0.3 to 0.4 mA
 XMvg_cut vg_sink en_bias vss vss sg13_hv_nmos w=8u l=0.6u  $ narrow, its charge kicks vg_sink below vss as it turns off
 XMvg_clamp vg_sink en_b vss vss sg13_hv_nmos w=2u l=0.6u
 XMvg_ref_off vg_ref en_b vss vss sg13_hv_nmos w=1u l=0.6u

@@ -18,7 +18,7 @@ XMhi_p  range_high range_b vdd vdd sg13_hv_pmos w=4u l=0.5u
 
 * Load bias
 XMlp    load_gate load_gate vdd vdd sg13_hv_pmos w=5u l=1u
-XRlp    load_gate load_low vss rppd w=0.5u l=36u b=0        $ 19 kohm, about 100 uA, settles within a nanosecond of wake
+XRlp    load_gate load_low vss rppd w=0.5u l=36u b=0        $ 19 kohm, about 80 uA, settles within a nanosecond of wake
 XMlcut  load_low enable vss vss sg13_hv_nmos w=1u l=0.6u
 XMlup   load_gate enable vdd vdd sg13_hv_pmos w=1u l=0.5u   $ the leaky diode alone leaves the pin cascode conducting microamps
 
@@ -40,7 +40,7 @@ XMref   ref_drain gate_near vss vss sg13_hv_nmos w=10u l=1u ng=2
 * the sense node drifts down after wake, and the reference device discharges
 * it on top of the pin current.
 XMfol   push_sense mirror_sense gate_near vss sg13_hv_nmos w=80u l=0.6u ng=8  $ 0.6u because push_sense sits at vdd in sleep
-XMfload push_sense load_gate vdd vdd sg13_hv_pmos w=10u l=1u   $ 200 uA keeps the inner loop well ahead of the mirror loop
+XMfload push_sense load_gate vdd vdd sg13_hv_pmos w=10u l=1u   $ 150 uA keeps the inner loop well ahead of the mirror loop
 XMpup   push_sense enable vdd vdd sg13_hv_pmos w=1u l=0.5u
 XMpush  gate_near push_sense vdd vdd sg13_hv_pmos w=60u l=0.5u ng=6  $ several mA for the line at ss_hot, small enough for 60 degrees
 XMfsink gate_near vbias mirror_sink vss sg13_hv_nmos w=5u l=0.5u
@@ -50,8 +50,8 @@ XRbleed gate_near vss vss rppd w=2u l=20u b=0               $ 2.6 kohm, pulls do
 * Isolate each segment's line by its own resistor. The 240-unit line settles
 * slower and filters the bench source's overshoot after wake, and in range
 * low the idle segment no longer loads the 80-unit line.
-XRgate  gate_near gate vss rppd w=1.5u l=3.5u b=0           $ 610 ohm, 1.9 ns with the 80-unit line
-XRg240  gate_near gate_240 vss rppd w=2u l=2.8u b=0         $ 370 ohm, 3.4 ns with the 240-unit line
+XRgate  gate_near gate vss rppd w=1.5u l=3.5u b=0           $ 650 ohm, 2.0 ns with the 80-unit line
+XRg240  gate_near gate_240 vss rppd w=2u l=2.8u b=0         $ 400 ohm, 3.7 ns with the 240-unit line
 XMgoff  gate en_b vss vss sg13_hv_nmos w=4u l=0.6u
 XMg240off gate_240 en_b vss vss sg13_hv_nmos w=8u l=0.6u
 
@@ -78,7 +78,7 @@ XMcfol  vdd cascode_sense cascode_near vss sg13_hv_nmos w=72u l=0.6u ng=6  $ 0.6
 XMcsink cascode_near vbias cascode_sink vss sg13_hv_nmos w=5u l=0.5u
 XMccut  cascode_sink enable vss vss sg13_hv_nmos w=10u l=0.6u
 XMcclamp cascode_sink en_b vss vss sg13_hv_nmos w=1u l=0.6u  $ the node floats between two off devices in sleep
-XRcasc  cascode_near cascode vss rppd w=4u l=1.5u b=0       $ 97 ohm line isolation
+XRcasc  cascode_near cascode vss rppd w=4u l=1.5u b=0       $ 115 ohm line isolation
 XMcoff  cascode en_b vss vss sg13_hv_nmos w=8u l=0.6u
 
 * Range switch

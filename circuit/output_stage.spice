@@ -9,7 +9,7 @@ XMp80  outp gp tail_80 vss sg13_hv_nmos w=75u l=0.45u ng=15
 XMn80  outn gn tail_80 vss sg13_hv_nmos w=75u l=0.45u ng=15
 
 * Switches of the 240-unit segment
-XMp240 outp gp tail_240 vss sg13_hv_nmos w=225u l=0.45u ng=45  $ with the 80-unit pair, 32 mA with the tails above 0.75 V at ss_cold
+XMp240 outp gp tail_240 vss sg13_hv_nmos w=225u l=0.45u ng=45  $ with the 80-unit pair, 32 mA with both tails above 0.7 V through each crossing
 XMn240 outn gn tail_240 vss sg13_hv_nmos w=225u l=0.45u ng=45
 
 * Wire loads, pads and tails

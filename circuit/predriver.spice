@@ -24,9 +24,9 @@ XRp outp vdd vss rppd w=2u l=1.2u b=0  $ 190 ohm, holds the off side at vdd
 XRn outn vdd vss rppd w=2u l=1.2u b=0
 
 * Active inductors
-XPp outp gp vdd vdd sg13_hv_pmos w=400u l=0.4u ng=40  $ carries most of the on-side current, so its gate lag drives both edges
+XPp outp gp vdd vdd sg13_hv_pmos w=400u l=0.4u ng=40  $ carries about half of the on-side current, so its gate lag drives both edges
 XPn outn gn vdd vdd sg13_hv_pmos w=400u l=0.4u ng=40
-XRgp gp outp vss rppd w=1u l=1.0u b=0  $ 330 ohm, about 5/gm on side, and self-resonance above 2 GHz
+XRgp gp outp vss rppd w=1u l=1.0u b=0  $ 330 ohm, 3 to 4 times 1/gm on the on side, and self-resonance above 2 GHz
 XRgn gn outn vss rppd w=1u l=1.0u b=0
 
 * Wire loads, 150 um to the switch gates

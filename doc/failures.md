@@ -53,9 +53,40 @@ After the cascodes were narrowed, their replica sat higher and the bias PMOS abo
 ## Load self-resonance under 2 GHz at ss_hot
 The on-side load resonated at 1.80 GHz at ss_hot, because the pair's drain and the 380 ohm gate resistor set a large inductance against the node's capacitance. The pair is now 110 um and the gate resistor 330 ohm, which gives 2.08 GHz at ss_hot and costs about 10 ps of rise time there.
 
-## Low-range pulses narrow at 2 mA (open)
-At 2 mA in the low range the pulses are 1.10 ns wide at ss_cold (8 mA gives 1.18 ns). At each crossing both switch gates sit about 0.3 V below the high level, and 2 mA needs about 250 ps to pull the tail that far, so the output loses current at both edges. Three attempts are recorded:
+## Low-range pulses narrow at 2 mA
+At 2 mA in the low range the pulses were 1.10 ns wide at ss_cold (8 mA gave 1.18 ns). At each crossing both switch gates sit about 0.3 V below the high level, and 2 mA needed about 250 ps to pull the tail that far, so the output lost current at both edges. Three attempts did not close it:
 1. Cascodes narrowed from 20 to 6 um, the source's capacitance in the low range from about 3.1 to 1.2 pF: worst width from 0.98 to 1.10 ns. Kept.
 2. Pre-driver tail cut from 13 to 6 and 9 mA, for a smaller swing: 1.107 ns at ss_cold. Not kept.
 3. Pre-driver loads lowered from 215 to 160 and 130 ohm, for a faster approach to the high level: 1.113 and 1.123 ns at ss_cold, but the load's self-resonance fell to 1.88 and 1.72 GHz. Not kept.
-The row stays open. A crossing point above the middle of the swing (make before break), or switches scaled with the range, would remove the tail's excursion, and neither is in the first cut.
+Each mirror segment now has its own switch pair (75 um for the 80 units, 225 um for the 240), so in the low range the small pair runs at four times the current density with a quarter of the tail capacitance. With the tails at their design current as well, the worst low-range width in the CI run is 1.221 ns.
+
+## Switches break before they make
+The switch gates rise in about 400 ps and fall in about 120 ps, so they cross 0.6 to 0.7 V under their high level, and the summed switch current dips to 74% (ss_cold) to 85% (ff_hot) of its held value at 32 mA. A resistive load with a switched tail current falls linearly and rises exponentially, so the crossing sits at about 57% of the swing below the top. The candidates below were each added to the first cut (commit 7c3e804) and run by hand with the burst deck at tt, and at ss_cold and ss_hot where named. None was kept.
+1. A cross-coupled PMOS pair beside the loads (20 and 60 um): the crossing did not move (0.65 V under the top at tt and ss_cold), because each PMOS conducts only after the other side has fallen by its threshold, which is after the crossing.
+2. PMOS bleed sources on both outputs with a fixed gate (50 to 200 um): the crossing rose to 0.36 V under the top and the 32 mA hand-over reached 92% at tt, but the rise went from 150 to 164 to 199 ps, because the bleed slows the falling gate that now sets the output edge. With the segment pairs, 100 um at ss_hot gave 87.7% and a fall of 206 ps, and the 8 mA high-range width stayed at 1.194 ns at ss_cold.
+3. PMOS pull-ups on the switch gates driven from the opposite input-stage output (20 to 300 um): 84 to 94% at tt for a rise of 156 to 240 ps. With the segment pairs, 100 um gave 1.184 ns (ss_cold) and 1.193 ns (ss_hot) at 8 mA in the high range, and a fall of 208 ps at ss_hot.
+4. Series NMOS in the pair's drains, each gated by the opposite output (60 and 150 um): the rising output's low level (2.1 V) is too high to block the other side, and the narrow version lowered the off side to 2.98 V.
+5. The pre-driver's tail split in two with an rppd between the halves: the crossing rose, but the input stage's 0.85 V no longer turned the off side fully off above a few tens of ohms, so the off switch carried 0.4 to 5 mA.
+6. Up to 3 pF on the pre-driver's common source: no change, because the input stage crosses at the middle of its swing.
+Runs with ideal pulse sources in place of the pre-driver (100 ps edges, outside the product) show the limit of the switches themselves, on the present circuit at tt and ss_cold. With the falling gate delayed by 100 ps, so that the gates cross 0.12 to 0.14 V under the top, the hand-over is 90.4 to 91.2% at 32 mA, 84 to 85% at 8 mA in the high range, 89% at 8 mA in the low range and 56 to 57% at 2 mA, and a 200 ps delay changes none of these by more than a point. The gate-drain capacitance of the switches couples each gate edge into outp and outn, and the tail's return after the overlap draws its charge from the switches, so the 90% row in the 8 and 2 mA settings is out of reach with these switches. The hand-over rows and the 8 mA high-range width (1.182 ns at ss_cold) stay open.
+
+## Tails short of their design current
+The pre-driver's tail carried 11.3 of its 13 mA at tt and 10.2 mA at ss_hot, and the input stage 4.2 to 4.4 of its 5 mA. The core unit that sets vbias sat with its drain near 2.1 V, and the tail units at 0.4 to 0.8 V, so channel-length modulation alone took about 13%. At ss_hot the pre-driver's mirror also had only 0.41 V across it. A diode-connected NMOS now drops the core unit's drain to about 0.8 V, the input stage's level shift went from 140 to 70 ohm to lift the pre-driver's common source, and the sleep switches were widened. Both tails now carry their current within 5% at ss_cold and ss_hot (node table), and the pre-driver was trimmed from 13 to 12 mA to hold the power at tt under 70 mW.
+
+## Sleep switches kick their mirror drains below vss
+After the widening, the sleep switches kicked the tail mirrors' drains 0.12 to 0.15 V below vss as they opened, before the clamps beside them turned on. A local inverter pair now closes the clamp first and opens the switch one inverter later. A single fast inverter driving the clamp was itself kicked 0.2 V below vss by its falling input.
+
+## Bias source: wake overshoot after the follower supplies went
+Removing the follower supply switches and lengthening the followers raised the bias-alone wake peak from 4.9% to 12.2% at ss_cold, and the wake-up to 17.6 ns. The larger follower gate slowed the cascode line, so the 80 mirror units left triode after vg had settled and their released gate charge pushed vg above vg_ref. The followers are now 33 um wide and the cascode sense capacitor 9 fF, which brought the peak to 1.6% or less.
+
+## Bias source: slowed cut gates
+Driving the bias source's cut switches from a second internal inverter, to slow their edges, delayed the sinks and the cascode reference and gave wake peaks of 5 to 6%. The cuts stay on en_bias, are narrower, and en_b clamps hold the nodes they leave floating.
+
+## Core bias: weakly held sense node
+An NMOS preset of core_sense left the node weakly defined, so it crept to 3.33 V in a long sleep, and the wakeup bench's sleep operating point failed at ss_cold. A PMOS preset and the core unit's cascode replaced it. A PMOS switch gated by core_off in the core unit's drain was tried first and passed vdd to the core unit on wake (3.41 V at ff_hot).
+
+## Modulation source: slower 25 uA wake with rated lengths
+Lengthening the follower, the reference cascode and the diode to 0.6 um slowed the 25 uA wake-up by 2 to 4 ns at ff_hot. The follower keeps its width, the diode its size, and the sense kick capacitor went from 54 to 66 fF.
+
+## Enable gate kicked below vss
+Widening the NOR's pull-downs to 2 um kicked core_off 0.22 V below vss through their own channel charge. At minimum size the kick is 0.08 V or less. The NOR's series node floated about 0.13 V above vdd while awake, and an NMOS to vss, an NMOS to core_off and a 35 fF capacitor each failed on it. A small PMOS gated by core_off now holds the node at vdd whenever either enable is high.
