@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, and again later by a second reading of the plan. Each finding below states the case that fails, how serious it is, what was changed, and the bench row or test that now covers it. A finding whose cover is listed as pending is not yet shown by a run.
+The plan was reviewed before any circuit was drawn, and again later by a second reading of the plan (R1 to R5). The first cut was then read block by block and its benches run at every corner and at the crossings (DR11 to DR16). Each finding below states the case that fails, how serious it is, what was changed, and the bench row or test that now covers it. A finding whose cover is listed as pending is not yet shown by a run.
 
 .. list-table::
    :header-rows: 1
@@ -77,3 +77,43 @@ The plan was reviewed before any circuit was drawn, and again later by a second 
      - serious
      - The follower gate is cut from the pin in sleep and preset, and the wakeup bench prints the emitter's peak over its final value in every case.
      - wakeup: wake_peak_pct
+   * - R4
+     - The bias current had no row of its own, so a bias source giving 5 mA instead of 8 mA passed every row, because full scale subtracts it and the burst measures above it.
+     - serious
+     - fullscale prints bias_ma, the emitter current with both enables high and data held low, with the project's own row of 7.2 to 8.8 mA at every corner.
+     - fullscale: bias_current
+   * - R5
+     - The peaking rows passed with an active inductor that does no peaking, since a small PMOS with a gate resistor resonates above 2 GHz while barely changing the load.
+     - serious
+     - The peaking_edges bench reruns the 32 mA burst with each inductor's gate resistor replaced by a short in a copy of the netlist, and the project's own row needs the rise without peaking to be 1.2 times the design's or more.
+     - peaking_edges: peaking_rise
+   * - DR11
+     - At tt and ss_cold the switch gates rise in about 400 ps and fall in about 120 ps, so they cross 0.6 to 0.7 V under their high level, the switches break before they make, and each 32 mA pulse loses 19 to 26 ps. At 2 mA in the low range the pulses were 1.10 ns wide.
+     - serious
+     - Each mirror segment has its own switch pair (75 and 225 um), so the low range runs at four times the density with a quarter of the tail capacitance, and every low-range width now holds. Six ways of raising the crossing were tried and dropped (design failure notes). The hand-over rows and the 8 mA high-range width stay open, and ideal gate drive shows the 8 and 2 mA hand-over out of reach with these switches.
+     - burst: handover (open), burst_settings: pulse_width_low, pulse_width_high8 and handover_settings (open)
+   * - DR12
+     - At ss_hot the pre-driver's tail carried 10.2 of its 13 mA and the input stage 4.2 to 4.4 of its 5 mA, because the core unit's drain sat near 2.1 V against 0.4 to 0.8 V on the tail units, and the pre-driver's mirror had 0.41 V across it.
+     - serious
+     - A diode-connected NMOS drops the core unit's drain to about 0.8 V, the level shift went from 140 to 70 ohm, and the sleep switches were widened. The pre-driver is now 12 mA. Both tails hold within 5% at ss_cold and ss_hot.
+     - node table (tail currents), burst at ss_hot
+   * - DR13
+     - At ff_hot and ss_cold, 50 ns into sleep, the bias source's mirror drain sat 0.15 to 0.34 V below vss, its follower supplies floated above vdd, and the tail drains of the input stage and pre-driver floated below vss.
+     - serious
+     - Every mirror drain and cut node is clamped to vss in sleep, the follower drains go straight to vdd, and in the input stage and pre-driver the clamp closes one inverter before the sleep switch opens.
+     - sleep: sleep_excursion at every corner
+   * - DR14
+     - At ff_hot in sleep, six followers, cascodes and core devices shorter than the rated length took 3.6 to 3.72 V.
+     - serious
+     - Those devices have the rated length, or a cascode keeps the voltage off them. The node table lists each device's largest gate and drain voltage at ff_hot, awake and asleep: none is over 3.3 V below the rated length, and the supply is passed only at edges, by 80 mV or less (make nodes on the schematic).
+     - node table (device voltages)
+   * - DR15
+     - Estimated layout capacitance took the ss_hot rise from 207 to 228 ps, the switch gates alone costing 19 ps.
+     - serious
+     - The tails at their design current brought the ss_hot rise to 183 ps on the schematic, which leaves room for the layout. The pre-driver is to sit beside the output pair with short, equal gate wires.
+     - extracted burst at every corner (pending, no block is drawn yet)
+   * - DR16
+     - Several sizing notes disagreed with the simulated circuit, and the resistor values left out the rppd end resistance.
+     - minor
+     - Every note was corrected from the simulated values of the present circuit.
+     - netlist read
