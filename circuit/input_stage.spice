@@ -19,8 +19,8 @@ XMtail_clamp sleep_cut en_b vss vss sg13_hv_nmos w=4u l=0.6u
 * takes the charge that the switch's gate kicks into the mirror drain.
 XMen_n en_b en_mod vss vss sg13_hv_nmos w=1u l=0.6u
 XMen_p en_b en_mod vdd vdd sg13_hv_pmos w=2u l=0.5u
-XMsw_n sleep_on en_b vss vss sg13_hv_nmos w=4u l=0.6u
-XMsw_p sleep_on en_b vdd vdd sg13_hv_pmos w=8u l=0.5u
+XMsw_n sleep_on en_b vss vss sg13_hv_nmos w=8u l=0.6u
+XMsw_p sleep_on en_b vdd vdd sg13_hv_pmos w=16u l=0.5u
 
 * Loads and level shift
 XRp outp shift vss rppd w=4u l=2.81u b=0  $ 200 ohm, 0.9 V swing turns the pre-driver fully off at ss_hot
@@ -32,12 +32,17 @@ XMnor1 core_off en_mod vss vss sg13_hv_nmos w=0.3u l=0.6u  $ small, a wider gate
 XMnor2 core_off en_bias vss vss sg13_hv_nmos w=0.3u l=0.6u
 XMnor3 nor_mid en_mod vdd vdd sg13_hv_pmos w=1u l=0.5u
 XMnor4 core_off en_bias nor_mid vdd sg13_hv_pmos w=1u l=0.5u
-XMnor_keep nor_mid core_off vdd vdd sg13_hv_pmos w=1u l=0.5u  $ holds the stack node at vdd while awake, where it would float above it
+XMbias_n en_bias_b en_bias vss vss sg13_hv_nmos w=0.5u l=0.6u
+XMbias_p en_bias_b en_bias vdd vdd sg13_hv_pmos w=1u l=0.5u
+XCbias_b en_bias_b vss cap_cmim w=4u l=4u  $ 24 fF, or the inverter's own gate charge kicks its output past the rails
+* Hold the stack node at vdd while en_bias is high, where it would float above
+* vdd with en_mod high too. Only then is XMnor4 off, so the keeper never fights the NOR.
+XMnor_keep nor_mid en_bias_b vdd vdd sg13_hv_pmos w=1u l=0.5u
 XMinv1 core_on core_off vss vss sg13_hv_nmos w=1u l=0.6u
 XMinv2 core_on core_off vdd vdd sg13_hv_pmos w=2u l=0.5u
 
 * Core bias diode with its buffer
-XMpin iref_core core_off core_sense vdd sg13_hv_pmos w=4u l=0.5u  $ opens the reference leg in sleep
+XMpin iref_core core_off core_sense vdd sg13_hv_pmos w=16u l=0.5u ng=2  $ opens the reference leg in sleep, and drops under 0.1 V awake
 XMpreset core_sense core_on vdd vdd sg13_hv_pmos w=1u l=0.5u
 * Drop the core unit's drain to about one gate-source voltage, as the tail units see,
 * so that the mirrors copy 100 uA within a few percent despite channel-length modulation.

@@ -9,10 +9,10 @@ XM2 outp inn tail vss sg13_hv_nmos w=110u l=0.45u ng=11
 * Enable inverters
 * Open the sleep switch one inverter after the clamp closes, so that the clamp
 * takes the charge that the switch's gate kicks into the mirror drain.
-XMen_n en_b en_mod vss vss sg13_hv_nmos w=2u l=0.6u
-XMen_p en_b en_mod vdd vdd sg13_hv_pmos w=4u l=0.5u
-XMsw_n sleep_on en_b vss vss sg13_hv_nmos w=8u l=0.6u
-XMsw_p sleep_on en_b vdd vdd sg13_hv_pmos w=16u l=0.5u
+XMen_n en_b en_mod vss vss sg13_hv_nmos w=6u l=0.6u
+XMen_p en_b en_mod vdd vdd sg13_hv_pmos w=12u l=0.5u
+XMsw_n sleep_on en_b vss vss sg13_hv_nmos w=4u l=0.6u  $ weak, so the tail turns off slowly and the loads do not ring past vdd
+XMsw_p sleep_on en_b vdd vdd sg13_hv_pmos w=64u l=0.5u ng=8  $ holds the switch gate at vdd while the tail recovers from the wake overshoot of vbias
 
 * Tail from the core bias
 XMsw tail sleep_on sleep_cut vss sg13_hv_nmos w=600u l=0.6u ng=60  $ sleep cut in the drain, 70 mV at ss_hot leaves the mirror 0.6 V

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, and again later by a second reading of the plan (R1 to R5). The first cut was then read block by block and its benches run at every corner and at the crossings (DR11 to DR16). Each finding below states the case that fails, how serious it is, what was changed, and the bench row or test that now covers it. A finding whose cover is listed as pending is not yet shown by a run.
+The plan was reviewed before any circuit was drawn, and again later by a second reading of the plan (R1 to R5). The first cut was then read block by block and its benches run at every corner and at the crossings (DR11 to DR16), and the change that split the output pairs and moved the core unit's drain was read by a reviewer who had only the specification, the plan and the change (C1 to C5, P1 and P2). Each finding below states the case that fails, how serious it is, what was changed, and the bench row or test that now covers it. A finding whose cover is listed as pending is not yet shown by a run.
 
 .. list-table::
    :header-rows: 1
@@ -117,3 +117,38 @@ The plan was reviewed before any circuit was drawn, and again later by a second 
      - minor
      - Every note was corrected from the simulated values of the present circuit.
      - netlist read
+   * - C1
+     - With en_mod high and en_bias low, a legal static state, the new keeper and the NOR's series PMOS pulled core_off to 0.7 to 0.9 V against its 0.3 um pull-down, drew about 0.1 mA from vdd, and took the core unit to 90 uA and both tails about 9% low at ff_hot.
+     - serious
+     - The keeper's gate is the inverted en_bias, so it conducts only while that PMOS is off.
+     - netlist read, wakeup with en_bias alone and both enables (no row runs en_mod alone)
+   * - C2
+     - On wake at ff_hot the pre-driver's sleep-switch gate rose to 3.87 V for 3 ns, as the tail recovering from the vbias overshoot coupled through the 600 um switch.
+     - minor
+     - The PMOS of that inverter is 64 um, which holds the node at 3.69 V (hand run of the wakeup deck with every node saved). The vbias overshoot itself is unchanged.
+     - hand run, wakeup
+   * - C3
+     - On wake, nor_mid rises 0.6 V above vdd, cascode_ref 0.3 to 0.4 V, core_mid 0.33 V at ss_cold, and push_sense 0.15 V, each for well under a nanosecond.
+     - minor
+     - Not fixed. The sleep-excursion row covers sleep, where every node holds within 0.1 V. These kicks at wake are recorded here, and the node table lists the device voltages they cause, none over 3.3 V on a device below the rated length.
+     - hand run of the wakeup deck with every node saved
+   * - C4
+     - At ss_hot the bias source's cascode replica leaves its load PMOS 0.315 V against 0.328 V of saturation, so the loop has 4.8 dB of gain and Ibias is 2.4% low.
+     - minor
+     - Not fixed. Widening the load and its mirror lost the loop's gain at 25 uA (design failure notes). The bias current holds 7.2 to 8.8 mA at every corner.
+     - fullscale: bias_current, loops
+   * - C5
+     - With a reference source of less compliance than the bench's, the iref_core pin at 2.58 V (ss_hot) starves the source and both tails fall about 10%.
+     - minor
+     - The pin's pass PMOS is 16 um instead of 4 um, which lowers the pin. The pin levels are listed in the node table, and the datasheet will give each reference pin's compliance.
+     - node table
+   * - P1
+     - The hand-over row still fails, 74.5% at ss_cold in the high range, before and after the change.
+     - serious
+     - Open, on the pending list, with six recorded attempts and the ideal-drive limit in the design failure notes.
+     - burst: handover, burst_settings: handover_settings
+   * - P2
+     - With a 20u/2u PMOS reference, the iref_mod pin at 2.49 V (ss_hot) leaves the source too little headroom, and the high-range full scale falls to 29.4 mA.
+     - minor
+     - The pin sits about 0.5 V below vdd by design, to limit the wake overshoot. The datasheet will state that each reference source needs 0.6 V of compliance.
+     - fullscale with the bench's references

@@ -2,14 +2,14 @@
 
 Gotlume is the burst-mode VCSEL driver of an indirect time-of-flight depth sensor on IHP SG13G2. It switches 2 to 32 mA of modulation current into the emitter as 400 MHz square-wave bursts, adds up to 8 mA of DC bias, and sleeps between bursts with every leg cut. Every device is an sg13_hv transistor, an rppd resistor or a MIM capacitor, on one 3.0 to 3.6 V supply.
 
-The data input is terminated on chip and amplified by a resistively loaded pair. The pre-driver's loads are rppd resistors with PMOS active inductors beside them, whose gate resistors make them inductive at the on side and speed both edges. The output pair steers the tail current of a cascoded mirror between the emitter and a matched dummy, and a second cascoded mirror sinks the bias current from the emitter. Each gate line of both mirrors has its own buffer, powered only while enabled, so the driver delivers full pulses within 20 ns of waking.
+The data input is terminated on chip and amplified by a resistively loaded pair. The pre-driver's loads are rppd resistors with PMOS active inductors beside them, whose gate resistors make them inductive at the on side and speed both edges. Two output pairs, one for each segment of a cascoded mirror, steer its current between the emitter and a matched dummy, and a second cascoded mirror sinks the bias current from the emitter. Each gate line of both mirrors has its own buffer, powered only while enabled, so the driver delivers full pulses within 20 ns of waking.
 
 ```
                iref_core                                 iref_mod, range
                    |                                            |
  inp --+   +---------------+   +-----------+   +--------------+ |  +-------------------+
        +---| input_stage   |---| predriver |---| output_stage |-+--| modulation_source |
- inn --+   | terminations, |   | pair, rppd|   | switch pair  |tail| cascoded mirror   |
+ inn --+   | terminations, |   | pair, rppd|   | switch pairs |tail| cascoded mirror   |
            | pair, core    |   | loads and |   +--------------+    +-------------------+
            | bias          |   | PMOS      |      |        |                ^
            +---------------+   | inductors |     outn     outp --+          |
@@ -22,34 +22,41 @@ The data input is terminated on chip and amplified by a resistively loaded pair.
 
 ## Results
 
-The figures below come from the CI run (`.ci/run`, which calls `signoff run signoff/gotlume.toml`) on a clean clone of commit a3f2942 on 2026-12-20, on the schematic (no block is drawn yet), with the corners of the specification: tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C), ss_hot (3.0 V, 85 C) and ff_hot (3.6 V, 85 C). Rows with mismatch ran fixed-seed samples at every corner. The worst value and its corner are given.
+The figures below come from the CI run (`.ci/run`, which calls `signoff run signoff/gotlume.toml`) on a clean clone of commit 2bd3498 on 2026-12-20, on the schematic (no block is drawn yet), with the corners of the specification: tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C), ss_hot (3.0 V, 85 C) and ff_hot (3.6 V, 85 C). Rows with mismatch ran fixed-seed samples at every corner. The worst value and its corner are given.
 
 | Row | Limit | Worst (corner) | Source | Status |
 |---|---|---|---|---|
-| High-range full scale | 28.8 to 35.2 mA | 31.27 to 32.89 mA, farthest at tt sample 6 | schematic, with mismatch | met |
-| Low-range full scale | 7.2 to 8.8 mA | 7.85 to 8.19 mA, farthest at ff_hot sample 6 | schematic, with mismatch | met |
-| Rise at 32 mA (10-90%) | 250 ps | 207 ps (ss_hot) | schematic | met |
-| Fall at 32 mA (10-90%) | 250 ps | 198 ps (ss_hot) | schematic | met |
-| Pulse width at 400 MHz, 32 mA | 1.20 to 1.30 ns | 1.219 ns (ss_cold sample 4) | schematic, with mismatch | met |
-| Wake-up to within 10% | 20 ns | 13.5 ns (ss_cold) | schematic | met |
-| Sleep current | 10 uA at ff_hot | 2.04 uA (ff_hot) | schematic | met |
-| Supply power | 70 mW at tt | 60.1 mW (tt) | schematic | met |
-| Buffer loop phase margin | 45 deg | 50.3 deg (ff_hot) | schematic | met |
+| High-range full scale | 28.8 to 35.2 mA | 31.67 to 32.67 mA, farthest at tt sample 4 | schematic, with mismatch | met |
+| Low-range full scale | 7.2 to 8.8 mA | 7.90 to 8.17 mA, farthest at tt sample 5 | schematic, with mismatch | met |
+| Rise at 32 mA (10-90%) | 250 ps | 182.6 ps (ss_hot) | schematic, with mismatch | met |
+| Fall at 32 mA (10-90%) | 250 ps | 178.5 ps (ss_hot) | schematic, with mismatch | met |
+| Pulse width at 400 MHz, 32 mA | 1.20 to 1.30 ns | 1.224 ns (ss_cold sample 4) | schematic, with mismatch | met |
+| Wake-up to within 10% | 20 ns | 13.9 ns (ss_cold) | schematic | met |
+| Sleep current | 10 uA at ff_hot | 1.76 uA (ff_hot) | schematic | met |
+| Supply power | 70 mW at tt | 66.1 mW (tt) | schematic | met |
+| Buffer loop phase margin | 45 deg | 49.7 deg (ff_hot) | schematic | met |
 | Eight pulses, typical corner | 8 | 8 (tt) | schematic | met |
 | Eight pulses, every corner | 8 | 8 (every corner) | schematic | met |
-| Load self-resonance (own row) | 2 GHz | 2.08 GHz (ss_hot) | schematic | met |
-| Rg times gm (own row) | above 1 | 3.54 (ff_hot) | schematic | met |
-| Low-range bursts, 2 and 8 mA (own rows) | 8 pulses, 250 ps | 8 pulses, rise 109 ps (ss_hot), fall 184 ps (tt) | schematic | met |
-| Low-range pulse width (own row) | 1.20 to 1.30 ns | 1.100 ns (ss_cold, 2 mA) | schematic | open |
-| Emitter peak on wake (own row) | 10% | 5.5% (ss_cold) | schematic | met |
-| Bias current, en_bias alone (own row) | 7.2 to 8.8 mA | 8.00 to 8.18 mA, highest at ff_hot | schematic | met |
-| Lowest tail voltage in a burst (own row) | 0.7 V | 0.729 V (ss_hot) | schematic | met |
+| Load self-resonance (own row) | 2 GHz | 2.13 GHz (ss_hot) | schematic | met |
+| Rg times gm (own row) | above 1 | 3.14 (ff_hot) | schematic | met |
+| Rise without peaking over rise with it (own row) | 1.2 or more | 1.34 (ss_cold) | schematic | met |
+| Low-range bursts, 2 and 8 mA (own rows) | 8 pulses, 250 ps | 8 pulses, rise 146 ps (ss_hot), fall 179 ps (ss_cold) | schematic | met |
+| Low-range pulse width (own row) | 1.20 to 1.30 ns | 1.221 ns (ss_hot) | schematic | met |
+| 8 mA high-range bursts (own rows) | 8 pulses, 250 ps | 8 pulses, rise 88 ps, fall 148 ps (ss_hot) | schematic | met |
+| 8 mA high-range pulse width (own row) | 1.20 to 1.30 ns | 1.182 ns (ss_cold) | schematic | open |
+| Hand-over at 32 mA (own row) | 90% | 73.9% (ss_cold) | schematic | open |
+| Hand-over, other settings (own row) | 90% | 25.1% (ss_cold, 8 mA high range) | schematic | open |
+| Emitter peak on wake (own row) | 10% | 1.5% (ss_hot) | schematic | met |
+| Bias current, en_bias alone (own row) | 7.2 to 8.8 mA | 7.92 to 8.16 mA | schematic | met |
+| Bias current, both enables, data low (own row) | 7.2 to 8.8 mA | 7.98 to 8.43 mA, highest at ff_hot | schematic | met |
+| Largest node excursion in sleep (own row) | 0.1 V | 0.090 V (ss_cold) | schematic | met |
+| Lowest tail voltage in a burst (own row) | 0.7 V | 0.732 V (ss_hot) | schematic | met |
 | Model rise agreement | 15% | not built | model | open |
-| Rise time, stretch | 150 ps at tt | 150.6 ps (tt) | schematic | missed, printed only |
+| Rise time, stretch | 150 ps at tt | 135.5 ps (tt) | schematic | met, printed only |
 
 Every row must also hold after extraction. None of the blocks is drawn yet, so no figure above comes from an extracted layout. The open items, with their best figures, are in signoff/pending, which `make test` prints before the sign-off run.
 
-The lowest tail voltage is taken over the whole burst, each crossing's dip included. At ss_hot it is 0.729 V, which is under the 0.75 V that the budget sets for the static crossing level and above the modulation source's 0.7 V compliance, where its current was 0.6% under its value at 1.5 V in a hand run at ss_cold outside CI.
+The hand-over is the least summed switch current (emitter plus dummy, with the bias taken out) over its held value during a burst. The switch gates cross 0.6 to 0.7 V under their high level, so the switches break before they make and the tail dips at every crossing. The design failure notes record six ways of raising the crossing that were tried and dropped, and a run with ideal gate drive that puts 90% out of reach at 8 and 2 mA with these switches.
 
 ## Setting up
 

@@ -68,7 +68,7 @@ The switch gates rise in about 400 ps and fall in about 120 ps, so they cross 0.
 4. Series NMOS in the pair's drains, each gated by the opposite output (60 and 150 um): the rising output's low level (2.1 V) is too high to block the other side, and the narrow version lowered the off side to 2.98 V.
 5. The pre-driver's tail split in two with an rppd between the halves: the crossing rose, but the input stage's 0.85 V no longer turned the off side fully off above a few tens of ohms, so the off switch carried 0.4 to 5 mA.
 6. Up to 3 pF on the pre-driver's common source: no change, because the input stage crosses at the middle of its swing.
-Runs with ideal pulse sources in place of the pre-driver (100 ps edges, outside the product) show the limit of the switches themselves, on the present circuit at tt and ss_cold. With the falling gate delayed by 100 ps, so that the gates cross 0.12 to 0.14 V under the top, the hand-over is 90.4 to 91.2% at 32 mA, 84 to 85% at 8 mA in the high range, 89% at 8 mA in the low range and 56 to 57% at 2 mA, and a 200 ps delay changes none of these by more than a point. The gate-drain capacitance of the switches couples each gate edge into outp and outn, and the tail's return after the overlap draws its charge from the switches, so the 90% row in the 8 and 2 mA settings is out of reach with these switches. The hand-over rows and the 8 mA high-range width (1.182 ns at ss_cold) stay open.
+Runs with ideal pulse sources in place of the pre-driver (100 ps edges, outside the product) show the limit of the switches themselves, on the present circuit at tt and ss_cold. With the falling gate delayed by 100 ps, so that the gates cross 0.12 to 0.14 V under the top, the hand-over is 90.4 to 91.2% at 32 mA, 84 to 85% at 8 mA in the high range, 89% at 8 mA in the low range and 56 to 57% at 2 mA, and a 200 ps delay changes none of these by more than a point. The gate-drain capacitance of the switches couples each gate edge into outp and outn, and the tail's return after the overlap draws its charge from the switches, so the 90% row in the 8 and 2 mA settings is out of reach with these switches. The hand-over rows and the 8 mA high-range width (1.183 ns at ss_cold) stay open.
 
 ## Tails short of their design current
 The pre-driver's tail carried 11.3 of its 13 mA at tt and 10.2 mA at ss_hot, and the input stage 4.2 to 4.4 of its 5 mA. The core unit that sets vbias sat with its drain near 2.1 V, and the tail units at 0.4 to 0.8 V, so channel-length modulation alone took about 13%. At ss_hot the pre-driver's mirror also had only 0.41 V across it. A diode-connected NMOS now drops the core unit's drain to about 0.8 V, the input stage's level shift went from 140 to 70 ohm to lift the pre-driver's common source, and the sleep switches were widened. Both tails now carry their current within 5% at ss_cold and ss_hot (node table), and the pre-driver was trimmed from 13 to 12 mA to hold the power at tt under 70 mW.
@@ -90,3 +90,12 @@ Lengthening the follower, the reference cascode and the diode to 0.6 um slowed t
 
 ## Enable gate kicked below vss
 Widening the NOR's pull-downs to 2 um kicked core_off 0.22 V below vss through their own channel charge. At minimum size the kick is 0.08 V or less. The NOR's series node floated about 0.13 V above vdd while awake, and an NMOS to vss, an NMOS to core_off and a 35 fF capacitor each failed on it. A small PMOS gated by core_off now holds the node at vdd whenever either enable is high.
+
+## Enable keeper fought the NOR
+The PMOS added to hold the NOR's series node was first gated by core_off. With en_mod high and en_bias low, it and the NOR's lower PMOS formed a path from vdd to core_off against the 0.3 um pull-down, so core_off sat at 0.7 to 0.9 V, about 0.1 mA ran from vdd to vss, and the core unit fell to 90 uA at ff_hot, taking both tails 9% low. No row ran that state, and the review found it. The keeper is now gated by the inverted en_bias, so it conducts only while that PMOS is off. The small inverter that makes the inverted en_bias kicked its own output 0.24 V below vss as en_bias fell, and a 24 fF capacitor on that node holds it within 0.1 V.
+
+## Pre-driver's sleep switch gate above vdd on wake
+On wake at ff_hot, vbias overshoots by about 70%, the pre-driver's tail drops to 0.06 V, and its recovery coupled through the 600 um switch into the gate node, which the 16 um PMOS of its inverter let rise to 3.87 V for 3 ns. A 64 um PMOS holds it at 3.69 V. Widening the NMOS of that inverter as well turned the tail off so fast in sleep that the pre-driver's outputs rang 0.1 V past vdd, so it stays at 4 um.
+
+## Bias source: wider cascode load lost the loop's gain
+Widening the bias PMOS and the replica's load PMOS to 20 um, to give the load more headroom under the follower at ss_hot, left the cascode loop with a gain of 0.97 at 1 kHz at ss_hot with 25 uA, so the loops bench found no crossover. Both are back at 10 um, and the bias current stays 2.4% low at ss_hot.
