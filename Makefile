@@ -4,15 +4,28 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM := build/signoff/gotlume.sim.burst/spec/burst/tt
 
-.PHONY: sim test pytest signoff nodes
+.PHONY: sim test pytest signoff nodes layout
 
 # Run the burst at the typical corner
 sim:
 	signoff sim signoff/gotlume.toml burst --corner tt --samples 0
 	$(PYTHON) -m gotlume.plot $(SIM)/burst.txt doc/burst_tt.png
 
+# Draw every block that has a Magic script, and finish its GDS
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+BLOCKS := $(basename $(notdir $(wildcard layout/*.tcl)))
+
+layout:
+	@mkdir -p build/layout build/gds
+	@for block in $(BLOCKS); do \
+	  echo "drawing $$block"; \
+	  (cd build/layout && $(MAGIC) ../../layout/$$block.tcl > $$block.log 2>&1) || { cat build/layout/$$block.log; exit 1; }; \
+	  test -s build/layout/$$block.gds || { echo "no GDS for $$block"; exit 1; }; \
+	  $(PYTHON) layout/finish_gds.py build/layout/$$block.gds build/gds/$$block.gds || exit 1; \
+	done
+
 # Run the measurement tests and every sign-off configuration
-test: pytest signoff
+test: layout pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
