@@ -7,8 +7,9 @@ SIM := build/signoff/gotlume.sim.burst/spec/burst/tt
 .PHONY: sim test pytest signoff nodes layout
 
 # Run the burst at the typical corner
+# A missed row makes signoff sim exit 1 and the plot still shows it; a failed run leaves no waveform to plot.
 sim:
-	signoff sim signoff/gotlume.toml burst --corner tt --samples 0
+	-signoff sim signoff/gotlume.toml burst --corner tt --samples 0
 	$(PYTHON) -m gotlume.plot $(SIM)/burst.txt doc/burst_tt.png
 
 # Draw every block that has a Magic script, and finish its GDS
