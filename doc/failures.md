@@ -61,13 +61,14 @@ At 2 mA in the low range the pulses were 1.10 ns wide at ss_cold (8 mA gave 1.18
 Each mirror segment now has its own switch pair (75 um for the 80 units, 225 um for the 240), so in the low range the small pair runs at four times the current density with a quarter of the tail capacitance. With the tails at their design current as well, the worst low-range width in the CI run is 1.221 ns.
 
 ## Switches break before they make
-The switch gates rise in about 400 ps and fall in about 120 ps, so they cross 0.6 to 0.7 V under their high level, and the summed switch current dips to 74% (ss_cold) to 85% (ff_hot) of its held value at 32 mA. A resistive load with a switched tail current falls linearly and rises exponentially, so the crossing sits at about 57% of the swing below the top. The candidates below were each added to the first cut (commit 7c3e804) and run by hand with the burst deck at tt, and at ss_cold and ss_hot where named. None was kept.
+The switch gates rise in about 400 ps and fall in about 120 ps, so they cross 0.6 to 0.7 V under their high level, and the summed switch current dips to 74% (ss_cold) to 85% (ff_hot) of its held value at 32 mA. A resistive load with a switched tail current falls linearly and rises exponentially, so the crossing sits at about 57% of the swing below the top. The first six candidates below were each added to the first cut (commit 7c3e804) and run by hand with the burst deck at tt, and at ss_cold and ss_hot where named. None was kept.
 1. A cross-coupled PMOS pair beside the loads (20 and 60 um): the crossing did not move (0.65 V under the top at tt and ss_cold), because each PMOS conducts only after the other side has fallen by its threshold, which is after the crossing.
 2. PMOS bleed sources on both outputs with a fixed gate (50 to 200 um): the crossing rose to 0.36 V under the top and the 32 mA hand-over reached 92% at tt, but the rise went from 150 to 164 to 199 ps, because the bleed slows the falling gate that now sets the output edge. With the segment pairs, 100 um at ss_hot gave 87.7% and a fall of 206 ps, and the 8 mA high-range width stayed at 1.194 ns at ss_cold.
 3. PMOS pull-ups on the switch gates driven from the opposite input-stage output (20 to 300 um): 84 to 94% at tt for a rise of 156 to 240 ps. With the segment pairs, 100 um gave 1.184 ns (ss_cold) and 1.193 ns (ss_hot) at 8 mA in the high range, and a fall of 208 ps at ss_hot.
 4. Series NMOS in the pair's drains, each gated by the opposite output (60 and 150 um): the rising output's low level (2.1 V) is too high to block the other side, and the narrow version lowered the off side to 2.98 V.
 5. The pre-driver's tail split in two with an rppd between the halves: the crossing rose, but the input stage's 0.85 V no longer turned the off side fully off above a few tens of ohms, so the off switch carried 0.4 to 5 mA.
 6. Up to 3 pF on the pre-driver's common source: no change, because the input stage crosses at the middle of its swing.
+7. After the tails reached their design current, the bleed sources of attempt 2 were tried again on the present circuit (150 and 250 um, gate 1.5 V under vdd): 150 um gave 1.212 ns (ss_cold) and 1.214 ns (ss_hot) at 8 mA in the high range and a 32 mA hand-over of 89.1 and 91.7%, but a rise of 213 ps and a fall of 227 ps at ss_hot, against 182 and 178 ps without them, which leaves too little of the 250 ps for the layout and mismatch. 250 um reached 95% and 286 ps. Not kept.
 Runs with ideal pulse sources in place of the pre-driver (100 ps edges, outside the product) show the limit of the switches themselves, on the present circuit at tt and ss_cold. With the falling gate delayed by 100 ps, so that the gates cross 0.12 to 0.14 V under the top, the hand-over is 90.4 to 91.2% at 32 mA, 84 to 85% at 8 mA in the high range, 89% at 8 mA in the low range and 56 to 57% at 2 mA, and a 200 ps delay changes none of these by more than a point. The gate-drain capacitance of the switches couples each gate edge into outp and outn, and the tail's return after the overlap draws its charge from the switches, so the 90% row in the 8 and 2 mA settings is out of reach with these switches. The hand-over rows and the 8 mA high-range width (1.183 ns at ss_cold) stay open.
 
 ## Tails short of their design current
