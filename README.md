@@ -58,7 +58,7 @@ Every row must also hold after extraction. None of the blocks is drawn yet, so n
 
 The burst was also run by hand, outside CI, at the four crossings that the specification's ranges allow (ff at 3.0 V and 85 C with bcs passives, ss at 3.0 V and -40 C with bcs passives, ff at 3.6 V and -40 C with wcs passives, ss at 3.6 V and 85 C with wcs passives), in all four burst settings, on the schematic of commit 907837d. Every setting gave eight pulses, rise and fall of 180 ps or less, and widths of 1.21 to 1.26 ns, except the 8 mA high-range width (1.180 to 1.205 ns) and the hand-over (25 to 85%), which stay open as at the corners. The other benches were not run at the crossings.
 
-The hand-over is the least summed switch current (emitter plus dummy, with the bias taken out) over its held value during a burst. The switch gates cross 0.6 to 0.7 V under their high level, so the switches break before they make and the tail dips at every crossing. The design failure notes record six ways of raising the crossing that were tried and dropped, and a run with ideal gate drive that puts 90% out of reach at 8 and 2 mA with these switches.
+The hand-over is the least summed switch current (emitter plus dummy, with the bias taken out) over its held value during a burst. The switch gates cross 0.6 to 0.7 V under their high level, so the switches break before they make and the tail dips at every crossing. The design failure notes record seven ways of raising the crossing that were tried and dropped, and a run with ideal gate drive that puts 90% out of reach at 8 and 2 mA with these switches.
 
 ## Setting up
 
