@@ -11,4 +11,8 @@ XOS gate_p gate_n outp outn tail_80 tail_240 vss output_stage
 XMS tail_80 tail_240 iref_mod range en_mod vbias vdd vss modulation_source
 XBS outp iref_bias en_bias vbias vdd vss bias_source
 
+* Wire loads between the blocks, 300 um of Metal3 to each pad
+Cw_outp outp vss 60f
+Cw_outn outn vss 60f
+
 .ends
