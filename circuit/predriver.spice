@@ -29,8 +29,4 @@ XPn outn gn vdd vdd sg13_hv_pmos w=400u l=0.4u ng=40
 XRgp gp outp vss rppd w=1u l=1.0u b=0  $ 330 ohm, 3 to 4 times 1/gm on the on side, and self-resonance above 2 GHz
 XRgn gn outn vss rppd w=1u l=1.0u b=0
 
-* Wire loads, 150 um to the switch gates
-Cwp outp vss 30f
-Cwn outn vss 30f
-
 .ends
