@@ -37,5 +37,5 @@ signoff:
 
 # Write the node, tail current and device voltage tables
 nodes:
-	signoff sim signoff/gotlume.toml nodes --corner tt,ss_cold,ss_hot,ff_hot --samples 0
+	signoff sim signoff/gotlume.toml nodes --corner tt,ss_cold,ss_hot,ff_hot --samples 0 --schematic
 	$(PYTHON) -m gotlume.nodes doc/nodes.rst

@@ -11,8 +11,11 @@ XOS gate_p gate_n outp outn tail_80 tail_240 vss output_stage
 XMS tail_80 tail_240 iref_mod range en_mod vbias vdd vss modulation_source
 XBS outp iref_bias en_bias vbias vdd vss bias_source
 
-* Wire loads between the blocks, 300 um of Metal3 to each pad
-Cw_outp outp vss 60f
+* Wire loads between the blocks
+* The pre-driver abuts the output stage, so its outputs reach the switch gates in about 40 um.
+Cw_gate_p gate_p vss 10f
+Cw_gate_n gate_n vss 10f
+Cw_outp outp vss 60f  $ 300 um of Metal3 to each pad
 Cw_outn outn vss 60f
 
 .ends

@@ -27,88 +27,88 @@ Each level is the median of the last 5 ns of its hold, in volts.
      - 2.103
      - 3.300
      - 3.000
-     - 1.727
+     - 1.726
      - 3.000
      - 2.931
-     - 1.773
+     - 1.772
      - 3.000
      - 3.453
-     - 2.506
+     - 2.505
      - 3.600
    * - gate_p
      - 2.103
      - 3.273
      - 3.300
-     - 1.727
+     - 1.726
      - 3.000
      - 3.000
-     - 1.773
+     - 1.772
      - 2.931
      - 3.000
-     - 2.506
+     - 2.505
      - 3.453
      - 3.600
    * - pre_n
-     - 2.895
-     - 2.000
+     - 2.894
+     - 1.998
      - 3.300
-     - 2.600
-     - 1.592
+     - 2.599
+     - 1.590
      - 3.000
-     - 2.541
-     - 1.635
+     - 2.539
+     - 1.632
      - 3.000
      - 3.189
-     - 2.415
+     - 2.414
      - 3.600
    * - pre_p
-     - 2.000
-     - 2.895
+     - 1.998
+     - 2.894
      - 3.300
-     - 1.592
-     - 2.600
+     - 1.590
+     - 2.599
      - 3.000
-     - 1.635
-     - 2.541
+     - 1.632
+     - 2.539
      - 3.000
-     - 2.415
+     - 2.414
      - 3.189
      - 3.600
    * - tail_80
-     - 1.504
-     - 1.487
-     - 2.469
-     - 1.238
-     - 1.226
-     - 2.087
-     - 1.053
-     - 1.038
-     - 2.177
-     - 1.699
-     - 1.683
-     - 2.850
+     - 1.497
+     - 1.480
+     - 2.467
+     - 1.228
+     - 1.216
+     - 2.085
+     - 1.049
+     - 1.035
+     - 2.176
+     - 1.695
+     - 1.679
+     - 2.849
    * - tail_240
-     - 1.504
-     - 1.487
-     - 2.471
-     - 1.238
-     - 1.226
-     - 2.088
-     - 1.053
-     - 1.038
-     - 2.178
-     - 1.699
-     - 1.683
-     - 2.852
+     - 1.497
+     - 1.480
+     - 2.469
+     - 1.228
+     - 1.216
+     - 2.086
+     - 1.049
+     - 1.035
+     - 2.177
+     - 1.695
+     - 1.679
+     - 2.850
    * - vbias
      - 1.024
      - 1.024
      - 0.000
-     - 1.077
-     - 1.077
+     - 1.078
+     - 1.078
      - 0.000
-     - 1.108
-     - 1.108
+     - 1.109
+     - 1.109
      - 0.000
      - 0.968
      - 0.968
@@ -145,7 +145,7 @@ Each level is the median of the last 5 ns of its hold, in volts.
      - 0.000
      - 0.377
      - 0.367
-     - -0.000
+     - 0.000
      - 0.371
      - 0.362
      - 0.000
@@ -197,10 +197,10 @@ Each level is the median of the last 5 ns of its hold, in volts.
      - 2.349
      - 0.044
      - 0.044
-     - 1.990
+     - 1.991
      - 0.075
      - 0.075
-     - 2.091
+     - 2.092
      - 0.110
      - 0.110
      - 2.710
@@ -220,10 +220,10 @@ Each level is the median of the last 5 ns of its hold, in volts.
    * - xbs.vc_rep_foot
      - 0.073
      - 0.073
-     - 0.000
+     - -0.000
      - 0.042
      - 0.042
-     - 0.000
+     - -0.000
      - 0.071
      - 0.071
      - 0.000
@@ -233,7 +233,7 @@ Each level is the median of the last 5 ns of its hold, in volts.
    * - xbs.vc_rep_tail
      - 0.667
      - 0.667
-     - 0.000
+     - -0.000
      - 0.488
      - 0.488
      - -0.000
@@ -246,20 +246,20 @@ Each level is the median of the last 5 ns of its hold, in volts.
    * - xbs.vc_sense
      - 2.851
      - 2.851
-     - -0.000
-     - 2.692
-     - 2.692
-     - -0.000
-     - 2.686
-     - 2.686
-     - -0.000
-     - 3.007
-     - 3.007
      - 0.000
+     - 2.692
+     - 2.692
+     - 0.000
+     - 2.686
+     - 2.686
+     - 0.000
+     - 3.007
+     - 3.007
+     - -0.000
    * - xbs.vc_sink
      - 0.072
      - 0.072
-     - 0.000
+     - -0.000
      - 0.054
      - 0.054
      - -0.000
@@ -298,7 +298,7 @@ Each level is the median of the last 5 ns of its hold, in volts.
    * - xbs.vg_sense
      - 2.239
      - 2.239
-     - 0.000
+     - -0.000
      - 2.367
      - 2.367
      - 0.000
@@ -307,7 +307,7 @@ Each level is the median of the last 5 ns of its hold, in volts.
      - -0.000
      - 2.109
      - 2.109
-     - -0.000
+     - 0.000
    * - xbs.vg_sink
      - 0.099
      - 0.099
@@ -315,12 +315,12 @@ Each level is the median of the last 5 ns of its hold, in volts.
      - 0.084
      - 0.084
      - 0.000
-     - 0.130
-     - 0.130
+     - 0.131
+     - 0.131
      - 0.000
      - 0.108
      - 0.108
-     - -0.000
+     - 0.000
    * - xin.center
      - 2.000
      - 2.000
@@ -337,29 +337,29 @@ Each level is the median of the last 5 ns of its hold, in volts.
    * - xin.core_drain
      - 0.814
      - 0.814
+     - 0.000
+     - 0.913
+     - 0.913
      - -0.000
-     - 0.913
-     - 0.913
-     - 0.000
      - 0.831
      - 0.831
-     - 0.000
+     - -0.000
      - 0.720
      - 0.720
-     - 0.000
+     - -0.000
    * - xin.core_mid
      - 0.826
      - 0.826
-     - 2.437
+     - 2.436
      - 0.926
      - 0.926
-     - 2.061
+     - 2.060
      - 0.851
      - 0.851
-     - 2.119
+     - 2.116
      - 0.732
      - 0.732
-     - 2.814
+     - 2.813
    * - xin.core_off
      - 0.000
      - -0.000
@@ -387,14 +387,14 @@ Each level is the median of the last 5 ns of its hold, in volts.
      - 3.600
      - 0.000
    * - xin.core_sense
-     - 2.134
-     - 2.134
+     - 2.135
+     - 2.135
      - 3.300
      - 2.271
      - 2.271
-     - 3.000
-     - 2.304
-     - 2.304
+     - 2.999
+     - 2.306
+     - 2.306
      - 2.996
      - 1.994
      - 1.994
@@ -412,6 +412,19 @@ Each level is the median of the last 5 ns of its hold, in volts.
      - 0.000
      - 0.000
      - 3.600
+   * - xin.en_bias_b
+     - 0.000
+     - 0.000
+     - 3.300
+     - 0.000
+     - 0.000
+     - 3.000
+     - 0.000
+     - 0.000
+     - 3.000
+     - 0.000
+     - 0.000
+     - 3.600
    * - xin.follow_drain
      - 3.207
      - 3.207
@@ -419,11 +432,11 @@ Each level is the median of the last 5 ns of its hold, in volts.
      - 2.891
      - 2.891
      - 0.000
-     - 2.861
-     - 2.861
+     - 2.860
+     - 2.860
      - 0.000
-     - 3.518
-     - 3.518
+     - 3.517
+     - 3.517
      - 0.000
    * - xin.nor_mid
      - 3.300
@@ -445,8 +458,8 @@ Each level is the median of the last 5 ns of its hold, in volts.
      - 2.629
      - 2.629
      - 3.000
-     - 2.627
-     - 2.627
+     - 2.626
+     - 2.626
      - 3.000
      - 3.272
      - 3.272
@@ -457,20 +470,20 @@ Each level is the median of the last 5 ns of its hold, in volts.
      - -0.000
      - 0.817
      - 0.817
-     - -0.000
-     - 0.756
-     - 0.756
-     - -0.000
-     - 0.927
-     - 0.927
      - 0.000
+     - 0.755
+     - 0.755
+     - -0.000
+     - 0.926
+     - 0.926
+     - -0.000
    * - xin.sleep_on
      - 3.300
      - 3.300
      - 0.000
      - 3.000
      - 3.000
-     - 0.000
+     - -0.000
      - 3.000
      - 3.000
      - 0.000
@@ -484,8 +497,8 @@ Each level is the median of the last 5 ns of its hold, in volts.
      - 0.878
      - 0.878
      - 1.410
-     - 0.854
-     - 0.854
+     - 0.853
+     - 0.853
      - 1.511
      - 0.998
      - 0.998
@@ -588,10 +601,10 @@ Each level is the median of the last 5 ns of its hold, in volts.
      - 2.645
      - 2.645
      - 0.000
-     - 2.612
-     - 2.612
+     - 2.613
+     - 2.613
      - 0.001
-     - 2.706
+     - 2.707
      - 2.707
      - 0.001
    * - xms.cascode_sink
@@ -601,8 +614,8 @@ Each level is the median of the last 5 ns of its hold, in volts.
      - 0.015
      - 0.015
      - 0.000
-     - 0.024
-     - 0.024
+     - 0.025
+     - 0.025
      - -0.000
      - 0.020
      - 0.020
@@ -637,12 +650,12 @@ Each level is the median of the last 5 ns of its hold, in volts.
      - 0.563
      - 0.562
      - -0.000
-     - 0.431
+     - 0.430
      - 0.430
      - -0.000
      - 0.396
      - 0.395
-     - -0.000
+     - 0.000
      - 0.690
      - 0.689
      - 0.000
@@ -650,9 +663,9 @@ Each level is the median of the last 5 ns of its hold, in volts.
      - 0.563
      - 0.562
      - -0.000
-     - 0.431
      - 0.430
-     - -0.000
+     - 0.430
+     - 0.000
      - 0.396
      - 0.395
      - -0.000
@@ -684,17 +697,17 @@ Each level is the median of the last 5 ns of its hold, in volts.
      - 0.000
      - 3.600
      - 3.600
-     - -0.000
+     - 0.000
    * - xms.gate
      - 1.064
      - 1.064
-     - -0.000
+     - 0.000
      - 1.119
      - 1.119
      - -0.000
      - 1.136
      - 1.136
-     - -0.000
+     - 0.000
      - 1.006
      - 1.006
      - 0.000
@@ -704,7 +717,7 @@ Each level is the median of the last 5 ns of its hold, in volts.
      - 0.000
      - 1.119
      - 1.119
-     - -0.000
+     - 0.000
      - 1.136
      - 1.136
      - -0.000
@@ -720,7 +733,7 @@ Each level is the median of the last 5 ns of its hold, in volts.
      - -0.000
      - 1.136
      - 1.136
-     - 0.000
+     - -0.000
      - 1.006
      - 1.006
      - 0.000
@@ -796,8 +809,8 @@ Each level is the median of the last 5 ns of its hold, in volts.
      - 1.864
      - 1.864
      - 3.000
-     - 1.910
-     - 1.910
+     - 1.909
+     - 1.909
      - 3.000
      - 2.678
      - 2.678
@@ -810,7 +823,7 @@ Each level is the median of the last 5 ns of its hold, in volts.
      - 0.000
      - 3.000
      - 0.000
-     - 0.000
+     - -0.000
      - 3.000
      - 0.000
      - 0.000
@@ -818,7 +831,7 @@ Each level is the median of the last 5 ns of its hold, in volts.
    * - xms.range_high
      - 3.300
      - 3.300
-     - -0.000
+     - 0.000
      - 3.000
      - 3.000
      - 0.000
@@ -827,14 +840,14 @@ Each level is the median of the last 5 ns of its hold, in volts.
      - -0.000
      - 3.600
      - 3.600
-     - -0.000
+     - 0.000
    * - xms.ref_drain
      - 0.521
      - 0.521
      - 0.000
      - 0.417
      - 0.417
-     - 0.000
+     - -0.000
      - 0.413
      - 0.413
      - 0.000
@@ -859,39 +872,39 @@ Each level is the median of the last 5 ns of its hold, in volts.
      - 2.103
      - 3.300
      - 3.000
-     - 1.727
+     - 1.726
      - 3.000
      - 2.931
-     - 1.773
+     - 1.772
      - 3.000
      - 3.453
-     - 2.506
+     - 2.505
      - 3.600
    * - xpd.gp
      - 2.103
      - 3.273
      - 3.300
-     - 1.727
+     - 1.726
      - 3.000
      - 3.000
-     - 1.773
+     - 1.772
      - 2.931
      - 3.000
-     - 2.506
+     - 2.505
      - 3.453
      - 3.600
    * - xpd.sleep_cut
-     - 1.073
-     - 1.073
+     - 1.072
+     - 1.072
      - -0.000
-     - 0.812
-     - 0.812
+     - 0.811
+     - 0.811
      - -0.000
-     - 0.649
-     - 0.649
+     - 0.646
+     - 0.646
      - -0.000
-     - 1.358
-     - 1.358
+     - 1.357
+     - 1.357
      - 0.000
    * - xpd.sleep_on
      - 3.300
@@ -907,18 +920,18 @@ Each level is the median of the last 5 ns of its hold, in volts.
      - 3.600
      - 0.000
    * - xpd.tail
-     - 1.136
-     - 1.136
-     - 2.475
-     - 0.860
-     - 0.860
-     - 2.090
-     - 0.719
-     - 0.719
-     - 2.186
-     - 1.436
-     - 1.436
-     - 2.859
+     - 1.135
+     - 1.135
+     - 2.473
+     - 0.859
+     - 0.859
+     - 2.089
+     - 0.716
+     - 0.716
+     - 2.183
+     - 1.435
+     - 1.435
+     - 2.857
    * - inp
      - 1.800
      - 2.200
@@ -998,17 +1011,17 @@ Each level is the median of the last 5 ns of its hold, in volts.
      - 2.109
      - 3.600
    * - iref_core
-     - 2.406
-     - 2.406
+     - 2.210
+     - 2.210
      - 3.300
-     - 2.501
-     - 2.501
+     - 2.333
+     - 2.333
      - 3.000
-     - 2.585
-     - 2.585
+     - 2.381
+     - 2.381
      - 3.000
-     - 2.321
-     - 2.321
+     - 2.087
+     - 2.087
      - 3.600
 
 Tail currents
@@ -1034,53 +1047,53 @@ The devices are: input stage tail (xin.xmsw), pre-driver tail (xpd.xmsw), modula
      - ff_hot high
      - ff_hot asleep
    * - input stage tail
-     - 5.039
-     - 5.039
+     - 5.045
+     - 5.045
      - 0.000
-     - 4.914
-     - 4.914
+     - 4.922
+     - 4.922
      - 0.000
-     - 4.921
-     - 4.921
+     - 4.934
+     - 4.934
      - 0.000
-     - 5.162
-     - 5.162
+     - 5.167
+     - 5.167
      - 0.000
    * - pre-driver tail
-     - 12.402
-     - 12.402
+     - 12.414
+     - 12.414
      - 0.000
-     - 11.785
-     - 11.784
+     - 11.803
+     - 11.803
      - 0.000
-     - 11.598
-     - 11.598
+     - 11.626
+     - 11.626
      - 0.000
-     - 12.983
-     - 12.983
+     - 12.994
+     - 12.994
      - 0.000
    * - modulation source, 80-unit output
      - 8.029
      - 8.029
      - 0.000
-     - 7.985
+     - 7.984
      - 7.984
      - 0.000
-     - 7.904
-     - 7.902
+     - 7.903
+     - 7.901
      - 0.000
      - 8.044
      - 8.044
      - 0.000
    * - modulation source, 240-unit output
-     - 24.088
+     - 24.087
      - 24.086
      - 0.000
-     - 23.954
      - 23.952
+     - 23.951
      - 0.000
-     - 23.712
-     - 23.706
+     - 23.710
+     - 23.704
      - 0.000
      - 24.131
      - 24.131
@@ -1121,48 +1134,48 @@ The flag says 'at an edge only' where every hold's median stays within the suppl
    * - xin.xm1
      - NMOS
      - 0.45
-     - 1.380
-     - 2.204
-     - 1.414
-     - 2.173
+     - 1.379
+     - 2.203
+     - 1.453
+     - 2.167
      - 
    * - xin.xm2
      - NMOS
      - 0.45
-     - 1.389
-     - 2.201
-     - 1.831
-     - 2.292
+     - 1.388
+     - 2.200
+     - 1.839
+     - 2.199
      - 
    * - xin.xmtail
      - NMOS
      - 0.5
      - 0.969
-     - 0.930
-     - 0.972
-     - 0.932
+     - 0.929
+     - 0.973
+     - 0.931
      - 
    * - xin.xmsw
      - NMOS
      - 0.6
-     - 2.679
+     - 2.683
      - 0.072
-     - 2.689
+     - 2.695
      - 1.641
      - 
    * - xin.xmtail_clamp
      - NMOS
      - 0.6
-     - 1.002
-     - 0.930
+     - 0.972
+     - 0.929
      - 3.611
-     - 0.932
+     - 0.931
      - above the supply at an edge only
    * - xin.xmen_n
      - NMOS
      - 0.6
      - 3.607
-     - 0.075
+     - 0.046
      - 3.600
      - 3.600
      - 
@@ -1170,144 +1183,160 @@ The flag says 'at an edge only' where every hold's median stays within the suppl
      - PMOS
      - 0.5
      - 3.607
-     - 3.675
+     - 3.646
      - 3.600
-     - 3.631
+     - 3.644
      - above the supply at an edge only
    * - xin.xmsw_n
      - NMOS
      - 0.6
-     - 3.675
+     - 3.644
      - 3.607
-     - 3.633
-     - 3.617
+     - 3.644
+     - 3.620
      - above the supply at an edge only
    * - xin.xmsw_p
      - PMOS
      - 0.5
-     - 3.675
-     - 0.026
-     - 3.633
+     - 3.646
+     - 0.023
+     - 3.644
      - 3.600
      - above the supply at an edge only
    * - xin.xmnor1
      - NMOS
      - 0.6
      - 3.601
-     - 0.031
-     - 3.600
-     - 3.600
+     - 0.016
+     - 3.603
+     - 3.603
      - 
    * - xin.xmnor2
      - NMOS
      - 0.6
      - 3.601
-     - 0.031
-     - 3.600
-     - 3.600
+     - 0.016
+     - 3.603
+     - 3.603
      - 
    * - xin.xmnor3
      - PMOS
      - 0.5
-     - 1.671
-     - 0.287
-     - 3.600
-     - 0.554
+     - 1.225
+     - 0.229
+     - 3.601
+     - 0.696
      - 
    * - xin.xmnor4
      - PMOS
      - 0.5
      - 3.601
      - 3.601
-     - 3.600
-     - 3.244
+     - 3.603
+     - 3.303
      - 
+   * - xin.xmbias_n
+     - NMOS
+     - 0.6
+     - 3.600
+     - 0.057
+     - 3.600
+     - 3.600
+     - 
+   * - xin.xmbias_p
+     - PMOS
+     - 0.5
+     - 3.600
+     - 3.657
+     - 3.600
+     - 3.665
+     - above the supply at an edge only
    * - xin.xmnor_keep
      - PMOS
      - 0.5
-     - 3.631
-     - 0.287
-     - 3.633
-     - 0.554
+     - 3.657
+     - 0.229
+     - 3.665
+     - 0.696
      - above the supply at an edge only
    * - xin.xminv1
      - NMOS
      - 0.6
-     - 3.629
+     - 3.615
      - 3.602
-     - 3.632
-     - 3.617
+     - 3.621
+     - 3.620
      - above the supply at an edge only
    * - xin.xminv2
      - PMOS
      - 0.5
-     - 3.631
+     - 3.616
      - 0.002
-     - 3.633
+     - 3.622
      - 3.600
      - above the supply at an edge only
    * - xin.xmpin
      - PMOS
      - 0.5
-     - 2.349
-     - 0.328
-     - 2.351
-     - 1.996
+     - 2.100
+     - 0.094
+     - 2.105
+     - 1.911
      - 
    * - xin.xmpreset
      - PMOS
      - 0.5
-     - 1.609
+     - 1.608
      - 1.607
      - 3.600
-     - 2.103
+     - 2.062
      - 
    * - xin.xmcore_level
      - NMOS
      - 0.45
      - 1.262
      - 1.262
-     - 1.496
-     - 1.496
+     - 1.495
+     - 1.495
      - 
    * - xin.xmcore_casc
      - NMOS
      - 0.6
-     - 2.881
+     - 2.880
      - 0.013
-     - 2.886
-     - 2.819
+     - 2.884
+     - 2.818
      - 
    * - xin.xmcore
      - NMOS
      - 0.5
      - 0.969
-     - 0.723
-     - 0.972
-     - 0.733
+     - 0.722
+     - 0.973
+     - 0.750
      - 
    * - xin.xmcore_clamp
      - NMOS
      - 0.6
-     - 0.749
-     - 0.723
-     - 3.600
-     - 0.733
+     - 0.735
+     - 0.722
+     - 3.603
+     - 0.750
      - 
    * - xin.xmfollow
      - NMOS
      - 0.6
      - 1.524
-     - 2.553
+     - 2.552
      - 3.600
-     - 2.659
+     - 2.706
      - 
    * - xin.xmfsw
      - PMOS
      - 0.5
-     - 3.631
-     - 0.087
-     - 3.633
+     - 3.616
+     - 0.086
+     - 3.622
      - 3.600
      - above the supply at an edge only
    * - xin.xmfbias
@@ -1315,142 +1344,142 @@ The flag says 'at an edge only' where every hold's median stays within the suppl
      - 0.5
      - 0.969
      - 0.969
-     - 0.972
-     - 0.972
+     - 0.973
+     - 0.973
      - 
    * - xin.xmoff
      - NMOS
      - 0.6
-     - 0.998
+     - 0.984
      - 0.969
-     - 3.600
-     - 0.972
+     - 3.603
+     - 0.973
      - 
    * - xpd.xm1
      - NMOS
      - 0.45
-     - 1.766
-     - 2.017
-     - 1.855
-     - 1.243
+     - 1.768
+     - 2.018
+     - 1.863
+     - 1.323
      - 
    * - xpd.xm2
      - NMOS
      - 0.45
      - 1.755
-     - 2.018
-     - 1.506
-     - 2.417
+     - 2.020
+     - 1.683
+     - 2.504
      - 
    * - xpd.xmen_n
      - NMOS
      - 0.6
-     - 3.611
+     - 3.608
      - 0.075
-     - 3.600
-     - 3.600
+     - 3.618
+     - 3.618
      - above the supply at an edge only
    * - xpd.xmen_p
      - PMOS
      - 0.5
-     - 3.611
+     - 3.608
      - 3.675
-     - 3.600
-     - 3.628
+     - 3.618
+     - 3.677
      - above the supply at an edge only
    * - xpd.xmsw_n
      - NMOS
      - 0.6
-     - 3.675
+     - 3.669
      - 3.608
-     - 3.632
-     - 3.622
+     - 3.676
+     - 3.651
      - above the supply at an edge only
    * - xpd.xmsw_p
      - PMOS
      - 0.5
      - 3.675
-     - 0.048
-     - 3.632
+     - 0.028
+     - 3.677
      - 3.600
      - above the supply at an edge only
    * - xpd.xmsw
      - NMOS
      - 0.6
-     - 2.253
+     - 2.265
      - 0.078
-     - 2.862
-     - 2.862
+     - 2.860
+     - 2.860
      - 
    * - xpd.xmtail
      - NMOS
      - 0.5
      - 0.969
-     - 1.363
-     - 0.972
-     - 1.367
+     - 1.362
+     - 0.973
+     - 1.566
      - 
    * - xpd.xmtail_clamp
      - NMOS
      - 0.6
-     - 1.434
-     - 1.363
-     - 3.613
-     - 1.367
+     - 1.431
+     - 1.362
+     - 3.618
+     - 1.566
      - above the supply at an edge only
    * - xpd.xpp
      - PMOS
      - 0.4
-     - 1.094
-     - 1.094
-     - 0.163
-     - 0.171
+     - 1.095
+     - 1.095
+     - 0.850
+     - 1.026
      - 
    * - xpd.xpn
      - PMOS
      - 0.4
-     - 1.096
-     - 1.271
-     - 1.225
-     - 1.256
+     - 1.097
+     - 1.274
+     - 1.204
+     - 1.239
      - 
    * - xos.xmp80
      - NMOS
      - 0.45
-     - 1.773
-     - 1.754
-     - 1.772
-     - 0.927
+     - 1.777
+     - 1.762
+     - 1.777
+     - 1.497
      - 
    * - xos.xmn80
      - NMOS
      - 0.45
-     - 1.754
-     - 2.053
-     - 1.256
-     - 1.928
+     - 1.759
+     - 2.054
+     - 1.238
+     - 1.931
      - 
    * - xos.xmp240
      - NMOS
      - 0.45
-     - 1.773
-     - 1.747
-     - 1.796
-     - 1.139
+     - 1.777
+     - 1.754
+     - 1.789
+     - 1.881
      - 
    * - xos.xmn240
      - NMOS
      - 0.45
-     - 1.754
-     - 2.057
-     - 1.256
-     - 1.952
+     - 1.759
+     - 2.058
+     - 1.238
+     - 2.024
      - 
    * - xms.xmen_n
      - NMOS
      - 0.6
      - 3.603
-     - 0.080
+     - 0.074
      - 3.600
      - 3.600
      - 
@@ -1458,24 +1487,24 @@ The flag says 'at an edge only' where every hold's median stays within the suppl
      - PMOS
      - 0.5
      - 3.603
-     - 3.680
+     - 3.674
      - 3.600
-     - 3.637
+     - 3.675
      - above the supply at an edge only
    * - xms.xmon_n
      - NMOS
      - 0.6
-     - 3.674
+     - 3.667
      - 3.600
-     - 3.637
+     - 3.670
      - 3.663
      - above the supply at an edge only
    * - xms.xmon_p
      - PMOS
      - 0.5
-     - 3.680
-     - 0.006
-     - 3.637
+     - 3.674
+     - 0.007
+     - 3.675
      - 3.603
      - above the supply at an edge only
    * - xms.xmrb_n1
@@ -1483,8 +1512,8 @@ The flag says 'at an edge only' where every hold's median stays within the suppl
      - 0.6
      - 3.621
      - 0.011
-     - 3.661
-     - 0.931
+     - 3.663
+     - 0.936
      - above the supply at an edge only
    * - xms.xmrb_n2
      - NMOS
@@ -1499,8 +1528,8 @@ The flag says 'at an edge only' where every hold's median stays within the suppl
      - 0.5
      - 3.621
      - 3.621
-     - 3.661
-     - 3.661
+     - 3.663
+     - 3.663
      - above the supply at an edge only
    * - xms.xmrb_p2
      - PMOS
@@ -1508,7 +1537,7 @@ The flag says 'at an edge only' where every hold's median stays within the suppl
      - 3.621
      - 3.621
      - 3.660
-     - 3.661
+     - 3.663
      - above the supply at an edge only
    * - xms.xmhi_n
      - NMOS
@@ -1523,16 +1552,16 @@ The flag says 'at an edge only' where every hold's median stays within the suppl
      - 0.5
      - 3.621
      - 0.023
-     - 3.661
-     - 3.608
+     - 3.663
+     - 3.603
      - above the supply at an edge only
    * - xms.xmlp
      - PMOS
      - 1
      - 1.769
      - 1.769
-     - 1.806
-     - 1.806
+     - 1.807
+     - 1.807
      - 
    * - xms.xmlcut
      - NMOS
@@ -1548,7 +1577,7 @@ The flag says 'at an edge only' where every hold's median stays within the suppl
      - 1.769
      - 1.769
      - 3.603
-     - 1.806
+     - 1.807
      - 
    * - xms.xmpass
      - PMOS
@@ -1561,7 +1590,7 @@ The flag says 'at an edge only' where every hold's median stays within the suppl
    * - xms.xmpre
      - NMOS
      - 0.6
-     - 1.981
+     - 1.974
      - 1.905
      - 3.601
      - 1.923
@@ -1570,7 +1599,7 @@ The flag says 'at an edge only' where every hold's median stays within the suppl
      - NMOS
      - 0.6
      - 1.108
-     - 1.273
+     - 1.272
      - 3.600
      - 1.293
      - 
@@ -1595,8 +1624,8 @@ The flag says 'at an edge only' where every hold's median stays within the suppl
      - 1
      - 1.769
      - 0.930
-     - 1.806
-     - 0.942
+     - 1.807
+     - 0.941
      - 
    * - xms.xmpup
      - PMOS
@@ -1604,7 +1633,7 @@ The flag says 'at an edge only' where every hold's median stays within the suppl
      - 0.930
      - 0.930
      - 3.603
-     - 0.942
+     - 0.941
      - 
    * - xms.xmpush
      - PMOS
@@ -1619,8 +1648,8 @@ The flag says 'at an edge only' where every hold's median stays within the suppl
      - 0.5
      - 0.950
      - 0.989
-     - 0.976
-     - 0.990
+     - 0.986
+     - 0.989
      - 
    * - xms.xmfcut
      - NMOS
@@ -1628,20 +1657,20 @@ The flag says 'at an edge only' where every hold's median stays within the suppl
      - 3.600
      - 0.019
      - 3.663
-     - 0.096
+     - 0.104
      - above the supply at an edge only
    * - xms.xmfclamp
      - NMOS
      - 0.6
-     - 0.099
+     - 0.092
      - 0.019
-     - 3.600
-     - 0.096
+     - 3.601
+     - 0.104
      - 
    * - xms.xmgoff
      - NMOS
      - 0.6
-     - 1.086
+     - 1.079
      - 1.007
      - 3.600
      - 1.007
@@ -1649,10 +1678,10 @@ The flag says 'at an edge only' where every hold's median stays within the suppl
    * - xms.xmg240off
      - NMOS
      - 0.6
-     - 1.086
+     - 1.079
      - 1.007
      - 3.600
-     - 1.006
+     - 1.007
      - 
    * - xms.xmbcut
      - NMOS
@@ -1667,8 +1696,8 @@ The flag says 'at an edge only' where every hold's median stays within the suppl
      - 1
      - 1.297
      - 1.297
-     - 1.321
-     - 1.321
+     - 1.322
+     - 1.322
      - 
    * - xms.xmd
      - NMOS
@@ -1690,7 +1719,7 @@ The flag says 'at an edge only' where every hold's median stays within the suppl
      - PMOS
      - 1
      - 1.297
-     - 0.934
+     - 0.933
      - 3.145
      - 3.599
      - 
@@ -1705,7 +1734,7 @@ The flag says 'at an edge only' where every hold's median stays within the suppl
    * - xms.xmcpre
      - NMOS
      - 0.6
-     - 2.786
+     - 2.780
      - 2.725
      - 3.600
      - 2.712
@@ -1714,7 +1743,7 @@ The flag says 'at an edge only' where every hold's median stays within the suppl
      - NMOS
      - 0.6
      - 0.995
-     - 1.927
+     - 1.926
      - 3.599
      - 3.600
      - 
@@ -1723,7 +1752,7 @@ The flag says 'at an edge only' where every hold's median stays within the suppl
      - 0.5
      - 0.949
      - 1.726
-     - 0.974
+     - 0.985
      - 1.718
      - 
    * - xms.xmccut
@@ -1732,31 +1761,31 @@ The flag says 'at an edge only' where every hold's median stays within the suppl
      - 3.600
      - 0.020
      - 3.663
-     - 0.097
+     - 0.101
      - above the supply at an edge only
    * - xms.xmcclamp
      - NMOS
      - 0.6
-     - 0.100
+     - 0.093
      - 0.020
-     - 3.600
-     - 0.097
+     - 3.601
+     - 0.101
      - 
    * - xms.xmcoff
      - NMOS
      - 0.6
-     - 1.815
+     - 1.809
      - 1.746
      - 3.600
-     - 1.741
+     - 1.742
      - 
    * - xms.xmrs_n
      - NMOS
      - 0.6
-     - 1.944
+     - 1.943
      - 0.019
-     - 2.659
-     - 0.862
+     - 2.660
+     - 0.767
      - 
    * - xms.xmrs_p
      - PMOS
@@ -1764,15 +1793,15 @@ The flag says 'at an edge only' where every hold's median stays within the suppl
      - 1.745
      - 0.019
      - 3.600
-     - 0.862
+     - 0.767
      - 
    * - xms.xmroff
      - NMOS
      - 0.6
      - 1.745
      - 1.745
-     - 3.601
-     - 1.738
+     - 3.600
+     - 1.739
      - 
    * - xms.xmo80
      - NMOS
@@ -1786,47 +1815,47 @@ The flag says 'at an edge only' where every hold's median stays within the suppl
      - NMOS
      - 0.5
      - 1.049
-     - 1.009
-     - 2.853
-     - 2.853
+     - 1.005
+     - 2.852
+     - 2.852
      - 
    * - xms.xmo240
      - NMOS
      - 1
      - 1.007
      - 0.696
-     - 1.006
+     - 1.007
      - 0.692
      - 
    * - xms.xmc240
      - NMOS
      - 0.5
      - 1.049
-     - 1.009
-     - 2.855
-     - 2.855
+     - 1.005
+     - 2.853
+     - 2.853
      - 
    * - xms.xmd80
      - NMOS
      - 0.6
-     - 0.769
+     - 0.762
      - 0.696
-     - 3.648
+     - 3.649
      - 0.694
      - above the supply at an edge only
    * - xms.xmd240
      - NMOS
      - 0.6
-     - 0.769
+     - 0.763
      - 0.696
-     - 3.645
+     - 3.643
      - 0.692
      - above the supply at an edge only
    * - xbs.xmen_n
      - NMOS
      - 0.6
      - 3.606
-     - 0.074
+     - 0.068
      - 3.600
      - 3.600
      - 
@@ -1834,9 +1863,9 @@ The flag says 'at an edge only' where every hold's median stays within the suppl
      - PMOS
      - 0.5
      - 3.606
-     - 3.674
+     - 3.668
      - 3.600
-     - 3.635
+     - 3.670
      - above the supply at an edge only
    * - xbs.xmref
      - NMOS
@@ -1850,9 +1879,9 @@ The flag says 'at an edge only' where every hold's median stays within the suppl
      - NMOS
      - 0.6
      - 1.048
-     - 1.344
-     - 1.343
-     - 1.302
+     - 1.342
+     - 1.346
+     - 1.324
      - 
    * - xbs.xmout
      - NMOS
@@ -1868,12 +1897,12 @@ The flag says 'at an edge only' where every hold's median stays within the suppl
      - 1.601
      - 2.623
      - 3.600
-     - 3.627
+     - 3.626
      - above the supply at an edge only
    * - xbs.xmout_clamp
      - NMOS
      - 0.6
-     - 0.832
+     - 0.826
      - 0.795
      - 3.625
      - 0.768
@@ -1881,24 +1910,24 @@ The flag says 'at an edge only' where every hold's median stays within the suppl
    * - xbs.xmvg_pass
      - PMOS
      - 0.5
-     - 2.174
-     - 0.019
+     - 2.169
+     - 0.018
      - 3.600
      - 3.600
      - 
    * - xbs.xmvg_sense_off
      - NMOS
      - 0.6
-     - 2.156
+     - 2.151
      - 2.113
      - 3.600
-     - 2.346
+     - 2.345
      - 
    * - xbs.xmvg_follow
      - NMOS
      - 0.6
-     - 1.519
-     - 2.629
+     - 1.517
+     - 2.625
      - 3.605
      - 3.600
      - 
@@ -1906,17 +1935,17 @@ The flag says 'at an edge only' where every hold's median stays within the suppl
      - NMOS
      - 0.5
      - 0.958
-     - 0.977
-     - 0.945
-     - 0.950
+     - 0.979
+     - 0.956
+     - 0.959
      - 
    * - xbs.xmvg_cut
      - NMOS
      - 0.6
      - 3.600
      - 0.109
-     - 1.146
-     - 1.146
+     - 1.686
+     - 1.149
      - 
    * - xbs.xmvg_clamp
      - NMOS
@@ -1924,20 +1953,20 @@ The flag says 'at an edge only' where every hold's median stays within the suppl
      - 0.114
      - 0.109
      - 3.600
-     - 1.146
+     - 1.149
      - 
    * - xbs.xmvg_ref_off
      - NMOS
      - 0.6
-     - 1.045
+     - 1.043
      - 1.005
      - 3.600
-     - 1.247
+     - 1.246
      - 
    * - xbs.xmvg_off
      - NMOS
      - 0.6
-     - 1.077
+     - 1.071
      - 1.007
      - 3.600
      - 1.009
@@ -1956,7 +1985,7 @@ The flag says 'at an edge only' where every hold's median stays within the suppl
      - 1.776
      - 1.795
      - 3.600
-     - 1.752
+     - 1.781
      - 
    * - xbs.xmvc_ref
      - NMOS
@@ -1980,38 +2009,38 @@ The flag says 'at an edge only' where every hold's median stays within the suppl
      - 1.151
      - 0.708
      - 3.600
-     - 3.647
+     - 3.649
      - above the supply at an edge only
    * - xbs.xmvc_rep
      - NMOS
      - 1
      - 1.285
      - 2.209
-     - 1.393
-     - 2.172
+     - 1.397
+     - 2.169
      - 
    * - xbs.xmvc_rep_cut
      - NMOS
      - 0.6
      - 3.600
      - 0.112
-     - 1.103
-     - 0.743
+     - 1.689
+     - 0.746
      - 
    * - xbs.xmvc_rep_clamp
      - NMOS
      - 0.6
-     - 0.910
+     - 0.906
      - 0.876
-     - 3.626
-     - 0.868
+     - 3.627
+     - 0.869
      - above the supply at an edge only
    * - xbs.xmvc_sense_off
      - NMOS
      - 0.6
-     - 3.079
+     - 3.073
      - 3.068
-     - 3.633
+     - 3.635
      - 3.014
      - above the supply at an edge only
    * - xbs.xmvc_follow
@@ -2019,30 +2048,30 @@ The flag says 'at an edge only' where every hold's median stays within the suppl
      - 0.6
      - 1.285
      - 1.988
-     - 3.647
+     - 3.649
      - 3.600
      - above the supply at an edge only
    * - xbs.xmvc_sink
      - NMOS
      - 0.5
-     - 0.983
-     - 1.807
-     - 0.984
+     - 0.981
      - 1.806
+     - 0.984
+     - 1.807
      - 
    * - xbs.xmvc_cut
      - NMOS
      - 0.6
      - 3.600
      - 0.092
-     - 1.760
-     - 1.760
+     - 1.765
+     - 1.765
      - 
    * - xbs.xmvc_off
      - NMOS
      - 0.6
-     - 1.865
+     - 1.859
      - 1.838
      - 3.600
-     - 1.807
+     - 1.806
      - 

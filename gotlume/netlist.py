@@ -134,6 +134,39 @@ def _walk(cells, each, outside, prefix, found, cell=""):
         _walk(cells, child, inside, f"{prefix}{each.name}.", found, definition.name)
 
 
+def connected_nets(cells, top, instance_name="xdut"):
+    """Every net below one top-level instance that an X line touches, named as saved nodes.
+
+    A net that only capacitor lines touch, such as the body of an extracted resistor, is not among them.
+    """
+    chosen = [each for each in top.instances if each.name == instance_name]
+    if not chosen:
+        raise WaveformError(f"no top-level instance {instance_name}")
+    found = set()
+
+    def ground(node):
+        return node in ("0", "gnd", "gnd!")
+
+    def walk(each, outside, prefix):
+        definition = cells.get(each.model)
+        if definition is None:
+            return
+        if len(definition.ports) != len(each.nodes):
+            raise WaveformError(
+                f"{each.where}: {each.name} has {len(each.nodes)} nodes, {definition.name} has {len(definition.ports)} ports"
+            )
+        inside = {
+            port: "0" if ground(node) else outside.get(node, f"{prefix}{node}")
+            for port, node in zip(definition.ports, each.nodes)
+        }
+        for child in definition.instances:
+            found.update("0" if ground(node) else inside.get(node, f"{prefix}{each.name}.{node}") for node in child.nodes)
+            walk(child, inside, f"{prefix}{each.name}.")
+
+    walk(chosen[0], {}, "")
+    return found
+
+
 def read(paths):
     """Subcircuits and top-level instances of several netlist files, read as one."""
     found, top = {}, Subcircuit("", [])
@@ -149,4 +182,6 @@ def read(paths):
 def inside_device(name):
     """Nodes that belong to a device model, such as a resistor's thermal node."""
     parts = name.split(".")
-    return "#" in name or (len(parts) > 1 and parts[-2].startswith(("xr", "xc")) and (parts[-1] == "dt" or parts[-1].isdigit()))
+    if "#" in name or (len(parts) > 1 and parts[-1] == "dt"):
+        return True
+    return len(parts) > 1 and parts[-2].startswith(("xr", "xc")) and parts[-1].isdigit()

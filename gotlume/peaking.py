@@ -8,6 +8,34 @@ import numpy as np
 
 from gotlume.waveform import WaveformError, read
 
+# Read 1/Rg up to ten times the 2 GHz resonance target, below the parasitic resonances of a drawn load
+GATE_BAND_HZ = 20e9
+
+
+def self_resonance(frequency, impedance):
+    """Where the on-side load turns capacitive again, above its most inductive point."""
+    phase = np.degrees(np.angle(impedance))
+    peak = int(np.argmax(phase))
+    if phase[peak] <= 0:
+        raise WaveformError("the on-side load is never inductive")
+    after = np.nonzero(phase[peak:] <= 0)[0]
+    if not after.size:
+        raise WaveformError(f"the on-side load is still inductive at {frequency[-1]:.3g} Hz")
+    index = peak + after[0]
+    share = phase[index - 1] / (phase[index - 1] - phase[index])
+    return float(frequency[index - 1] * (frequency[index] / frequency[index - 1]) ** share)
+
+
+def gate_ratio(frequency, on, off):
+    """Rg times gm: the inductor's conductance at the lowest frequency over its least within the band."""
+    conductance = (1 / on - 1 / off).real[frequency <= GATE_BAND_HZ]
+    if conductance.size < 2:
+        raise WaveformError(f"fewer than 2 points up to {GATE_BAND_HZ / 1e9:g} GHz")
+    least = conductance.min()
+    if least <= 0:
+        raise WaveformError(f"the inductor's conductance falls to {least:.3g} S below {GATE_BAND_HZ / 1e9:g} GHz")
+    return float(conductance[0] / least)
+
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
@@ -17,26 +45,11 @@ def main():
     if len(off.time) != len(frequency) or not np.allclose(off.time, frequency):
         raise WaveformError("peaking_on.txt and peaking_off.txt have different frequencies")
 
-    # Find where the on-side load turns capacitive again
+    # Take the inductor as the on side less the off side
     impedance = on.complex("v(gate_p)")
-    phase = np.degrees(np.angle(impedance))
-    peak = int(np.argmax(phase))
-    if phase[peak] <= 0:
-        raise WaveformError(f"{folder / 'peaking_on.txt'}: the on-side load is never inductive")
-    after = np.nonzero(phase[peak:] <= 0)[0]
-    if not after.size:
-        raise WaveformError(f"{folder / 'peaking_on.txt'}: still inductive at {frequency[-1]:.3g} Hz")
-    index = peak + after[0]
-    share = phase[index - 1] / (phase[index - 1] - phase[index])
-    resonance = frequency[index - 1] * (frequency[index] / frequency[index - 1]) ** share
-    print(f"  on side {abs(impedance[0]):.1f} ohm, most inductive {phase[peak]:.1f} deg at {frequency[peak] / 1e9:.3f} GHz", file=sys.stderr)
-    print(f"srf_ghz = {resonance / 1e9:.4f}")
-
-    # Take the inductor's admittance as on side less off side
-    admittance = 1 / impedance - 1 / off.complex("v(gate_n)")
-    conductance = admittance.real
-    print(f"  gm {conductance[0] * 1e3:.2f} mS, 1/Rg {conductance.min() * 1e3:.2f} mS", file=sys.stderr)
-    print(f"rg_gm = {conductance[0] / conductance.min():.4f}")
+    print(f"  on side {abs(impedance[0]):.1f} ohm at {frequency[0]:.3g} Hz", file=sys.stderr)
+    print(f"srf_ghz = {self_resonance(frequency, impedance) / 1e9:.4f}")
+    print(f"rg_gm = {gate_ratio(frequency, impedance, off.complex('v(gate_n)')):.4f}")
 
 
 if __name__ == "__main__":

@@ -22,7 +22,11 @@ FAILED = re.compile(
 
 
 def inductors(text, cell=CELL):
-    """Each PMOS of the cell whose gate resistor is an rppd to its own drain, with that rppd."""
+    """Each PMOS of the cell whose gate resistor is an rppd to its own drain, with that rppd and the drain's position.
+
+    An extracted netlist may list a finger's drain and source either way round, so the drain is whichever
+    of the two is not on the bulk.
+    """
     cells, _ = netlist.subcircuits(text)
     if cell not in cells:
         raise WaveformError(f"the netlist has no subckt {cell}")
@@ -32,10 +36,13 @@ def inductors(text, cell=CELL):
     for device in instances:
         if not PMOS.search(device.model) or len(device.nodes) != 4:
             continue
-        drain, gate = device.nodes[:2]
-        for resistor in resistors:
-            if gate != drain and {gate, drain} == set(resistor.nodes[:2]):
-                found.append((device, resistor))
+        gate, bulk = device.nodes[1], device.nodes[3]
+        for position in (0, 2):
+            drain = device.nodes[position]
+            matches = [each for each in resistors if drain not in (bulk, gate) and {gate, drain} == set(each.nodes[:2])]
+            if matches:
+                found.append((device, matches[0], position))
+                break
     if not found:
         raise WaveformError(f"no PMOS in {cell} has an rppd from its gate to its drain")
     return found
@@ -43,7 +50,7 @@ def inductors(text, cell=CELL):
 
 def short_gates(text, cell=CELL):
     """The netlist with each active inductor's gate moved onto its drain."""
-    names = {device.name for device, _ in inductors(text, cell)}
+    drains = {device.name: position for device, _, position in inductors(text, cell)}
     lines = []
     inside = False
     for _, line in netlist.logical_lines(text):
@@ -52,10 +59,10 @@ def short_gates(text, cell=CELL):
             inside = len(words) > 1 and words[1].lower() == cell
         elif words and words[0].lower().startswith(".ends"):
             inside = False
-        elif inside and words and words[0].lower() in names:
+        elif inside and words and words[0].lower() in drains:
             # Keep the rppd, which now hangs from the output, so the node's capacitance stays
             words = line.split("$")[0].split()
-            words[2] = words[1]
+            words[2] = words[1 + drains[words[0].lower()]]
             line = " ".join(words)
         lines.append(line)
     return "\n".join(lines) + "\n"
@@ -94,8 +101,10 @@ def main():
     cells = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
 
     # Find the gate resistors and short them in a copy
-    for device, resistor in inductors(cells):
+    found = inductors(cells)
+    for device, resistor, _ in found:
         print(f"shorting {resistor.name} of {device.name} in {CELL}", file=sys.stderr)
+    print(f"  {len(found)} PMOS with a gate resistor", file=sys.stderr)
     shorted = short_gates(cells)
 
     # Run the burst both ways

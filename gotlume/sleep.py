@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from gotlume import measure
+from gotlume import measure, netlist
 from gotlume.netlist import inside_device
 from gotlume.waveform import WaveformError, read
 
@@ -32,6 +32,13 @@ def main():
     print(f"reading {folder / 'sleep_nodes.txt'}", file=sys.stderr)
     nodes = read(folder / "sleep_nodes.txt", until=65e-9)
     names = [name for name in nodes.names[1:] if name.startswith("xdut.") and not inside_device(name)]
+
+    # Leave out nets that only capacitors touch, such as the bodies of extracted resistors
+    connected = netlist.connected_nets(*netlist.read([folder / "run.sp", folder / "cells.spice"]))
+    floating = [name for name in names if name not in connected]
+    names = [name for name in names if name in connected]
+    if floating:
+        print(f"  left out {len(floating)} nets that no device touches: {', '.join(floating)}", file=sys.stderr)
     volts, worst = measure.excursion(nodes.time, nodes["vdd"], {name: nodes[name] for name in names}, sleep)
     print(f"  {len(names)} nodes, worst {worst} at {volts:.4f} V beyond the rails", file=sys.stderr)
     print(f"excursion_v = {volts:.4f}")

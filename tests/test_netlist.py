@@ -25,6 +25,7 @@ def test_devices_under_the_top_instance():
     found = {device.path: device for device in netlist.devices(*netlist.read([CASES / "netlist.spice"]))}
     assert sorted(found) == [
         "xdut.xload.xp", "xdut.xpd.xm1", "xdut.xpd.xm2", "xdut.xpd.xmtail", "xdut.xpd.xpn", "xdut.xpd.xpp",
+        "xdut.xpd.xpp2",
     ]
 
     # Ports take the parent's net, vss becomes ground, inner nets take the path
@@ -56,6 +57,7 @@ def test_inside_device():
     assert netlist.inside_device("xdut.xpd.xrgp.dt")
     assert netlist.inside_device("xdut.xin.xcc.1")
     assert netlist.inside_device("n.xdut.xpd.xm1.nsg13_hv_nmos#DI")
+    assert netlist.inside_device("xdut.xpd.x124.dt")
     assert not netlist.inside_device("xdut.xpd.tail")
     assert not netlist.inside_device("xdut.xms.xmc80_drain")
 
@@ -64,14 +66,20 @@ def test_inside_device():
 
 def test_inductors_found_by_structure():
     found = inductors(TEXT)
-    assert sorted((device.name, resistor.name) for device, resistor in found) == [("xpn", "xrgn"), ("xpp", "xrgp")]
+    assert sorted((device.name, resistor.name, position) for device, resistor, position in found) == [
+        ("xpn", "xrgn", 0), ("xpp", "xrgp", 0), ("xpp2", "xrgp", 2),
+    ]
 
 
 def test_short_gates_moves_each_gate_to_its_drain():
     shorted = short_gates(TEXT)
     cells, _ = netlist.subcircuits(shorted)
     pmos = {each.name: each.nodes for each in cells["predriver"].instances if each.model == "sg13_hv_pmos"}
-    assert pmos == {"xpp": ["outp", "outp", "vdd", "vdd"], "xpn": ["outn", "outn", "vdd", "vdd"]}
+    assert pmos == {
+        "xpp": ["outp", "outp", "vdd", "vdd"],
+        "xpn": ["outn", "outn", "vdd", "vdd"],
+        "xpp2": ["vdd", "outp", "outp", "vdd"],
+    }
 
     # Leave every other line as it was, and find nothing left to short
     assert [each.nodes for each in cells["plain_load"].instances] == [
@@ -94,3 +102,19 @@ def test_ngspice_failure_stops_the_bench(tmp_path):
     with pytest.raises(WaveformError, match="ngspice failed"):
         simulate(tmp_path, "broken", deck)
     assert (tmp_path / "broken.log").exists()
+
+
+def test_connected_nets_leave_out_capacitor_islands():
+    text = (
+        "Xdut a b cell\n"
+        ".subckt cell a b\n"
+        "X1 a mid inner 0 sg13_hv_nmos w=1u l=1u\n"
+        "XR2 mid b 0 rppd w=1u l=1u\n"
+        "Cw1 island a 1f\n"
+        "Cw2 island mid 1f\n"
+        ".ends\n"
+    )
+    found = netlist.connected_nets(*netlist.subcircuits(text))
+    assert found == {"a", "b", "xdut.mid", "xdut.inner", "0"}
+    with pytest.raises(WaveformError, match="no top-level instance xdut"):
+        netlist.connected_nets(*netlist.subcircuits(text.replace("Xdut", "Xother")))

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from gotlume import netlist, nodes
+from gotlume import netlist, nodes, peaking
 from gotlume.burst import burst
 from gotlume.waveform import WaveformError
 
@@ -121,3 +121,40 @@ def test_tail_devices_by_drain_net():
     assert nodes.current_column(found["load"][0]) == "@n.xdut.xload.xp.nsg13_hv_pmos[ids]"
     with pytest.raises(WaveformError, match="no device of predriver has its drain on sleep_cut"):
         nodes.tail_devices(devices, [("missing", "predriver", "sleep_cut")])
+
+
+# Active inductor
+
+def active_inductor(frequency, gm, gate_resistor, gate_capacitance, load_capacitance, off_resistance):
+    """An ideal active inductor, (1 + s Rg Cg) / (gm + s Cg), beside a resistor and a capacitor."""
+    s = 2j * np.pi * frequency
+    inductor = (gm + s * gate_capacitance) / (1 + s * gate_resistor * gate_capacitance)
+    off = 1 / off_resistance + s * load_capacitance
+    return 1 / (inductor + off), 1 / off
+
+
+def test_gate_ratio_of_a_known_inductor():
+    frequency = np.logspace(7, 11, 161)
+    on, off = active_inductor(frequency, gm=10e-3, gate_resistor=400, gate_capacitance=1e-12, load_capacitance=0.3e-12, off_resistance=200)
+    assert peaking.gate_ratio(frequency, on, off) == pytest.approx(4.0, rel=0.02)
+
+
+def test_gate_ratio_ignores_the_band_above():
+    frequency = np.logspace(7, 11, 161)
+    on, off = active_inductor(frequency, 10e-3, 400, 1e-12, 0.3e-12, 200)
+    on[frequency > 50e9] = -on[frequency > 50e9]
+    assert peaking.gate_ratio(frequency, on, off) == pytest.approx(4.0, rel=0.02)
+    on[frequency < 10e9] = -on[frequency < 10e9]
+    with pytest.raises(WaveformError, match="conductance falls"):
+        peaking.gate_ratio(frequency, on, off)
+
+
+def test_self_resonance_of_a_known_tank():
+    frequency = np.logspace(8, 11, 301)
+    s = 2j * np.pi * frequency
+    inductance, capacitance, resistance = 10e-9, 0.5e-12, 20.0
+    impedance = 1 / (1 / (resistance + s * inductance) + s * capacitance)
+    expected = np.sqrt(1 / (inductance * capacitance) - (resistance / inductance) ** 2) / (2 * np.pi)
+    assert peaking.self_resonance(frequency, impedance) == pytest.approx(expected, rel=0.02)
+    with pytest.raises(WaveformError, match="never inductive"):
+        peaking.self_resonance(frequency, 1 / (s * capacitance))

@@ -11,6 +11,8 @@ XPp outp gp vdd vdd sg13_hv_pmos w=40u l=0.4u ng=4  $ inductor
 XPn outn
 + gn vdd vdd sg13_hv_pmos w=40u l=0.4u ng=4
 XRgp outp gp vss rppd w=1u l=1u b=0
+* A second finger as extraction may list it, source and drain the other way round
+XPp2 vdd gp outp vdd sg13_hv_pmos w=10u l=0.4u
 XRgn gn outn vss rppd w=1u l=1u b=0
 .ends
 
