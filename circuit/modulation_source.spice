@@ -97,12 +97,4 @@ XMc240  tail_240 cascode_240 drain_240 vss sg13_hv_nmos w=6u l=0.5u ng=2 m=240
 XMd80   drain_80 en_b vss vss sg13_hv_nmos w=6u l=0.6u
 XMd240  drain_240 en_b vss vss sg13_hv_nmos w=18u l=0.6u
 
-* Wire loads, 300 um of Metal2 each
-Cw_gate    gate vss 60f
-Cw_g240    gate_240 vss 60f
-Cw_cascode cascode vss 60f
-Cw_c240    cascode_240 vss 60f
-Cw_tail80  tail_80 vss 30f
-Cw_tail240 tail_240 vss 30f
-
 .ends
