@@ -1,0 +1,40 @@
+Modulation source full-scale ratio, range high
+
+.include circuit/modulation_source.spice
+.param ref_mod=100u
+
+Xdut tail_80 tail_240 pin range en_mod vbias vdd 0 modulation_source
+
+Vdd vdd 0 {vdd}
+Vrange range 0 {vdd}
+Ven_mod en_mod 0 pulse(0 {vdd} 2n 100p 100p 1 2)
+
+* Tails held at the output pair's common source
+Vtail_80 tail_80 0 1.5
+Vtail_240 tail_240 0 1.5
+
+* Reference, a PMOS mirror from its own rail as in the driver's benches
+Iset set 0 {ref_mod}
+Vset rail_set 0 {vdd}
+XPset set set rail_set rail_set sg13_hv_pmos w=200u l=2u ng=20
+Cset set rail_set 20p
+Vref rail_ref 0 {vdd}
+XPref ref set rail_ref rail_ref sg13_hv_pmos w=200u l=2u ng=20
+Vpin ref pin 0
+
+* Cascode sink bias, one diode-connected core unit
+Icore vdd vbias 100u
+XMcore vbias vbias 0 0 sg13_hv_nmos w=5u l=0.5u
+
+.tran 50p 60n 0 200p
+
+.control
+run
+meas tran tail_80 avg i(Vtail_80) from=50n to=60n
+meas tran tail_240 avg i(Vtail_240) from=50n to=60n
+meas tran reference avg i(Vpin) from=50n to=60n
+let ratio = -(tail_80 + tail_240) / reference
+print ratio
+.endc
+
+.end
