@@ -7,7 +7,7 @@ Xdut tail_80 tail_240 pin range en_mod vbias vdd 0 modulation_source
 
 Vdd vdd 0 {vdd}
 Vrange range 0 {vdd}
-Ven_mod en_mod 0 pulse(0 {vdd} 2n 100p 100p 1 2)
+Ven_mod en_mod 0 {vdd}
 
 * Tails held at the output pair's common source
 Vtail_80 tail_80 0 1.5
@@ -26,14 +26,11 @@ Vpin ref pin 0
 Icore vdd vbias 100u
 XMcore vbias vbias 0 0 sg13_hv_nmos w=5u l=0.5u
 
-.tran 50p 60n 0 200p
+.op
 
 .control
 run
-meas tran tail_80 avg i(Vtail_80) from=50n to=60n
-meas tran tail_240 avg i(Vtail_240) from=50n to=60n
-meas tran reference avg i(Vpin) from=50n to=60n
-let ratio = -(tail_80 + tail_240) / reference
+let ratio = -(i(Vtail_80) + i(Vtail_240)) / i(Vpin)
 print ratio
 .endc
 
