@@ -15,6 +15,8 @@ XBS outp iref_bias en_bias vbias vdd vss bias_source
 * The pre-driver abuts the output stage, so its outputs reach the switch gates in about 40 um.
 Cw_gate_p gate_p vss 10f
 Cw_gate_n gate_n vss 10f
+Cw_tail_80 tail_80 vss 30f  $ 150 um of Metal5 from the mirror to the switches
+Cw_tail_240 tail_240 vss 30f
 Cw_outp outp vss 60f  $ 300 um of Metal3 to each pad
 Cw_outn outn vss 60f
 
