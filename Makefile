@@ -12,7 +12,7 @@ sim:
 	-signoff sim signoff/gotlume.toml burst --corner tt --samples 0
 	$(PYTHON) -m gotlume.plot $(SIM)/burst.txt doc/burst_tt.png
 
-# Draw every block that has a Magic script, and finish its GDS
+# Draw every block that has a Magic script, finish its GDS, and merge the fingers of its extraction
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 BLOCKS := $(basename $(notdir $(wildcard layout/*.tcl)))
 
@@ -23,6 +23,8 @@ layout:
 	  (cd build/layout && $(MAGIC) ../../layout/$$block.tcl > $$block.log 2>&1) || { cat build/layout/$$block.log; exit 1; }; \
 	  test -s build/layout/$$block.gds || { echo "no GDS for $$block"; exit 1; }; \
 	  $(PYTHON) layout/finish_gds.py build/layout/$$block.gds build/gds/$$block.gds || exit 1; \
+	  signoff extract signoff/$$block.toml $$block || exit 1; \
+	  $(PYTHON) layout/merge_fingers.py build/extracted/$$block.spice build/merged/$$block.spice || exit 1; \
 	done
 
 # Run the measurement tests and every sign-off configuration

@@ -13,8 +13,8 @@ XMrb_n1 range_b range nand_mid vss sg13_hv_nmos w=2u l=0.6u
 XMrb_n2 nand_mid enable vss vss sg13_hv_nmos w=2u l=0.6u
 XMrb_p1 range_b range vdd vdd sg13_hv_pmos w=2u l=0.5u
 XMrb_p2 range_b enable vdd vdd sg13_hv_pmos w=2u l=0.5u
-XMhi_n  range_high range_b vss vss sg13_hv_nmos w=2u l=0.6u
-XMhi_p  range_high range_b vdd vdd sg13_hv_pmos w=4u l=0.5u
+XMhi_n  range_high range_b vss vss sg13_hv_nmos w=4u l=0.6u
+XMhi_p  range_high range_b vdd vdd sg13_hv_pmos w=16u l=0.5u ng=2  $ holds range_high at vdd against the kick of load_gate as it rises in sleep
 
 * Load bias
 XMlp    load_gate load_gate vdd vdd sg13_hv_pmos w=5u l=1u

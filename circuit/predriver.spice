@@ -26,7 +26,7 @@ XRn outn vdd vss rppd w=2u l=1.2u b=0
 * Active inductors
 XPp outp gp vdd vdd sg13_hv_pmos w=400u l=0.4u ng=40  $ carries about half of the on-side current, so its gate lag drives both edges
 XPn outn gn vdd vdd sg13_hv_pmos w=400u l=0.4u ng=40
-XRgp gp outp vss rppd w=1u l=1.0u b=0  $ 330 ohm, 3 to 4 times 1/gm on the on side, and self-resonance above 2 GHz
-XRgn gn outn vss rppd w=1u l=1.0u b=0
+XRgp gp outp vss rppd w=1u l=1.6u b=0  $ 490 ohm, about 5 times 1/gm on the on side, drawn load resonant at 2.2 GHz or more
+XRgn gn outn vss rppd w=1u l=1.6u b=0
 
 .ends

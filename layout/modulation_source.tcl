@@ -141,8 +141,8 @@ set devices(right) {
     XMrb_n2    nmos 2   0.6 1 {nand_mid enable vss}
     XMrb_p1    pmos 2   0.5 1 {range_b range vdd}
     XMrb_p2    pmos 2   0.5 1 {range_b enable vdd}
-    XMhi_n     nmos 2   0.6 1 {range_high range_b vss}
-    XMhi_p     pmos 4   0.5 1 {range_high range_b vdd}
+    XMhi_n     nmos 4   0.6 1 {range_high range_b vss}
+    XMhi_p     pmos 8   0.5 2 {range_high range_b vdd}
 }
 
 # Order the mirror rows
@@ -185,7 +185,7 @@ set half_height 29.5
 # List the control channel tracks top to bottom, with their widths
 set tracks {
     gate 0.3 gate_240 0.3 gate_near 0.3 cascode 0.3 cascode_240 0.3 cascode_ref 0.3
-    mirror_sense 0.3 drain_80 0.3 drain_240 0.3 vss 2.0 vdd 2.0 en_b 0.3 enable 0.3
+    mirror_sense 0.3 drain_80 0.3 drain_240 0.3 vss 2.0 en_b 0.3 vdd 2.0 enable 0.3
     push_sense 0.3 mirror_sink 0.3 vbias 0.3 cascode_near 0.3 cascode_sense 0.3 cascode_sink 0.3
     bias_degen 0.3 bias_gate 0.3 bias_low 0.3 diode_degen 0.3 diode_foot 0.3 load_gate 0.3
     load_low 0.3 iref_mod 0.3 range_high 0.3 range_b 0.3 range 0.3 nand_mid 0.3 en_mod 0.3

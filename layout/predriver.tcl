@@ -98,10 +98,10 @@ mos XPn sg13_hv_pmos -$xA $yA 400 0.4 40 viagl 100 viasrc 40 viadrn 40
 mos XPp sg13_hv_pmos  $xA $yA 400 0.4 40 viagr 100 viasrc 40 viadrn 40
 
 # Place the resistors
-res XRgn 1 1.0 -6.5 $yR
+res XRgn 1 1.6 -6.5 $yR
 res XRn  2 1.2 -2.5 $yR
 res XRp  2 1.2  2.5 $yR
-res XRgp 1 1.0  6.5 $yR
+res XRgp 1 1.6  6.5 $yR
 
 # Place the enable devices and clamp
 mos XMsw_n   sg13_hv_nmos 14.6 $yE 4 0.6 1 viagl 100
@@ -174,8 +174,8 @@ foreach s {-1 1} {
 
     # Connect the gate resistor
     set x [expr {$s * 6.5}]
-    rect metal2 [expr {$x - 0.43}] [expr {$yR + 0.555}] [expr {$x + 0.43}] [expr {$yA - 5.95}]
-    stack $x [expr {$yR - 0.74}]
+    rect metal2 [expr {$x - 0.43}] [expr {$yR + 0.855}] [expr {$x + 0.43}] [expr {$yA - 5.95}]
+    stack $x [expr {$yR - 1.04}]
 
     # Connect the load
     set x [expr {$s * 2.5}]
