@@ -110,8 +110,8 @@ The plan was reviewed before any circuit was drawn, and again later by a second 
    * - DR15
      - Estimated layout capacitance took the ss_hot rise from 207 to 228 ps, the switch gates alone costing 19 ps.
      - serious
-     - The tails at their design current brought the ss_hot rise to 183 ps on the schematic, which leaves room for the layout. The pre-driver is to sit beside the output pair with short, equal gate wires.
-     - extracted burst at every corner (pending, no block is drawn yet)
+     - The tails at their design current brought the ss_hot rise to 183 ps on the schematic. The pre-driver, output stage and modulation source are drawn, the pre-driver's outputs leave on the side that abuts the output stage with equal wires, and each switch pair's gate buses are mirror images. The whole driver is simulated with the three blocks extracted.
+     - burst at every corner, extracted
    * - DR16
      - Several sizing notes disagreed with the simulated circuit, and the resistor values left out the rppd end resistance.
      - minor

@@ -60,16 +60,28 @@ The burst was also run by hand, outside CI, at the four crossings that the speci
 
 The hand-over is the least summed switch current (emitter plus dummy, with the bias taken out) over its held value during a burst. The switch gates cross 0.6 to 0.7 V under their high level, so the switches break before they make and the tail dips at every crossing. The design failure notes record seven ways of raising the crossing that were tried and dropped, and a run with ideal gate drive that puts 90% out of reach at 8 and 2 mA with these switches.
 
+## Layout
+
+Three blocks are drawn, each by a short Magic script under layout/ that places the kit's device generators and wires them by hand. `make layout` writes each GDS under build/gds/ with EXTBlock added over the rppd bodies, extracts it with `signoff extract`, and merges the parallel fingers of the extraction into devices with m, so that the whole driver simulates the extracted blocks in minutes. Each block has its own configuration of kind analog, signoff/BLOCK.toml, with DRC, LVS, extraction and one row on the block alone.
+
+| Block | Area | Matching | Own row |
+|---|---|---|---|
+| Pre-driver | 4,442 um2 | pair, loads and inductors mirrored about the block's axis, outputs leaving on the output stage's side with 75 fF each | swing at least 1.0 V |
+| Output stage | 5,810 um2 | each switch pair interdigitated ABBA in six-finger units, gate buses mirrored, drains and tails sized for 40 mA at 85 C | tails at 0.75 V or more at the crossing |
+| Modulation source | 57,435 um2 | both segments and the reference unit in one common-centroid array with dummies, cascodes in the same order | mirror ratio 320 within 10%, with mismatch |
+
+The metal of the output stage and the mirror's tails follows the maximum current densities of the SG13G2 process specification. The input stage and bias source are not drawn and are simulated from their schematics.
+
 ## Setting up
 
-You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 and `signoff` on the path. Install the Python packages into the clone and put them first on your path:
+You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45, Magic and `signoff` on the path. Install the Python packages into the clone and put them first on your path:
 
 ```
 python3 -m venv .venv && .venv/bin/pip install -r requirements.txt
 export PATH=$PWD/.venv/bin:$PATH
 ```
 
-Then `make sim` runs the burst at the typical corner, prints its figures and writes doc/burst_tt.png, and `make test` runs the measurement tests and every sign-off configuration. CI runs `.ci/run`, which installs the same packages and calls `make test`.
+Then `make layout` draws the pre-driver, output stage and modulation source and extracts them, `make sim` runs the burst at the typical corner, prints its figures and writes doc/burst_tt.png, and `make test` draws the blocks, runs the measurement tests and every sign-off configuration. CI runs `.ci/run`, which installs the same packages and calls `make test`.
 
 ## Sign-off
 
@@ -88,6 +100,7 @@ One burst run (`signoff sim signoff/gotlume.toml burst --corner CORNER --samples
 | circuit/ | one block a file, and gotlume.spice for the top level |
 | benches/ | the ngspice decks and their shared bench conditions |
 | gotlume/ | the Python package that reads the waveforms and measures them |
-| signoff/ | the sign-off configuration, the copied limits and the pending list |
+| layout/ | one Magic script a drawn block, the GDS finishing step and the finger merge |
+| signoff/ | the sign-off configurations, the copied limits and the pending list |
 | tests/ | pytest cases, with their inputs in tests/cases/ |
 | doc/ | the design review, the node table and the design failure notes |

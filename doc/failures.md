@@ -100,3 +100,21 @@ On wake at ff_hot, vbias overshoots by about 70%, the pre-driver's tail drops to
 
 ## Bias source: wider cascode load lost the loop's gain
 Widening the bias PMOS and the replica's load PMOS to 20 um, to give the load more headroom under the follower at ss_hot, left the cascode loop with a gain of 0.97 at 1 kHz at ss_hot with 25 uA, so the loops bench found no crossover. Both are back at 10 um, and the bias current stays 2.4% low at ss_hot.
+
+## Drawn blocks simulated ten to forty times slower
+With the three blocks drawn, one burst at tt took more than ten minutes instead of 15 s, because Magic extracts every finger as a device: 1,382 in the modulation source alone. `make layout` now merges fingers that share their nets and size into one device with m (layout/merge_fingers.py), keeping every extracted capacitor, and the whole driver simulates that netlist. A burst at tt then takes about 50 s.
+
+## Peaking weakened by the drawn pre-driver at ss_cold
+With the drawn pre-driver, the burst's rise without peaking was only 1.17 times the rise with it at ss_cold (1.33 on the schematic), under the 1.2 of its row, while the drawn load resonated at 2.6 to 3.0 GHz. The gate resistors went from 330 to 490 ohm, which gives 1.27 at ss_cold and a drawn self-resonance of 2.23 GHz at ss_hot.
+
+## Coupling in the drawn modulation source kicked its logic past vdd in sleep
+In the drawn modulation source, en_b and enable ran on neighbouring channel tracks with 47 fF between them, and en_b's rise at sleep lifted enable 0.1 V over vdd at ff_hot. load_gate, rising to vdd in sleep, lifted range_high 0.16 V over vdd through 4 fF. A vdd track now runs between en_b and enable (6 fF left), and the range inverter is 4 and 16 um instead of 2 and 4 um.
+
+## Wake-up slowed by the first floorplan of the modulation source
+With every array line routed to the left end, mirror_sense carried 142 fF of wiring and the wake-up at ss_cold took 28.3 ns. The array lines now come down at the array's centre, under the reference loop, which leaves 56 fF on mirror_sense and a wake-up of 17.6 ns.
+
+## Measurements misled by the extracted netlists
+Three of the project's measurements read an extracted netlist wrongly. The peaking bench took the least conductance up to 100 GHz, which the drawn load turns negative there, so 1/Rg is now read up to 20 GHz. It also shorted only the inductor fingers whose drain Magic had listed first, so it now takes whichever of drain and source is not on the bulk. The sleep bench counted the floating nets that Magic extracts for resistor bodies, which sit 0.3 V beyond the rails, so it now leaves out nets that no device touches.
+
+## Generator gate pads under the Metal2 area rule
+Every gate pad of the kit's MOS generators, for any finger count, is under Metal2's minimum area (M2.d, 0.144 um2) until a wire lands on it, and unused pads fail KLayout's DRC. Each drawn block gives every pad a short Metal2 stub or joins the pads in a comb.
