@@ -23,7 +23,7 @@ layout:
 	  (cd build/layout && $(MAGIC) ../../layout/$$block.tcl > $$block.log 2>&1) || { cat build/layout/$$block.log; exit 1; }; \
 	  test -s build/layout/$$block.gds || { echo "no GDS for $$block"; exit 1; }; \
 	  $(PYTHON) layout/finish_gds.py build/layout/$$block.gds build/gds/$$block.gds || exit 1; \
-	  signoff extract signoff/$$block.toml $$block || exit 1; \
+	  signoff extract layout/extract.toml $$block || exit 1; \
 	  $(PYTHON) layout/merge_fingers.py build/extracted/$$block.spice build/merged/$$block.spice || exit 1; \
 	done
 
