@@ -22,39 +22,39 @@ The data input is terminated on chip and amplified by a resistively loaded pair.
 
 ## Results
 
-The figures below come from the CI run (`.ci/run`, which calls `signoff run signoff/gotlume.toml`) on a clean clone of commit 2bd3498 on 2026-12-20, on the schematic (no block is drawn yet), with the corners of the specification: tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C), ss_hot (3.0 V, 85 C) and ff_hot (3.6 V, 85 C). Rows with mismatch ran fixed-seed samples at every corner. The worst value and its corner are given.
+The figures below come from the CI run (`.ci/run`, which calls `make test`) on a clean clone of commit 3e9e94b on 2026-12-21, with the pre-driver, output stage and modulation source drawn and extracted and the input stage and bias source on the schematic, at the corners of the specification: tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C), ss_hot (3.0 V, 85 C) and ff_hot (3.6 V, 85 C). Rows with mismatch ran fixed-seed samples at every corner. The worst value and its corner are given.
 
 | Row | Limit | Worst (corner) | Source | Status |
 |---|---|---|---|---|
-| High-range full scale | 28.8 to 35.2 mA | 31.67 to 32.67 mA, farthest at tt sample 4 | schematic, with mismatch | met |
-| Low-range full scale | 7.2 to 8.8 mA | 7.90 to 8.17 mA, farthest at tt sample 5 | schematic, with mismatch | met |
-| Rise at 32 mA (10-90%) | 250 ps | 182.6 ps (ss_hot) | schematic, with mismatch | met |
-| Fall at 32 mA (10-90%) | 250 ps | 178.5 ps (ss_hot) | schematic, with mismatch | met |
-| Pulse width at 400 MHz, 32 mA | 1.20 to 1.30 ns | 1.224 ns (ss_cold sample 4) | schematic, with mismatch | met |
-| Wake-up to within 10% | 20 ns | 13.9 ns (ss_cold) | schematic | met |
-| Sleep current | 10 uA at ff_hot | 1.76 uA (ff_hot) | schematic | met |
-| Supply power | 70 mW at tt | 66.1 mW (tt) | schematic | met |
-| Buffer loop phase margin | 45 deg | 49.7 deg (ff_hot) | schematic | met |
-| Eight pulses, typical corner | 8 | 8 (tt) | schematic | met |
-| Eight pulses, every corner | 8 | 8 (every corner) | schematic | met |
-| Load self-resonance (own row) | 2 GHz | 2.13 GHz (ss_hot) | schematic | met |
-| Rg times gm (own row) | above 1 | 3.14 (ff_hot) | schematic | met |
-| Rise without peaking over rise with it (own row) | 1.2 or more | 1.34 (ss_cold) | schematic | met |
-| Low-range bursts, 2 and 8 mA (own rows) | 8 pulses, 250 ps | 8 pulses, rise 146 ps (ss_hot), fall 179 ps (ss_cold) | schematic | met |
-| Low-range pulse width (own row) | 1.20 to 1.30 ns | 1.221 ns (ss_hot) | schematic | met |
-| 8 mA high-range bursts (own rows) | 8 pulses, 250 ps | 8 pulses, rise 88 ps, fall 148 ps (ss_hot) | schematic | met |
-| 8 mA high-range pulse width (own row) | 1.20 to 1.30 ns | 1.182 ns (ss_cold) | schematic | open |
-| Hand-over at 32 mA (own row) | 90% | 73.9% (ss_cold) | schematic | open |
-| Hand-over, other settings (own row) | 90% | 25.1% (ss_cold, 8 mA high range) | schematic | open |
-| Emitter peak on wake (own row) | 10% | 1.5% (ss_hot) | schematic | met |
-| Bias current, en_bias alone (own row) | 7.2 to 8.8 mA | 7.92 to 8.16 mA | schematic | met |
-| Bias current, both enables, data low (own row) | 7.2 to 8.8 mA | 7.98 to 8.43 mA, highest at ff_hot | schematic | met |
-| Largest node excursion in sleep (own row) | 0.1 V | 0.090 V (ss_cold) | schematic | met |
-| Lowest tail voltage in a burst (own row) | 0.7 V | 0.732 V (ss_hot) | schematic | met |
+| High-range full scale | 28.8 to 35.2 mA | 30.91 to 32.81 mA, farthest at ss_cold sample 2 | extracted, with mismatch | met |
+| Low-range full scale | 7.2 to 8.8 mA | 7.86 to 8.23 mA, farthest at tt sample 4 | extracted, with mismatch | met |
+| Rise at 32 mA (10-90%) | 250 ps | 158.0 ps (ss_hot) | extracted, with mismatch | met |
+| Fall at 32 mA (10-90%) | 250 ps | 168.5 ps (ss_hot) | extracted, with mismatch | met |
+| Pulse width at 400 MHz, 32 mA | 1.20 to 1.30 ns | 1.229 ns (ss_cold sample 4) | extracted, with mismatch | met |
+| Wake-up to within 10% | 20 ns | 17.8 ns (ss_cold) | extracted | met |
+| Sleep current | 10 uA at ff_hot | 2.30 uA (ff_hot) | extracted | met |
+| Supply power | 70 mW at tt | 66.2 mW (tt) | extracted | met |
+| Buffer loop phase margin | 45 deg | 52.1 deg (ff_hot) | extracted | met |
+| Eight pulses, typical corner | 8 | 8 (tt) | extracted | met |
+| Eight pulses, every corner | 8 | 8 (every corner) | extracted | met |
+| Load self-resonance (own row) | 2 GHz | 2.23 GHz (ss_hot) | extracted | met |
+| Rg times gm (own row) | above 1 | 4.73 (tt) | extracted | met |
+| Rise without peaking over rise with it (own row) | 1.2 or more | 1.27 (ss_cold) | extracted | met |
+| Low-range bursts, 2 and 8 mA (own rows) | 8 pulses, 250 ps | 8 pulses, rise 126 ps, fall 206 ps (ss_hot) | extracted | met |
+| Low-range pulse width (own row) | 1.20 to 1.30 ns | 1.212 ns (ss_hot) | extracted | met |
+| 8 mA high-range bursts (own rows) | 8 pulses, 250 ps | 8 pulses, rise 90 ps (ss_hot), fall 162 ps (ss_cold) | extracted | met |
+| 8 mA high-range pulse width (own row) | 1.20 to 1.30 ns | 1.186 ns (ss_cold) | extracted | open |
+| Hand-over at 32 mA (own row) | 90% | 77.5% (ss_cold) | extracted | open |
+| Hand-over, other settings (own row) | 90% | 34.4% (ss_cold, 8 mA high range) | extracted | open |
+| Emitter peak on wake (own row) | 10% | 1.7% (ss_hot) | extracted | met |
+| Bias current, en_bias alone (own row) | 7.2 to 8.8 mA | 7.92 to 8.16 mA | extracted | met |
+| Bias current, both enables, data low (own row) | 7.2 to 8.8 mA | 7.98 to 8.43 mA, highest at ff_hot | extracted | met |
+| Largest node excursion in sleep (own row) | 0.1 V | 0.073 V (ss_cold) | extracted | met |
+| Lowest tail voltage in a burst (own row) | 0.7 V | 0.776 V (ss_hot) | extracted | met |
 | Model rise agreement | 15% | not built | model | open |
-| Rise time, stretch | 150 ps at tt | 135.5 ps (tt) | schematic | met, printed only |
+| Rise time, stretch | 150 ps at tt | 122.7 ps (tt) | extracted | met, printed only |
 
-Every row must also hold after extraction. None of the blocks is drawn yet, so no figure above comes from an extracted layout. The open items, with their best figures, are in signoff/pending, which `make test` prints before the sign-off run.
+Each drawn block also passed its own configuration in the same run (SIGNOFF PASS): DRC with no error, LVS matched, and its own row at every corner on the extraction. The pre-driver's swing is 1.05 V or more, the output stage's tails sit at 0.94 V or more at the crossing, and the mirror ratio of the modulation source is 331.9 at its farthest, with mismatch. The open items, with their best figures, are in signoff/pending, which `make test` prints before the sign-off runs.
 
 The burst was also run by hand, outside CI, at the four crossings that the specification's ranges allow (ff at 3.0 V and 85 C with bcs passives, ss at 3.0 V and -40 C with bcs passives, ff at 3.6 V and -40 C with wcs passives, ss at 3.6 V and 85 C with wcs passives), in all four burst settings, on the schematic of commit 907837d. Every setting gave eight pulses, rise and fall of 180 ps or less, and widths of 1.21 to 1.26 ns, except the 8 mA high-range width (1.180 to 1.205 ns) and the hand-over (25 to 85%), which stay open as at the corners. The other benches were not run at the crossings.
 
@@ -91,7 +91,7 @@ The project needs the `signoff` command, installed on the machine, to judge its 
 
 ## Run time
 
-One burst run (`signoff sim signoff/gotlume.toml burst --corner CORNER --samples 0`, including the measurement) took 16.7 s at tt, 16.3 s at ss_cold, 13.0 s at ss_hot and 14.3 s at ff_hot on this machine. The whole CI run (`.ci/run` on a clean clone with an empty HOME, package installation included) took 2 min 55 s on eight cores (commit a3f2942) and 8 min 31 s pinned to two cores with taskset (commit df9587a), against the targets of 30 and 120 minutes.
+One burst run with the three blocks extracted (`signoff sim signoff/gotlume.toml burst --corner CORNER --samples 0`, including the measurement, pinned to one core) took 36.1 s at tt, 44.2 s at ss_cold, 48.1 s at ss_hot and 44.9 s at ff_hot on this machine. The whole CI run (`.ci/run` on a clean clone with an empty HOME, package installation, drawing and extraction included) took 6 min 43 s on eight cores (commit 3e9e94b) and 17 min 53 s pinned to two cores with taskset (commit 3e9e94b), against the targets of 30 and 120 minutes.
 
 ## Layout of the repository
 
