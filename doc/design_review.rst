@@ -105,12 +105,12 @@ The plan was reviewed before any circuit was drawn, and again later by a second 
    * - DR14
      - At ff_hot in sleep, six followers, cascodes and core devices shorter than the rated length took 3.6 to 3.72 V.
      - serious
-     - Those devices have the rated length, or a cascode keeps the voltage off them. The node table lists each device's largest gate and drain voltage at ff_hot, awake and asleep: none is over 3.3 V below the rated length, and the supply is passed only at edges, by 80 mV or less (make nodes on the schematic).
+     - Those devices have the rated length, or a cascode keeps the voltage off them. The node table lists each device's largest gate and drain voltage at ff_hot, awake and asleep: none is over 3.3 V below the rated length, and the supply is passed only at edges, by 81 mV or less (make nodes on the schematic).
      - node table (device voltages)
    * - DR15
      - Estimated layout capacitance took the ss_hot rise from 207 to 228 ps, the switch gates alone costing 19 ps.
      - serious
-     - The tails at their design current brought the ss_hot rise to 183 ps on the schematic. The pre-driver, output stage and modulation source are drawn, the pre-driver's outputs leave on the side that abuts the output stage with equal wires, and each switch pair's gate buses are mirror images. The whole driver is simulated with the three blocks extracted.
+     - The tails at their design current brought the ss_hot rise to 183 ps (sign-off run on the schematic before any block was drawn). The pre-driver, output stage and modulation source are drawn, the pre-driver's outputs leave on the side that abuts the output stage with equal wires, and each switch pair's gate buses are mirror images. The whole driver is simulated with the three blocks extracted.
      - burst at every corner, extracted
    * - DR16
      - Several sizing notes disagreed with the simulated circuit, and the resistor values left out the rppd end resistance.

@@ -96,7 +96,7 @@ Each level is the median of the last 5 ns of its hold, in volts.
      - 2.086
      - 1.049
      - 1.035
-     - 2.177
+     - 2.176
      - 1.695
      - 1.679
      - 2.850
@@ -145,7 +145,7 @@ Each level is the median of the last 5 ns of its hold, in volts.
      - 0.000
      - 0.377
      - 0.367
-     - 0.000
+     - -0.000
      - 0.371
      - 0.362
      - 0.000
@@ -197,10 +197,10 @@ Each level is the median of the last 5 ns of its hold, in volts.
      - 2.349
      - 0.044
      - 0.044
-     - 1.991
+     - 1.990
      - 0.075
      - 0.075
-     - 2.092
+     - 2.091
      - 0.110
      - 0.110
      - 2.710
@@ -210,10 +210,10 @@ Each level is the median of the last 5 ns of its hold, in volts.
      - 2.349
      - 0.505
      - 0.505
-     - 1.991
+     - 1.990
      - 0.561
      - 0.561
-     - 2.092
+     - 2.091
      - 0.857
      - 0.857
      - 2.710
@@ -223,52 +223,52 @@ Each level is the median of the last 5 ns of its hold, in volts.
      - -0.000
      - 0.042
      - 0.042
+     - 0.000
+     - 0.071
+     - 0.071
      - -0.000
-     - 0.071
-     - 0.071
-     - 0.000
      - 0.108
      - 0.108
-     - 0.000
+     - -0.000
    * - xbs.vc_rep_tail
      - 0.667
      - 0.667
-     - -0.000
+     - 0.000
      - 0.488
      - 0.488
-     - -0.000
+     - 0.000
      - 0.529
      - 0.529
      - -0.000
      - 0.843
      - 0.843
-     - -0.000
+     - 0.000
    * - xbs.vc_sense
      - 2.851
      - 2.851
-     - 0.000
-     - 2.692
-     - 2.692
-     - 0.000
-     - 2.686
-     - 2.686
-     - 0.000
-     - 3.007
-     - 3.007
      - -0.000
+     - 2.692
+     - 2.692
+     - -0.000
+     - 2.686
+     - 2.686
+     - 0.000
+     - 3.007
+     - 3.007
+     - 0.000
    * - xbs.vc_sink
      - 0.072
      - 0.072
-     - -0.000
-     - 0.054
-     - 0.054
-     - -0.000
-     - 0.084
-     - 0.084
-     - -0.000
-     - 0.090
-     - 0.090
      - 0.000
+     - 0.054
+     - 0.054
+     - -0.000
+     - 0.084
+     - 0.084
+     - -0.000
+     - 0.090
+     - 0.090
+     - -0.000
    * - xbs.vg
      - 1.062
      - 1.062
@@ -301,10 +301,10 @@ Each level is the median of the last 5 ns of its hold, in volts.
      - -0.000
      - 2.367
      - 2.367
-     - 0.000
-     - 2.400
-     - 2.400
      - -0.000
+     - 2.400
+     - 2.400
+     - 0.000
      - 2.109
      - 2.109
      - 0.000
@@ -356,13 +356,13 @@ Each level is the median of the last 5 ns of its hold, in volts.
      - 2.060
      - 0.851
      - 0.851
-     - 2.116
+     - 2.115
      - 0.732
      - 0.732
      - 2.813
    * - xin.core_off
      - 0.000
-     - -0.000
+     - 0.000
      - 3.300
      - 0.000
      - -0.000
@@ -395,19 +395,19 @@ Each level is the median of the last 5 ns of its hold, in volts.
      - 2.999
      - 2.306
      - 2.306
-     - 2.996
+     - 2.995
      - 1.994
      - 1.994
      - 3.600
    * - xin.en_b
      - 0.000
-     - -0.000
+     - 0.000
      - 3.300
      - 0.000
      - -0.000
      - 3.000
      - 0.000
-     - 0.000
+     - -0.000
      - 3.000
      - 0.000
      - 0.000
@@ -470,20 +470,20 @@ Each level is the median of the last 5 ns of its hold, in volts.
      - -0.000
      - 0.817
      - 0.817
+     - -0.000
+     - 0.755
+     - 0.755
+     - -0.000
+     - 0.926
+     - 0.926
      - 0.000
-     - 0.755
-     - 0.755
-     - -0.000
-     - 0.926
-     - 0.926
-     - -0.000
    * - xin.sleep_on
      - 3.300
      - 3.300
      - 0.000
      - 3.000
      - 3.000
-     - -0.000
+     - 0.000
      - 3.000
      - 3.000
      - 0.000
@@ -506,7 +506,7 @@ Each level is the median of the last 5 ns of its hold, in volts.
    * - xms.bias_degen
      - 0.594
      - 0.594
-     - -0.000
+     - 0.000
      - 0.495
      - 0.495
      - -0.000
@@ -610,16 +610,16 @@ Each level is the median of the last 5 ns of its hold, in volts.
    * - xms.cascode_sink
      - 0.018
      - 0.018
-     - 0.000
+     - -0.000
      - 0.015
      - 0.015
-     - 0.000
+     - -0.000
      - 0.025
      - 0.025
      - -0.000
      - 0.020
      - 0.020
-     - -0.000
+     - 0.000
    * - xms.diode_degen
      - 0.598
      - 0.598
@@ -652,10 +652,10 @@ Each level is the median of the last 5 ns of its hold, in volts.
      - -0.000
      - 0.430
      - 0.430
-     - -0.000
+     - 0.000
      - 0.396
      - 0.395
-     - 0.000
+     - -0.000
      - 0.690
      - 0.689
      - 0.000
@@ -665,7 +665,7 @@ Each level is the median of the last 5 ns of its hold, in volts.
      - -0.000
      - 0.430
      - 0.430
-     - 0.000
+     - -0.000
      - 0.396
      - 0.395
      - -0.000
@@ -701,13 +701,13 @@ Each level is the median of the last 5 ns of its hold, in volts.
    * - xms.gate
      - 1.064
      - 1.064
-     - 0.000
+     - -0.000
      - 1.119
      - 1.119
      - -0.000
      - 1.136
      - 1.136
-     - 0.000
+     - -0.000
      - 1.006
      - 1.006
      - 0.000
@@ -727,16 +727,16 @@ Each level is the median of the last 5 ns of its hold, in volts.
    * - xms.gate_near
      - 1.064
      - 1.064
-     - -0.000
-     - 1.119
-     - 1.119
-     - -0.000
-     - 1.136
-     - 1.136
-     - -0.000
-     - 1.006
-     - 1.006
      - 0.000
+     - 1.119
+     - 1.119
+     - 0.000
+     - 1.136
+     - 1.136
+     - -0.000
+     - 1.006
+     - 1.006
+     - -0.000
    * - xms.load_gate
      - 1.618
      - 1.618
@@ -766,42 +766,42 @@ Each level is the median of the last 5 ns of its hold, in volts.
    * - xms.mirror_sense
      - 2.046
      - 2.046
-     - 0.000
-     - 2.186
-     - 2.186
-     - 0.000
-     - 2.155
-     - 2.155
-     - 0.000
-     - 1.903
-     - 1.903
      - -0.000
+     - 2.186
+     - 2.186
+     - -0.000
+     - 2.155
+     - 2.155
+     - 0.000
+     - 1.903
+     - 1.903
+     - 0.000
    * - xms.mirror_sink
      - 0.017
      - 0.017
-     - 0.000
+     - -0.000
      - 0.015
      - 0.015
-     - 0.000
+     - -0.000
      - 0.024
      - 0.024
      - -0.000
      - 0.019
      - 0.019
-     - -0.000
+     - 0.000
    * - xms.nand_mid
      - 0.000
      - 0.000
      - 2.412
      - 0.000
+     - 0.000
+     - 2.046
+     - 0.000
      - -0.000
-     - 2.047
+     - 2.139
      - 0.000
      - 0.000
-     - 2.140
-     - 0.000
-     - 0.000
-     - 2.780
+     - 2.779
    * - xms.push_sense
      - 2.269
      - 2.269
@@ -817,13 +817,13 @@ Each level is the median of the last 5 ns of its hold, in volts.
      - 3.600
    * - xms.range_b
      - 0.000
-     - 0.000
+     - -0.000
      - 3.300
      - 0.000
      - 0.000
      - 3.000
      - 0.000
-     - -0.000
+     - 0.000
      - 3.000
      - 0.000
      - 0.000
@@ -837,7 +837,7 @@ Each level is the median of the last 5 ns of its hold, in volts.
      - 0.000
      - 3.000
      - 3.000
-     - -0.000
+     - 0.000
      - 3.600
      - 3.600
      - 0.000
@@ -847,7 +847,7 @@ Each level is the median of the last 5 ns of its hold, in volts.
      - 0.000
      - 0.417
      - 0.417
-     - -0.000
+     - 0.000
      - 0.413
      - 0.413
      - 0.000
@@ -856,13 +856,13 @@ Each level is the median of the last 5 ns of its hold, in volts.
      - 0.000
    * - xpd.en_b
      - 0.000
-     - -0.000
+     - 0.000
      - 3.300
      - 0.000
      - -0.000
      - 3.000
      - 0.000
-     - 0.000
+     - -0.000
      - 3.000
      - 0.000
      - 0.000
@@ -1136,16 +1136,16 @@ The flag says 'at an edge only' where every hold's median stays within the suppl
      - 0.45
      - 1.379
      - 2.203
-     - 1.453
-     - 2.167
+     - 1.456
+     - 2.169
      - 
    * - xin.xm2
      - NMOS
      - 0.45
-     - 1.388
-     - 2.200
-     - 1.839
-     - 2.199
+     - 1.391
+     - 2.203
+     - 1.840
+     - 2.198
      - 
    * - xin.xmtail
      - NMOS
@@ -1160,13 +1160,13 @@ The flag says 'at an edge only' where every hold's median stays within the suppl
      - 0.6
      - 2.683
      - 0.072
-     - 2.695
+     - 2.694
      - 1.641
      - 
    * - xin.xmtail_clamp
      - NMOS
      - 0.6
-     - 0.972
+     - 0.975
      - 0.929
      - 3.611
      - 0.931
@@ -1175,7 +1175,7 @@ The flag says 'at an edge only' where every hold's median stays within the suppl
      - NMOS
      - 0.6
      - 3.607
-     - 0.046
+     - 0.048
      - 3.600
      - 3.600
      - 
@@ -1183,31 +1183,31 @@ The flag says 'at an edge only' where every hold's median stays within the suppl
      - PMOS
      - 0.5
      - 3.607
-     - 3.646
+     - 3.648
      - 3.600
-     - 3.644
+     - 3.607
      - above the supply at an edge only
    * - xin.xmsw_n
      - NMOS
      - 0.6
-     - 3.644
+     - 3.647
      - 3.607
-     - 3.644
+     - 3.610
      - 3.620
      - above the supply at an edge only
    * - xin.xmsw_p
      - PMOS
      - 0.5
-     - 3.646
+     - 3.648
      - 0.023
-     - 3.644
+     - 3.610
      - 3.600
      - above the supply at an edge only
    * - xin.xmnor1
      - NMOS
      - 0.6
      - 3.601
-     - 0.016
+     - 0.021
      - 3.603
      - 3.603
      - 
@@ -1215,15 +1215,15 @@ The flag says 'at an edge only' where every hold's median stays within the suppl
      - NMOS
      - 0.6
      - 3.601
-     - 0.016
+     - 0.021
      - 3.603
      - 3.603
      - 
    * - xin.xmnor3
      - PMOS
      - 0.5
-     - 1.225
-     - 0.229
+     - 1.741
+     - 0.299
      - 3.601
      - 0.696
      - 
@@ -1233,13 +1233,13 @@ The flag says 'at an edge only' where every hold's median stays within the suppl
      - 3.601
      - 3.601
      - 3.603
-     - 3.303
+     - 3.216
      - 
    * - xin.xmbias_n
      - NMOS
      - 0.6
      - 3.600
-     - 0.057
+     - 0.066
      - 3.600
      - 3.600
      - 
@@ -1247,41 +1247,41 @@ The flag says 'at an edge only' where every hold's median stays within the suppl
      - PMOS
      - 0.5
      - 3.600
-     - 3.657
+     - 3.666
      - 3.600
-     - 3.665
+     - 3.632
      - above the supply at an edge only
    * - xin.xmnor_keep
      - PMOS
      - 0.5
-     - 3.657
-     - 0.229
-     - 3.665
+     - 3.666
+     - 0.299
+     - 3.632
      - 0.696
      - above the supply at an edge only
    * - xin.xminv1
      - NMOS
      - 0.6
-     - 3.615
+     - 3.620
      - 3.602
-     - 3.621
+     - 3.619
      - 3.620
      - above the supply at an edge only
    * - xin.xminv2
      - PMOS
      - 0.5
-     - 3.616
+     - 3.621
      - 0.002
-     - 3.622
+     - 3.620
      - 3.600
      - above the supply at an edge only
    * - xin.xmpin
      - PMOS
      - 0.5
-     - 2.100
+     - 2.104
      - 0.094
-     - 2.105
-     - 1.911
+     - 2.104
+     - 1.916
      - 
    * - xin.xmpreset
      - PMOS
@@ -1289,20 +1289,20 @@ The flag says 'at an edge only' where every hold's median stays within the suppl
      - 1.608
      - 1.607
      - 3.600
-     - 2.062
+     - 2.065
      - 
    * - xin.xmcore_level
      - NMOS
      - 0.45
      - 1.262
      - 1.262
-     - 1.495
-     - 1.495
+     - 1.494
+     - 1.494
      - 
    * - xin.xmcore_casc
      - NMOS
      - 0.6
-     - 2.880
+     - 2.881
      - 0.013
      - 2.884
      - 2.818
@@ -1318,7 +1318,7 @@ The flag says 'at an edge only' where every hold's median stays within the suppl
    * - xin.xmcore_clamp
      - NMOS
      - 0.6
-     - 0.735
+     - 0.740
      - 0.722
      - 3.603
      - 0.750
@@ -1329,14 +1329,14 @@ The flag says 'at an edge only' where every hold's median stays within the suppl
      - 1.524
      - 2.552
      - 3.600
-     - 2.706
+     - 2.709
      - 
    * - xin.xmfsw
      - PMOS
      - 0.5
-     - 3.616
-     - 0.086
-     - 3.622
+     - 3.621
+     - 0.085
+     - 3.620
      - 3.600
      - above the supply at an edge only
    * - xin.xmfbias
@@ -1350,7 +1350,7 @@ The flag says 'at an edge only' where every hold's median stays within the suppl
    * - xin.xmoff
      - NMOS
      - 0.6
-     - 0.984
+     - 0.988
      - 0.969
      - 3.603
      - 0.973
@@ -1358,55 +1358,55 @@ The flag says 'at an edge only' where every hold's median stays within the suppl
    * - xpd.xm1
      - NMOS
      - 0.45
-     - 1.768
+     - 1.774
      - 2.018
-     - 1.863
-     - 1.323
+     - 1.866
+     - 1.310
      - 
    * - xpd.xm2
      - NMOS
      - 0.45
      - 1.755
      - 2.020
-     - 1.683
-     - 2.504
+     - 1.676
+     - 2.506
      - 
    * - xpd.xmen_n
      - NMOS
      - 0.6
      - 3.608
-     - 0.075
-     - 3.618
-     - 3.618
+     - 0.081
+     - 3.619
+     - 3.619
      - above the supply at an edge only
    * - xpd.xmen_p
      - PMOS
      - 0.5
      - 3.608
-     - 3.675
-     - 3.618
-     - 3.677
+     - 3.681
+     - 3.619
+     - 3.621
      - above the supply at an edge only
    * - xpd.xmsw_n
      - NMOS
      - 0.6
-     - 3.669
+     - 3.679
      - 3.608
-     - 3.676
+     - 3.630
      - 3.651
      - above the supply at an edge only
    * - xpd.xmsw_p
      - PMOS
      - 0.5
-     - 3.675
+     - 3.681
      - 0.028
-     - 3.677
+     - 3.630
      - 3.600
      - above the supply at an edge only
    * - xpd.xmsw
      - NMOS
      - 0.6
-     - 2.265
+     - 2.266
      - 0.078
      - 2.860
      - 2.860
@@ -1417,69 +1417,69 @@ The flag says 'at an edge only' where every hold's median stays within the suppl
      - 0.969
      - 1.362
      - 0.973
-     - 1.566
+     - 1.563
      - 
    * - xpd.xmtail_clamp
      - NMOS
      - 0.6
-     - 1.431
+     - 1.438
      - 1.362
-     - 3.618
-     - 1.566
+     - 3.619
+     - 1.563
      - above the supply at an edge only
    * - xpd.xpp
      - PMOS
      - 0.4
      - 1.095
      - 1.095
-     - 0.850
-     - 1.026
+     - 0.817
+     - 1.070
      - 
    * - xpd.xpn
      - PMOS
      - 0.4
-     - 1.097
-     - 1.274
+     - 1.099
+     - 1.373
      - 1.204
-     - 1.239
+     - 1.257
      - 
    * - xos.xmp80
      - NMOS
      - 0.45
      - 1.777
-     - 1.762
+     - 1.760
      - 1.777
-     - 1.497
+     - 1.677
      - 
    * - xos.xmn80
      - NMOS
      - 0.45
      - 1.759
-     - 2.054
-     - 1.238
-     - 1.931
+     - 2.044
+     - 1.256
+     - 1.929
      - 
    * - xos.xmp240
      - NMOS
      - 0.45
      - 1.777
-     - 1.754
-     - 1.789
-     - 1.881
+     - 1.753
+     - 1.788
+     - 1.884
      - 
    * - xos.xmn240
      - NMOS
      - 0.45
      - 1.759
-     - 2.058
-     - 1.238
-     - 2.024
+     - 2.050
+     - 1.256
+     - 2.005
      - 
    * - xms.xmen_n
      - NMOS
      - 0.6
      - 3.603
-     - 0.074
+     - 0.079
      - 3.600
      - 3.600
      - 
@@ -1487,88 +1487,88 @@ The flag says 'at an edge only' where every hold's median stays within the suppl
      - PMOS
      - 0.5
      - 3.603
-     - 3.674
+     - 3.679
      - 3.600
-     - 3.675
+     - 3.618
      - above the supply at an edge only
    * - xms.xmon_n
      - NMOS
      - 0.6
-     - 3.667
+     - 3.673
      - 3.600
-     - 3.670
-     - 3.663
+     - 3.620
+     - 3.662
      - above the supply at an edge only
    * - xms.xmon_p
      - PMOS
      - 0.5
-     - 3.674
-     - 0.007
-     - 3.675
-     - 3.603
+     - 3.679
+     - 0.006
+     - 3.620
+     - 3.602
      - above the supply at an edge only
    * - xms.xmrb_n1
      - NMOS
      - 0.6
-     - 3.621
-     - 0.011
-     - 3.663
-     - 0.936
+     - 3.616
+     - 0.008
+     - 3.651
+     - 0.922
      - above the supply at an edge only
    * - xms.xmrb_n2
      - NMOS
      - 0.6
-     - 3.610
-     - 0.010
-     - 3.663
+     - 3.607
+     - 0.008
+     - 3.662
      - 2.782
      - above the supply at an edge only
    * - xms.xmrb_p1
      - PMOS
      - 0.5
-     - 3.621
-     - 3.621
-     - 3.663
-     - 3.663
+     - 3.616
+     - 3.616
+     - 3.651
+     - 3.651
      - above the supply at an edge only
    * - xms.xmrb_p2
      - PMOS
      - 0.5
-     - 3.621
-     - 3.621
+     - 3.615
+     - 3.616
      - 3.660
-     - 3.663
+     - 3.651
      - above the supply at an edge only
    * - xms.xmhi_n
      - NMOS
      - 0.6
-     - 3.607
-     - 3.611
-     - 3.608
-     - 3.602
+     - 3.612
+     - 3.605
+     - 3.634
+     - 3.631
      - above the supply at an edge only
    * - xms.xmhi_p
      - PMOS
      - 0.5
-     - 3.621
-     - 0.023
-     - 3.663
-     - 3.603
+     - 3.616
+     - 0.008
+     - 3.651
+     - 3.602
      - above the supply at an edge only
    * - xms.xmlp
      - PMOS
      - 1
      - 1.769
      - 1.769
-     - 1.807
-     - 1.807
+     - 1.809
+     - 1.809
      - 
    * - xms.xmlcut
      - NMOS
      - 0.6
      - 3.600
      - 0.217
-     - 3.663
+     - 3.662
      - 3.600
      - above the supply at an edge only
    * - xms.xmlup
@@ -1576,8 +1576,8 @@ The flag says 'at an edge only' where every hold's median stays within the suppl
      - 0.5
      - 1.769
      - 1.769
-     - 3.603
-     - 1.807
+     - 3.602
+     - 1.809
      - 
    * - xms.xmpass
      - PMOS
@@ -1590,26 +1590,26 @@ The flag says 'at an edge only' where every hold's median stays within the suppl
    * - xms.xmpre
      - NMOS
      - 0.6
-     - 1.974
-     - 1.905
+     - 1.981
+     - 1.904
      - 3.601
-     - 1.923
+     - 1.924
      - 
    * - xms.xmrc
      - NMOS
      - 0.6
-     - 1.108
+     - 1.107
      - 1.272
      - 3.600
-     - 1.293
+     - 1.292
      - 
    * - xms.xmref
      - NMOS
      - 1
-     - 1.008
+     - 1.007
      - 0.638
      - 1.012
-     - 0.648
+     - 0.650
      - 
    * - xms.xmfol
      - NMOS
@@ -1623,17 +1623,17 @@ The flag says 'at an edge only' where every hold's median stays within the suppl
      - PMOS
      - 1
      - 1.769
-     - 0.930
-     - 1.807
-     - 0.941
+     - 0.929
+     - 1.809
+     - 0.944
      - 
    * - xms.xmpup
      - PMOS
      - 0.5
-     - 0.930
-     - 0.930
-     - 3.603
-     - 0.941
+     - 0.929
+     - 0.929
+     - 3.602
+     - 0.944
      - 
    * - xms.xmpush
      - PMOS
@@ -1647,8 +1647,8 @@ The flag says 'at an edge only' where every hold's median stays within the suppl
      - NMOS
      - 0.5
      - 0.950
-     - 0.989
-     - 0.986
+     - 0.988
+     - 0.987
      - 0.989
      - 
    * - xms.xmfcut
@@ -1656,13 +1656,13 @@ The flag says 'at an edge only' where every hold's median stays within the suppl
      - 0.6
      - 3.600
      - 0.019
-     - 3.663
+     - 3.662
      - 0.104
      - above the supply at an edge only
    * - xms.xmfclamp
      - NMOS
      - 0.6
-     - 0.092
+     - 0.098
      - 0.019
      - 3.601
      - 0.104
@@ -1670,7 +1670,7 @@ The flag says 'at an edge only' where every hold's median stays within the suppl
    * - xms.xmgoff
      - NMOS
      - 0.6
-     - 1.079
+     - 1.085
      - 1.007
      - 3.600
      - 1.007
@@ -1678,17 +1678,17 @@ The flag says 'at an edge only' where every hold's median stays within the suppl
    * - xms.xmg240off
      - NMOS
      - 0.6
-     - 1.079
+     - 1.085
      - 1.007
      - 3.600
-     - 1.007
+     - 1.006
      - 
    * - xms.xmbcut
      - NMOS
      - 0.6
      - 3.600
      - 0.064
-     - 3.663
+     - 3.662
      - 3.146
      - above the supply at an edge only
    * - xms.xmbp
@@ -1712,14 +1712,14 @@ The flag says 'at an edge only' where every hold's median stays within the suppl
      - 0.6
      - 3.600
      - 0.110
-     - 3.663
+     - 3.662
      - 2.797
      - above the supply at an edge only
    * - xms.xmbo
      - PMOS
      - 1
      - 1.297
-     - 0.933
+     - 0.934
      - 3.145
      - 3.599
      - 
@@ -1727,23 +1727,23 @@ The flag says 'at an edge only' where every hold's median stays within the suppl
      - NMOS
      - 0.5
      - 1.058
-     - 2.041
-     - 1.057
+     - 2.040
+     - 1.058
      - 2.028
      - 
    * - xms.xmcpre
      - NMOS
      - 0.6
-     - 2.780
-     - 2.725
+     - 2.785
+     - 2.724
      - 3.600
-     - 2.712
+     - 2.713
      - 
    * - xms.xmcfol
      - NMOS
      - 0.6
      - 0.995
-     - 1.926
+     - 1.927
      - 3.599
      - 3.600
      - 
@@ -1752,48 +1752,48 @@ The flag says 'at an edge only' where every hold's median stays within the suppl
      - 0.5
      - 0.949
      - 1.726
-     - 0.985
-     - 1.718
+     - 0.986
+     - 1.719
      - 
    * - xms.xmccut
      - NMOS
      - 0.6
      - 3.600
      - 0.020
-     - 3.663
-     - 0.101
+     - 3.662
+     - 0.102
      - above the supply at an edge only
    * - xms.xmcclamp
      - NMOS
      - 0.6
-     - 0.093
+     - 0.100
      - 0.020
      - 3.601
-     - 0.101
+     - 0.102
      - 
    * - xms.xmcoff
      - NMOS
      - 0.6
-     - 1.809
+     - 1.815
      - 1.746
      - 3.600
-     - 1.742
+     - 1.743
      - 
    * - xms.xmrs_n
      - NMOS
      - 0.6
-     - 1.943
-     - 0.019
-     - 2.660
-     - 0.767
+     - 1.949
+     - 0.017
+     - 2.777
+     - 0.625
      - 
    * - xms.xmrs_p
      - PMOS
      - 0.5
      - 1.745
-     - 0.019
+     - 0.017
      - 3.600
-     - 0.767
+     - 0.625
      - 
    * - xms.xmroff
      - NMOS
@@ -1809,7 +1809,7 @@ The flag says 'at an edge only' where every hold's median stays within the suppl
      - 1.007
      - 0.696
      - 1.007
-     - 0.694
+     - 0.695
      - 
    * - xms.xmc80
      - NMOS
@@ -1824,7 +1824,7 @@ The flag says 'at an edge only' where every hold's median stays within the suppl
      - 1
      - 1.007
      - 0.696
-     - 1.007
+     - 1.006
      - 0.692
      - 
    * - xms.xmc240
@@ -1838,34 +1838,34 @@ The flag says 'at an edge only' where every hold's median stays within the suppl
    * - xms.xmd80
      - NMOS
      - 0.6
-     - 0.762
+     - 0.768
      - 0.696
-     - 3.649
-     - 0.694
+     - 3.653
+     - 0.695
      - above the supply at an edge only
    * - xms.xmd240
      - NMOS
      - 0.6
-     - 0.763
+     - 0.768
      - 0.696
-     - 3.643
+     - 3.644
      - 0.692
      - above the supply at an edge only
    * - xbs.xmen_n
      - NMOS
      - 0.6
-     - 3.606
-     - 0.068
+     - 3.607
+     - 0.074
      - 3.600
      - 3.600
      - 
    * - xbs.xmen_p
      - PMOS
      - 0.5
-     - 3.606
-     - 3.668
+     - 3.607
+     - 3.674
      - 3.600
-     - 3.670
+     - 3.618
      - above the supply at an edge only
    * - xbs.xmref
      - NMOS
@@ -1879,9 +1879,9 @@ The flag says 'at an edge only' where every hold's median stays within the suppl
      - NMOS
      - 0.6
      - 1.048
-     - 1.342
-     - 1.346
-     - 1.324
+     - 1.343
+     - 1.350
+     - 1.294
      - 
    * - xbs.xmout
      - NMOS
@@ -1889,7 +1889,7 @@ The flag says 'at an edge only' where every hold's median stays within the suppl
      - 1.007
      - 0.795
      - 1.009
-     - 0.768
+     - 0.767
      - 
    * - xbs.xmout_casc
      - NMOS
@@ -1902,71 +1902,71 @@ The flag says 'at an edge only' where every hold's median stays within the suppl
    * - xbs.xmout_clamp
      - NMOS
      - 0.6
-     - 0.826
+     - 0.831
      - 0.795
      - 3.625
-     - 0.768
+     - 0.767
      - above the supply at an edge only
    * - xbs.xmvg_pass
      - PMOS
      - 0.5
-     - 2.169
-     - 0.018
+     - 2.174
+     - 0.019
      - 3.600
      - 3.600
      - 
    * - xbs.xmvg_sense_off
      - NMOS
      - 0.6
-     - 2.151
+     - 2.155
      - 2.113
      - 3.600
-     - 2.345
+     - 2.344
      - 
    * - xbs.xmvg_follow
      - NMOS
      - 0.6
-     - 1.517
-     - 2.625
-     - 3.605
+     - 1.519
+     - 2.630
+     - 3.604
      - 3.600
      - 
    * - xbs.xmvg_sink
      - NMOS
      - 0.5
-     - 0.958
-     - 0.979
-     - 0.956
-     - 0.959
+     - 0.960
+     - 0.977
+     - 0.942
+     - 0.948
      - 
    * - xbs.xmvg_cut
      - NMOS
      - 0.6
      - 3.600
      - 0.109
-     - 1.686
-     - 1.149
+     - 1.124
+     - 1.124
      - 
    * - xbs.xmvg_clamp
      - NMOS
      - 0.6
-     - 0.114
+     - 0.115
      - 0.109
      - 3.600
-     - 1.149
+     - 1.124
      - 
    * - xbs.xmvg_ref_off
      - NMOS
      - 0.6
-     - 1.043
+     - 1.044
      - 1.005
      - 3.600
-     - 1.246
+     - 1.252
      - 
    * - xbs.xmvg_off
      - NMOS
      - 0.6
-     - 1.071
+     - 1.077
      - 1.007
      - 3.600
      - 1.009
@@ -1976,8 +1976,8 @@ The flag says 'at an edge only' where every hold's median stays within the suppl
      - 1
      - 1.151
      - 1.151
-     - 1.149
-     - 1.149
+     - 1.148
+     - 1.148
      - 
    * - xbs.xmvc_ref_up
      - PMOS
@@ -1985,13 +1985,13 @@ The flag says 'at an edge only' where every hold's median stays within the suppl
      - 1.776
      - 1.795
      - 3.600
-     - 1.781
+     - 1.741
      - 
    * - xbs.xmvc_ref
      - NMOS
      - 1
-     - 0.967
-     - 0.967
+     - 0.968
+     - 0.968
      - 1.133
      - 1.133
      - 
@@ -2007,7 +2007,7 @@ The flag says 'at an edge only' where every hold's median stays within the suppl
      - PMOS
      - 1
      - 1.151
-     - 0.708
+     - 0.713
      - 3.600
      - 3.649
      - above the supply at an edge only
@@ -2016,29 +2016,29 @@ The flag says 'at an edge only' where every hold's median stays within the suppl
      - 1
      - 1.285
      - 2.209
-     - 1.397
-     - 2.169
+     - 1.398
+     - 2.182
      - 
    * - xbs.xmvc_rep_cut
      - NMOS
      - 0.6
      - 3.600
      - 0.112
-     - 1.689
-     - 0.746
+     - 0.954
+     - 0.749
      - 
    * - xbs.xmvc_rep_clamp
      - NMOS
      - 0.6
-     - 0.906
+     - 0.910
      - 0.876
-     - 3.627
+     - 3.628
      - 0.869
      - above the supply at an edge only
    * - xbs.xmvc_sense_off
      - NMOS
      - 0.6
-     - 3.073
+     - 3.078
      - 3.068
      - 3.635
      - 3.014
@@ -2047,16 +2047,16 @@ The flag says 'at an edge only' where every hold's median stays within the suppl
      - NMOS
      - 0.6
      - 1.285
-     - 1.988
+     - 1.992
      - 3.649
      - 3.600
      - above the supply at an edge only
    * - xbs.xmvc_sink
      - NMOS
      - 0.5
-     - 0.981
-     - 1.806
      - 0.984
+     - 1.808
+     - 0.986
      - 1.807
      - 
    * - xbs.xmvc_cut
@@ -2064,14 +2064,14 @@ The flag says 'at an edge only' where every hold's median stays within the suppl
      - 0.6
      - 3.600
      - 0.092
-     - 1.765
-     - 1.765
+     - 1.759
+     - 1.759
      - 
    * - xbs.xmvc_off
      - NMOS
      - 0.6
-     - 1.859
-     - 1.838
+     - 1.864
+     - 1.839
      - 3.600
-     - 1.806
+     - 1.807
      - 
