@@ -1,10 +1,11 @@
 # Gotlume
 
 PYTHON ?= python3
+SHELL := /bin/bash
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM := build/signoff/gotlume.sim.burst/spec/burst/tt
 
-.PHONY: sim test pytest signoff nodes layout
+.PHONY: sim test pytest signoff nodes layout crossings
 
 # Run the burst at the typical corner
 # A missed row makes signoff sim exit 1 and the plot still shows it; a failed run leaves no waveform to plot.
@@ -41,3 +42,23 @@ signoff:
 nodes:
 	signoff sim signoff/gotlume.toml nodes --corner tt,ss_cold,ss_hot,ff_hot --samples 0 --schematic
 	$(PYTHON) -m gotlume.nodes doc/nodes.rst
+
+# Run each block's shortest bench once at the four crossings, outside CI (doc/crossings.md)
+# Each configuration adds the crossing corners to the block's own; the drawn blocks run extracted.
+CROSSINGS := ff_3v0:ff:3.0:85:bcs ss_3v6:ss:3.6:-40:wcs ss_bcs:ss:3.0:-40:bcs ff_wcs:ff:3.6:-40:wcs
+CROSSING_NAMES := ff_3v0,ss_3v6,ss_bcs,ff_wcs
+
+build/crossings/%.toml: signoff/%.toml
+	@mkdir -p build/crossings
+	@printf 'include = "signoff/$*.toml"\nname = "$*"\n' > $@
+	@for c in $(CROSSINGS); do \
+	  IFS=: read name process vdd temp passives <<< "$$c"; \
+	  printf '[[corner]]\nname = "%s"\nprocess = "%s"\nvdd = %s\ntemp = %s\nres = "%s"\ncap = "%s"\nhbt = "%s"\n' \
+	    $$name $$process $$vdd $$temp $$passives $$passives $$passives >> $@; \
+	 done
+
+crossings: $(foreach b,predriver output_stage modulation_source gotlume,build/crossings/$(b).toml)
+	-signoff sim build/crossings/predriver.toml predriver --corner $(CROSSING_NAMES) --out build/crossings/predriver
+	-signoff sim build/crossings/output_stage.toml output_stage --corner $(CROSSING_NAMES) --out build/crossings/output_stage
+	-signoff sim build/crossings/modulation_source.toml mirror --corner $(CROSSING_NAMES) --samples 10 --out build/crossings/modulation_source
+	-signoff sim build/crossings/gotlume.toml burst burst_settings fullscale --corner $(CROSSING_NAMES) --samples 0 --out build/crossings/gotlume

@@ -56,7 +56,7 @@ The figures below come from the CI run (`.ci/run`, which calls `make test`) on a
 
 Each drawn block also passed its own configuration in the same run (SIGNOFF PASS): DRC with no error, LVS matched, and its own row at every corner on the extraction. The pre-driver's swing is 1.05 V or more, the output stage's tails sit at 0.94 V or more at the crossing, and the mirror ratio of the modulation source is 331.9 at its farthest, with mismatch. The open items, with their best figures, are in signoff/pending, which `make test` prints before the sign-off runs.
 
-The burst was also run by hand, outside CI, at the four crossings that the specification's ranges allow (ff at 3.0 V and 85 C with bcs passives, ss at 3.0 V and -40 C with bcs passives, ff at 3.6 V and -40 C with wcs passives, ss at 3.6 V and 85 C with wcs passives), in all four burst settings, on the schematic of commit 907837d. Every setting gave eight pulses, rise and fall of 180 ps or less, and widths of 1.21 to 1.26 ns, except the 8 mA high-range width (1.180 to 1.205 ns) and the hand-over (25 to 85%), which stay open as at the corners. The other benches were not run at the crossings.
+Outside CI, `make crossings` runs each block's shortest bench at the four crossings that the specification's ranges allow, with the drawn blocks extracted. Its results are in doc/crossings.md: every row met at the corners holds there too, and the 8 mA high-range width and the hand-over miss as they do at the corners.
 
 The hand-over is the least summed switch current (emitter plus dummy, with the bias taken out) over its held value during a burst. The switch gates cross 0.6 to 0.7 V under their high level, so the switches break before they make and the tail dips at every crossing. The design failure notes record seven ways of raising the crossing that were tried and dropped, and a run with ideal gate drive that puts 90% out of reach at 8 and 2 mA with these switches.
 
@@ -71,6 +71,8 @@ Three blocks are drawn, each by a short Magic script under layout/ that places t
 | Modulation source | 57,435 um2 | both segments and the reference unit in one common-centroid array with dummies, cascodes in the same order | mirror ratio 320 within 10%, with mismatch |
 
 The metal of the output stage and the mirror's tails follows the maximum current densities of the SG13G2 process specification. The input stage and bias source are not drawn and are simulated from their schematics.
+
+The modulation source's configuration also plants one layout fault, tests/faults/tail_riser.patch, which lands the tail riser of one 80-unit element on the 240-unit line. Drawing the patched block must fail on the extraction's comparison with the schematic, and the faults check of the CI run holds that it does.
 
 ## Setting up
 
@@ -102,5 +104,5 @@ One burst run with the three blocks extracted (`signoff sim signoff/gotlume.toml
 | gotlume/ | the Python package that reads the waveforms and measures them |
 | layout/ | one Magic script a drawn block, the GDS finishing step and the finger merge |
 | signoff/ | the sign-off configurations, the copied limits and the pending list |
-| tests/ | pytest cases, with their inputs in tests/cases/ |
-| doc/ | the design review, the node table and the design failure notes |
+| tests/ | pytest cases, with their inputs in tests/cases/, and the planted faults in tests/faults/ |
+| doc/ | the design review, the node table, the crossings and the design failure notes |
