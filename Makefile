@@ -5,7 +5,7 @@ SHELL := /bin/bash
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM := build/signoff/gotlume.sim.burst/spec/burst/tt
 
-.PHONY: sim test pytest signoff nodes layout crossings
+.PHONY: sim test pytest signoff nodes layout crossings layout-plots
 
 # Run the burst at the typical corner
 # A missed row makes signoff sim exit 1 and the plot still shows it; a failed run leaves no waveform to plot.
@@ -27,6 +27,12 @@ layout:
 	  signoff extract layout/extract.toml $$block || exit 1; \
 	  $(PYTHON) layout/merge_fingers.py build/extracted/$$block.spice build/merged/$$block.spice || exit 1; \
 	done
+
+# Plot each drawn block for the documents
+layout-plots:
+	@for block in $(BLOCKS); do \
+	  $(PYTHON) layout/plot_layout.py build/gds/$$block.gds $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp doc/layout_$$block.png || exit 1; \
+	 done
 
 # Run the measurement tests and every sign-off configuration
 test: layout pytest signoff

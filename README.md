@@ -70,6 +70,8 @@ Three blocks are drawn, each by a short Magic script under layout/ that places t
 | Output stage | 5,810 um2 | each switch pair interdigitated ABBA in six-finger units, gate buses mirrored, drains and tails sized for 40 mA at 85 C | tails at 0.75 V or more at the crossing |
 | Modulation source | 57,435 um2 | both segments and the reference unit in one common-centroid array with dummies, cascodes in the same order | mirror ratio 320 within 10%, with mismatch |
 
+`make layout-plots` draws each block's GDS with the kit's KLayout layer colours into doc/layout_predriver.png, doc/layout_output_stage.png and doc/layout_modulation_source.png.
+
 The metal of the output stage and the mirror's tails follows the maximum current densities of the SG13G2 process specification. The input stage and bias source are not drawn and are simulated from their schematics.
 
 The modulation source's configuration also plants one layout fault, tests/faults/tail_riser.patch, which lands the tail riser of one 80-unit element on the 240-unit line. Drawing the patched block must fail on the extraction's comparison with the schematic, and the faults check of the CI run holds that it does.
