@@ -74,7 +74,17 @@ Three blocks are drawn, each by a short Magic script under layout/ that places t
 
 The metal of the output stage and the mirror's tails follows the maximum current densities of the SG13G2 process specification. The input stage and bias source are not drawn and are simulated from their schematics.
 
-The modulation source's configuration also plants one layout fault, tests/faults/tail_riser.patch, which lands the tail riser of one 80-unit element on the 240-unit line. Drawing the patched block must fail on the extraction's comparison with the schematic, and the faults check of the CI run holds that it does.
+## Planted faults
+
+Each sign-off run also plants three faults, each a patch under tests/faults/ that the faults check applies to a copy of the project. Each patch begins by saying that it is a deliberate test bug, and the check passes only when the patched copy fails where the table says.
+
+| Fault | Patch | Must fail |
+|---|---|---|
+| Input stage tail written with m=25 for m=50 | half_input_tail.patch | row function in signoff/gotlume.toml (a pulse of the burst short of full swing at ss_hot) |
+| Bias cascode reference leg with its cut switch's gate on vdd | uncut_reference.patch | row sleep_current in signoff/gotlume.toml (106.6 uA at ff_hot in a run by hand) |
+| One 80-unit element's tail riser landed on the 240-unit line | tail_riser.patch | the extraction's comparison with the schematic when `make layout` draws the modulation source |
+
+The first fault also slows the edges (the mean rise at tt went from 122 to 144 ps in a burst run by hand on a patched copy, with the drawn blocks extracted), so it moves the poles that the model fits.
 
 ## Setting up
 
