@@ -5,7 +5,7 @@ SHELL := /bin/bash
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM := build/signoff/gotlume.sim.burst/spec/burst/tt
 
-.PHONY: sim test pytest signoff nodes layout crossings layout-plots
+.PHONY: sim test pytest signoff nodes layout crossings layout-plots model records
 
 # Run the burst at the typical corner
 # A missed row makes signoff sim exit 1 and the plot still shows it; a failed run leaves no waveform to plot.
@@ -34,8 +34,13 @@ layout-plots:
 	  $(PYTHON) layout/plot_layout.py build/gds/$$block.gds $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp doc/layout_$$block.png || exit 1; \
 	 done
 
+# Compile the Verilog-A model
+model:
+	@mkdir -p build
+	openvaf model/gotlume.va -o build/gotlume.osdi
+
 # Run the measurement tests and every sign-off configuration
-test: layout pytest signoff
+test: layout model pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
