@@ -73,3 +73,9 @@ crossings: $(foreach b,predriver output_stage modulation_source gotlume,build/cr
 	-signoff sim build/crossings/output_stage.toml output_stage --corner $(CROSSING_NAMES) --out build/crossings/output_stage
 	-signoff sim build/crossings/modulation_source.toml mirror --corner $(CROSSING_NAMES) --samples 10 --out build/crossings/modulation_source
 	-signoff sim build/crossings/gotlume.toml burst burst_settings fullscale --corner $(CROSSING_NAMES) --samples 0 --out build/crossings/gotlume
+
+# Run the model bench at the four corners, then 1000-pulse model records from each fit, outside CI (doc/records.md)
+# A missed row still leaves its fit; a corner without one is written into the records as failed.
+records: model
+	-signoff sim signoff/gotlume.toml model --corner tt,ss_cold,ss_hot,ff_hot -j 3 --out build/records/fit
+	$(PYTHON) -m gotlume.records build/records/fit doc/records.md

@@ -22,16 +22,17 @@ Ndut inp inn outp outn 0 driver
 .model driver gotlume full_scale={full_scale} bias={bias} rise_delay={rise_delay} fall_delay={fall_delay}
 + rise_fast={rise_fast} rise_slow={rise_slow} fall_fast={fall_fast} fall_slow={fall_slow}
 
-.save v(data_p) v(data_n) i(Vemit) i(Vdummy)
+.save v(data_p) v(data_n) i(Vemit)
 .tran 1p {stop} 0 {tmax}
 
 .control
 pre_osdi build/gotlume.osdi
 set num_threads=1
+set numdgt=12
 run
 set wr_singlescale
 set wr_vecnames
-wrdata model.txt v(data_p) v(data_n) i(Vemit) i(Vdummy)
+wrdata model.txt v(data_p) v(data_n) i(Vemit)
 .endc
 
 .end

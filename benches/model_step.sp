@@ -17,6 +17,8 @@ Ven_bias en_bias 0 pulse(0 {vdd} 2n 100p 100p 1 2)
 .tran 5p {stop} 0 10p
 
 .control
+set num_threads=1
+set numdgt=12
 run
 set wr_singlescale
 set wr_vecnames
