@@ -105,7 +105,8 @@ def fit_step(t, y, edge, hold, before=None, load=0.0):
         slow = fast * ratio
         guesses.append((marks[1] - 0.7 * (fast + slow), fast, slow))
 
-    # Fit from each guess in picoseconds and keep the best
+    # Fit from each guess and keep the best
+    # Work in picoseconds, because in seconds the finite-difference steps fell below the grid and the fit stalled.
     def error(parameters):
         delay, first, second = np.asarray(parameters) * PS
         return response(since, delay, (first, second), load) - level

@@ -3,6 +3,8 @@
 `include "disciplines.vams"
 
 // Capacitance of each state node, against which the conductances set the time constants
+// Each time constant divides a conductance rather than scaling ddt. OpenVAF turns a ddt with a
+// state-dependent factor into an implicit equation, on which ngspice stopped with timestep too small.
 `define UNIT 1e-12
 
 // Share of the rising time constant, smoothly 1 while the state climbs and 0 while it falls
@@ -40,7 +42,8 @@ module gotlume(inp, inn, outp, outn, vss);
         // Delay in two slew-limited stages
         // Each stage ramps between -1 and 1 at one unit per half delay, so it crosses zero half a delay
         // after its input and is settled again within one delay, well inside a bit at 800 MHz.
-        // A pole in its place would carry the previous bit into the next crossing.
+        // A pole in its place would carry the previous bit into the next crossing. The small linear term
+        // gives the operating point a slope where the tanh has saturated.
         rising = `RISING(data - V(early));
         tau = 0.5 * (rising * rise_delay + (1 - rising) * fall_delay);
         I(early) <+ -`UNIT / tau * (tanh((data - V(early)) / 0.05) + 1e-3 * (data - V(early)));

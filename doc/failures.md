@@ -118,3 +118,9 @@ Three of the project's measurements read an extracted netlist wrongly. The peaki
 
 ## Generator gate pads under the Metal2 area rule
 Every gate pad of the kit's MOS generators, for any finger count, is under Metal2's minimum area (M2.d, 0.144 um2) until a wire lands on it, and unused pads fail KLayout's DRC. Each drawn block gives every pad a short Metal2 stub or joins the pads in a comb.
+
+## Model stopped on its own time constants
+The first model wrote each pole as a unit conductance with tau times ddt, and tau chosen by the direction of the transition. OpenVAF made an implicit equation of each such ddt, and ngspice stopped with timestep too small 19 ps into the run. Each state node now has a fixed 1 pF capacitance and a conductance of 1 pF over tau, which gives the same time constant. The slew stages also made the operating point's matrix singular where their tanh had saturated, and a linear term of 0.1% of the slope now keeps it solvable.
+
+## Model records read repeated times
+The 1000-pulse records failed to read, because the step and burst sources of each data pin put breakpoints a rounding error apart, and the steps of about 1e-21 s between them printed as repeated times. The stimulus now merges breakpoints closer than 10 fs (minbreak). Records run with a 5 ps largest step also showed a spread of pulse width of up to 0.7 ps that came from the time steps alone, so they now run with 2 ps, as the model bench does, and the spread falls below 0.01 ps.
