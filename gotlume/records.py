@@ -69,6 +69,11 @@ def revision():
     return f"{head or 'unknown'}{' with uncommitted changes' if dirty else ''}"
 
 
+def signed(value):
+    # Round first, so that a tiny negative value prints as +0.00
+    return f"{round(value, 2) + 0.0:+.2f}"
+
+
 def table_rows(records):
     rows = []
     for record in records:
@@ -80,8 +85,8 @@ def table_rows(records):
         first = widths[0] - widths[1:].mean()
         rows.append(
             f"| {record.corner} | {rate} | {len(widths)} | {widths.mean() / NS:.4f} | {widths.min() / NS:.4f}"
-            f" | {widths.max() / NS:.4f} | {widths.std() / PS:.2f} | {errors.mean() / PS:+.2f}"
-            f" | {errors[np.argmax(np.abs(errors))] / PS:+.2f} | {first / PS:+.2f} |"
+            f" | {widths.max() / NS:.4f} | {widths.std() / PS:.2f} | {signed(errors.mean() / PS)}"
+            f" | {signed(errors[np.argmax(np.abs(errors))] / PS)} | {signed(first / PS)} |"
         )
     return rows
 

@@ -51,8 +51,12 @@ The figures below come from the CI run (`.ci/run`, which calls `make test`) on a
 | Bias current, both enables, data low (own row) | 7.2 to 8.8 mA | 7.98 to 8.43 mA, highest at ff_hot | extracted | met |
 | Largest node excursion in sleep (own row) | 0.1 V | 0.073 V (ss_cold) | extracted | met |
 | Lowest tail voltage in a burst (own row) | 0.7 V | 0.776 V (ss_hot) | extracted | met |
-| Model rise agreement | 15% | not built | model | open |
+| Model rise agreement | 15% | 1.80% (tt) | model against extracted | met |
+| Model rise (own row) | 250 ps | 159.3 ps (ss_hot) | model | met |
 | Rise time, stretch | 150 ps at tt | 122.7 ps (tt) | extracted | met, printed only |
+| Pulse-width error at 800 MHz, stretch | 60 ps | 21.0 ps (ss_cold) | model | met, printed only |
+
+The three model rows come from `signoff sim signoff/gotlume.toml model` at the four corners on commit 97c31e0, not from that CI run (see Model below).
 
 Each drawn block also passed its own configuration in the same run (SIGNOFF PASS): DRC with no error, LVS matched, and its own row at every corner on the extraction. The pre-driver's swing is 1.05 V or more, the output stage's tails sit at 0.94 V or more at the crossing, and the mirror ratio of the modulation source is 331.9 at its farthest, with mismatch. The open items, with their best figures, are in signoff/pending, which `make test` prints before the sign-off runs.
 
@@ -76,16 +80,53 @@ The metal of the output stage and the mirror's tails follows the maximum current
 
 The modulation source's configuration also plants one layout fault, tests/faults/tail_riser.patch, which lands the tail riser of one 80-unit element on the 240-unit line. Drawing the patched block must fail on the extraction's comparison with the schematic, and the faults check of the CI run holds that it does.
 
+## Model
+
+model/gotlume.va is a Verilog-A model of the whole driver, for runs too long for the transistors. It terminates the data input in 100 ohm, limits v(inp)-v(inn) with a tanh, delays the result in two slew-limited stages and shapes it with two real poles. Every delay and pole has one value for the rising and one for the falling transition, picked smoothly (by a tanh) from the sign of the step still to go, because the transistors fall more slowly than they rise and the model must carry the pulse-width error that follows. outp sinks the bias plus the full scale times the shaped data, outn sinks the full scale times its complement, and both currents fall off smoothly as their drain nears vss. The model uses only ddt, tanh and other smooth functions, since OpenVAF compiles cross, timer, transition, idtmod and absdelay into wrong code.
+
+| Parameter | Default | Meaning |
+|---|---|---|
+| full_scale | 32 mA | modulation current steered between outp and outn |
+| bias | 8 mA | current that outp sinks with data low |
+| rise_delay, fall_delay | 100 ps, 75 ps | delay of each transition from the data's 50% crossing |
+| rise_fast, rise_slow | 36 ps | the two poles of a rising transition |
+| fall_fast, fall_slow | 43 ps | the two poles of a falling transition |
+| termination | 100 ohm | differential input resistance |
+| limit_voltage | 0.1 V | scale of the input tanh |
+| knee_voltage | 0.3 V | drain voltage below which the output current falls |
+
+`make model` compiles the model with OpenVAF into build/gotlume.osdi, which is never committed, and `make test` does this before the sign-off runs. A deck loads it with `pre_osdi build/gotlume.osdi` in its .control section, as benches/model.sp does.
+
+The model bench, `signoff sim signoff/gotlume.toml model --corner tt`, fits the model at each corner from the transistors of that corner. The bench runs these steps:
+
+1. It simulates the whole driver, with the drawn blocks extracted, under the burst's conditions at 32 mA (benches/model_step.sp): wake-up, a 10 ns step up and a 10 ns step down, and six pulses at 400 MHz.
+2. gotlume/fit.py fits a delay and two real poles to each step by least squares over one 400 MHz bit after the data edge, normalised by the level before the edge and the median over the middle half of that bit. The emitter's own 12.5 ps pole is taken out of the fit, since the model's load adds it again.
+3. A trial run of the model sets its delays so that its own step fits to the transistors' delays, because the limiter and the slew stages start each delay slightly early.
+4. The model runs the same stimulus behind the same data source and emitter model (benches/model.sp), then a burst of eight pulses at 800 MHz.
+
+The bench prints each of the model's 400 MHz rises (model_rise_ps), the difference between the model's mean rise and the transistors' over the same pulses, in % (rise_error_pct), and the width error of each 800 MHz pulse against the source's 50% width (pulse_error_800_ps). It also prints the transistors' mean edges and the fitted delays and poles, and writes the parameters to fit.json in its run folder. A failed simulation or fit stops it with a message.
+
+| Corner | Transistor rise | Model rise | Rise error | Rise delay, poles | Fall delay, poles | Width error at 800 MHz |
+|---|---|---|---|---|---|---|
+| tt | 122.4 ps | 124.6 ps | 1.80% | 92.6 ps, 35.7 and 35.7 ps | 64.2 ps, 42.6 and 42.6 ps | 16.8 ps |
+| ss_cold | 121.4 ps | 122.8 ps | 1.15% | 102.2 ps, 35.1 and 35.1 ps | 71.3 ps, 41.1 and 41.1 ps | 21.0 ps |
+| ss_hot | 157.6 ps | 159.3 ps | 1.07% | 87.6 ps, 46.3 and 46.3 ps | 65.1 ps, 48.8 and 48.8 ps | 18.1 ps |
+| ff_hot | 133.5 ps | 134.4 ps | 0.72% | 75.4 ps, 38.7 and 38.7 ps | 55.9 ps, 44.5 and 44.5 ps | 9.8 ps |
+
+At every corner the fit puts the two poles of each edge together (a critically damped pair), with a residual of 1.0 to 1.4% of the step, rms. Note that the model leaves out the slow part of the transistors' response. After the long step up, their load current still climbs by 0.7% (ff_hot) to 3.7% (ss_hot) of the swing between the bit that the fit uses and the end of the 10 ns hold, and the model holds its level from the first bit on.
+
+`make records`, which CI does not run, runs the model bench at the four corners into build/records/fit and then gotlume/records.py. That script runs the model with each corner's fit for a burst of 1000 pulses at 400 MHz and at 800 MHz and writes doc/records.md, with the mean, spread and error of the pulse width, the first-pulse error and any failure.
+
 ## Setting up
 
-You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45, Magic and `signoff` on the path. Install the Python packages into the clone and put them first on your path:
+You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45, Magic, OpenVAF and `signoff` on the path. Install the Python packages into the clone and put them first on your path:
 
 ```
 python3 -m venv .venv && .venv/bin/pip install -r requirements.txt
 export PATH=$PWD/.venv/bin:$PATH
 ```
 
-Then `make layout` draws the pre-driver, output stage and modulation source and extracts them, `make sim` runs the burst at the typical corner, prints its figures and writes doc/burst_tt.png, and `make test` draws the blocks, runs the measurement tests and every sign-off configuration. CI runs `.ci/run`, which installs the same packages and calls `make test`.
+Then `make layout` draws the pre-driver, output stage and modulation source and extracts them, `make sim` runs the burst at the typical corner, prints its figures and writes doc/burst_tt.png, and `make test` draws the blocks, compiles the model, runs the measurement tests and every sign-off configuration. CI runs `.ci/run`, which installs the same packages and calls `make test`.
 
 ## Sign-off
 
@@ -95,7 +136,9 @@ The project needs the `signoff` command, installed on the machine, to judge its 
 
 ## Run time
 
-One burst run with the three blocks extracted (`signoff sim signoff/gotlume.toml burst --corner CORNER --samples 0`, including the measurement, pinned to one core) took 36.1 s at tt, 44.2 s at ss_cold, 48.1 s at ss_hot and 44.9 s at ff_hot on this machine. The whole CI run (`.ci/run` on a clean clone with an empty HOME, package installation, drawing and extraction included) took 6 min 43 s on eight cores (commit 3e9e94b) and 17 min 53 s pinned to two cores with taskset (commit 3e9e94b), against the targets of 30 and 120 minutes.
+One burst run with the three blocks extracted (`signoff sim signoff/gotlume.toml burst --corner CORNER --samples 0`, including the measurement, pinned to one core) took 36.1 s at tt, 44.2 s at ss_cold, 48.1 s at ss_hot and 44.9 s at ff_hot on this machine. The model bench (`signoff sim signoff/gotlume.toml model --corner CORNER`, pinned to one core) took 51.5 s at tt, 53.6 s at ss_cold, 52.5 s at ss_hot and 55.3 s at ff_hot, of which its own command took about 30 s, 24 s of it in the transistor run. `make records` took 3 min 47 s with three jobs. The CI run times below predate the model bench, which adds about two minutes of one core.
+
+The whole CI run (`.ci/run` on a clean clone with an empty HOME, package installation, drawing and extraction included) took 6 min 43 s on eight cores (commit 3e9e94b) and 17 min 53 s pinned to two cores with taskset (commit 3e9e94b), against the targets of 30 and 120 minutes.
 
 ## Layout of the repository
 
@@ -103,8 +146,9 @@ One burst run with the three blocks extracted (`signoff sim signoff/gotlume.toml
 |---|---|
 | circuit/ | one block a file, and gotlume.spice for the top level |
 | benches/ | the ngspice decks and their shared bench conditions |
-| gotlume/ | the Python package that reads the waveforms and measures them |
+| gotlume/ | the Python package that reads the waveforms, measures them and fits the model |
+| model/ | the Verilog-A model of the driver, compiled by OpenVAF |
 | layout/ | one Magic script a drawn block, the GDS finishing step and the finger merge |
 | signoff/ | the sign-off configurations, the copied limits and the pending list |
 | tests/ | pytest cases, with their inputs in tests/cases/, and the planted faults in tests/faults/ |
-| doc/ | the design review, the node table, the crossings and the design failure notes |
+| doc/ | the design review, the node table, the crossings, the long model records and the design failure notes |
