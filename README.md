@@ -136,7 +136,7 @@ The project needs the `signoff` command, installed on the machine, to judge its 
 
 ## Run time
 
-One burst run with the three blocks extracted (`signoff sim signoff/gotlume.toml burst --corner CORNER --samples 0`, including the measurement, pinned to one core) took 36.1 s at tt, 44.2 s at ss_cold, 48.1 s at ss_hot and 44.9 s at ff_hot on this machine. The model bench (`signoff sim signoff/gotlume.toml model --corner CORNER`, pinned to one core) took 51.5 s at tt, 53.6 s at ss_cold, 52.5 s at ss_hot and 55.3 s at ff_hot, of which its own command took about 30 s, 24 s of it in the transistor run. `make records` took 3 min 47 s with three jobs. The CI run times below predate the model bench, which adds about two minutes of one core.
+One burst run with the three blocks extracted (`signoff sim signoff/gotlume.toml burst --corner CORNER --samples 0`, including the measurement, pinned to one core) took 36.1 s at tt, 44.2 s at ss_cold, 48.1 s at ss_hot and 44.9 s at ff_hot on this machine. The model bench (`signoff sim signoff/gotlume.toml model --corner CORNER`, pinned to one core) took 51.5 s at tt, 53.6 s at ss_cold, 52.5 s at ss_hot and 55.3 s at ff_hot, of which its own command took about 30 s, 24 s of it in the transistor run. `make records` took 3 min 39 s with three jobs (commit 6b5c2d0). The CI run times below predate the model bench, which adds about two minutes of one core.
 
 The whole CI run (`.ci/run` on a clean clone with an empty HOME, package installation, drawing and extraction included) took 6 min 43 s on eight cores (commit 3e9e94b) and 17 min 53 s pinned to two cores with taskset (commit 3e9e94b), against the targets of 30 and 120 minutes.
 
