@@ -5,7 +5,7 @@ SHELL := /bin/bash
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM := build/signoff/gotlume.sim.burst/spec/burst/tt
 
-.PHONY: sim test pytest signoff nodes layout crossings layout-plots
+.PHONY: sim test pytest signoff nodes layout crossings layout-plots model records
 
 # Run the burst at the typical corner
 # A missed row makes signoff sim exit 1 and the plot still shows it; a failed run leaves no waveform to plot.
@@ -34,8 +34,13 @@ layout-plots:
 	  $(PYTHON) layout/plot_layout.py build/gds/$$block.gds $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp doc/layout_$$block.png || exit 1; \
 	 done
 
+# Compile the Verilog-A model
+model:
+	@mkdir -p build
+	openvaf model/gotlume.va -o build/gotlume.osdi
+
 # Run the measurement tests and every sign-off configuration
-test: layout pytest signoff
+test: layout model pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -68,3 +73,9 @@ crossings: $(foreach b,predriver output_stage modulation_source gotlume,build/cr
 	-signoff sim build/crossings/output_stage.toml output_stage --corner $(CROSSING_NAMES) --out build/crossings/output_stage
 	-signoff sim build/crossings/modulation_source.toml mirror --corner $(CROSSING_NAMES) --samples 10 --out build/crossings/modulation_source
 	-signoff sim build/crossings/gotlume.toml burst burst_settings fullscale --corner $(CROSSING_NAMES) --samples 0 --out build/crossings/gotlume
+
+# Run the model bench at the four corners, then 1000-pulse model records from each fit, outside CI (doc/records.md)
+# A missed row still leaves its fit; a corner without one is written into the records as failed.
+records: model
+	-signoff sim signoff/gotlume.toml model --corner tt,ss_cold,ss_hot,ff_hot -j 3 --out build/records/fit
+	$(PYTHON) -m gotlume.records build/records/fit doc/records.md
