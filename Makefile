@@ -5,7 +5,7 @@ SHELL := /bin/bash
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM := build/signoff/gotlume.sim.burst/spec/burst/tt
 
-.PHONY: sim test pytest signoff nodes layout crossings layout-plots
+.PHONY: sim test pytest signoff nodes layout crossings layout-plots datasheet curves
 
 # Run the burst at the typical corner
 # A missed row makes signoff sim exit 1 and the plot still shows it; a failed run leaves no waveform to plot.
@@ -68,3 +68,24 @@ crossings: $(foreach b,predriver output_stage modulation_source gotlume,build/cr
 	-signoff sim build/crossings/output_stage.toml output_stage --corner $(CROSSING_NAMES) --out build/crossings/output_stage
 	-signoff sim build/crossings/modulation_source.toml mirror --corner $(CROSSING_NAMES) --samples 10 --out build/crossings/modulation_source
 	-signoff sim build/crossings/gotlume.toml burst burst_settings fullscale --corner $(CROSSING_NAMES) --samples 0 --out build/crossings/gotlume
+
+# Write doc/datasheet.md from its template and the sign-off runs of the driver and the drawn blocks
+datasheet:
+	$(PYTHON) -m gotlume.datasheet
+
+# Run the benches behind the datasheet's curves and plot them, outside CI
+# The burst misses the hand-over row, so signoff sim exits 1 there. Its status is ignored, and the plot refuses a cut or missing waveform.
+CURVES := build/datasheet
+CURVE_BURST := signoff sim signoff/gotlume.toml burst --samples 0 -j 2 --out $(CURVES)/burst
+CURVE_FULLSCALE := signoff sim signoff/gotlume.toml fullscale --corner tt --samples 0 --at ref_mod=25u,50u,75u,100u -j 2 --out $(CURVES)/fullscale
+CURVE_WAKEUP := signoff sim signoff/gotlume.toml wakeup --samples 0 -j 2 --out $(CURVES)/wakeup
+
+curves:
+	@mkdir -p $(CURVES)
+	-$(CURVE_BURST)
+	$(PYTHON) -m gotlume.curves burst doc/curve_burst.png $(CURVES)/burst --run "$(CURVE_BURST)"
+	$(PYTHON) -m gotlume.curves corners doc/curve_corners.png
+	set -o pipefail; $(CURVE_FULLSCALE) | tee $(CURVES)/fullscale.log
+	$(PYTHON) -m gotlume.curves fullscale doc/curve_fullscale.png $(CURVES)/fullscale.log --run "$(CURVE_FULLSCALE)"
+	$(CURVE_WAKEUP)
+	$(PYTHON) -m gotlume.curves wakeup doc/curve_wakeup.png $(CURVES)/wakeup --run "$(CURVE_WAKEUP)"

@@ -91,6 +91,8 @@ Then `make layout` draws the pre-driver, output stage and modulation source and 
 
 The project needs the `signoff` command, installed on the machine, to judge its benches against the limits of the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. While any item stands in signoff/pending the verdict is SIGNOFF OPEN at best.
 
+`make datasheet` writes doc/datasheet.md from its template, doc/datasheet.template.md, and from the sign-off runs of the driver and of the three drawn blocks under build/signoff/, so run those first. It stops on a missing file or row, a line it cannot read, or a run whose input files differ from the working tree. `make curves` runs the burst, full-scale and wake-up benches with `signoff sim` into build/datasheet/ and plots the datasheet's curves into doc/, outside CI. It took 3 min 39 s with two cores on this machine, and it reads the driver's sign-off run as well.
+
 `make nodes` rewrites doc/nodes.rst, the table of every node's level with data held low and high and asleep at tt, ss_cold, ss_hot and ff_hot, beside each tail's current, and a table of each device's largest gate and drain voltage at ff_hot.
 
 ## Run time
@@ -103,8 +105,8 @@ One burst run with the three blocks extracted (`signoff sim signoff/gotlume.toml
 |---|---|
 | circuit/ | one block a file, and gotlume.spice for the top level |
 | benches/ | the ngspice decks and their shared bench conditions |
-| gotlume/ | the Python package that reads the waveforms and measures them |
+| gotlume/ | the Python package that reads the waveforms and measures them, and writes the datasheet and its curves |
 | layout/ | one Magic script a drawn block, the GDS finishing step and the finger merge |
 | signoff/ | the sign-off configurations, the copied limits and the pending list |
 | tests/ | pytest cases, with their inputs in tests/cases/, and the planted faults in tests/faults/ |
-| doc/ | the design review, the node table, the crossings and the design failure notes |
+| doc/ | the datasheet (doc/datasheet.md, written from doc/datasheet.template.md), the design review, the node table, the crossings, the design failure notes and the plots |
