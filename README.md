@@ -91,13 +91,15 @@ Then `make layout` draws the pre-driver, output stage and modulation source and 
 
 The project needs the `signoff` command, installed on the machine, to judge its benches against the limits of the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. While any item stands in signoff/pending the verdict is SIGNOFF OPEN at best.
 
-`make datasheet` writes doc/datasheet.md from its template, doc/datasheet.template.md, and from the sign-off runs of the driver and of the three drawn blocks under build/signoff/, so run those first. It stops on a missing file or row, a line it cannot read, or a run whose input files differ from the working tree. `make curves` runs the burst, full-scale and wake-up benches with `signoff sim` into build/datasheet/ and plots the datasheet's curves into doc/, outside CI. It took 3 min 39 s with two cores on this machine, and it reads the driver's sign-off run as well.
+`make datasheet` writes doc/datasheet.md from its template, doc/datasheet.template.md, and from the sign-off runs of the driver and of the three drawn blocks under build/signoff/, so run those first. It stops on a missing file or row, a line it cannot read, or a run whose input files differ from the working tree. `make curves` runs the burst, full-scale and wake-up benches with `signoff sim` into build/datasheet/ and plots the datasheet's curves into doc/, outside CI. It reads the driver's sign-off run as well.
 
 `make nodes` rewrites doc/nodes.rst, the table of every node's level with data held low and high and asleep at tt, ss_cold, ss_hot and ff_hot, beside each tail's current, and a table of each device's largest gate and drain voltage at ff_hot.
 
 ## Run time
 
 One burst run with the three blocks extracted (`signoff sim signoff/gotlume.toml burst --corner CORNER --samples 0`, including the measurement, pinned to one core) took 36.1 s at tt, 44.2 s at ss_cold, 48.1 s at ss_hot and 44.9 s at ff_hot on this machine. The whole CI run (`.ci/run` on a clean clone with an empty HOME, package installation, drawing and extraction included) took 6 min 43 s on eight cores (commit 3e9e94b) and 17 min 53 s pinned to two cores with taskset (commit 3e9e94b), against the targets of 30 and 120 minutes.
+
+The runs behind the datasheet took, with two cores on this machine: `signoff run signoff/gotlume.toml --only spec -j 2` took 12 min 33 s, the predriver, output_stage and modulation_source configurations 25 s, 19 s and 119 s, `make curves` 3 min 45 s and `make datasheet` under a second.
 
 ## Layout of the repository
 

@@ -17,7 +17,7 @@ The data input is terminated on chip and amplified by a resistively loaded pair.
                    |                 ^                           |   +-------------+
                    +----- vbias -----+---------------------------+---| bias_source |-- iref_bias
                                                                      +-------------+
-  en_mod and en_bias enable the blocks; either keeps the core bias alive.
+  en_mod and en_bias enable the blocks, and either keeps the core bias alive.
 ```
 
 Gotlume has no logic. Its enable and range inputs drive sg13_hv inverters inside the blocks that they switch, because the kit's standard cells are low-voltage devices. It therefore has no logic bench, no reset test and no OpenROAD flow.
@@ -103,7 +103,7 @@ The pre-driver, output stage and modulation source are drawn in Magic from the k
 
 <!-- generated layout -->
 
-The plots below are drawn by `make layout-plots` with the kit's KLayout layer colours, from the same GDS files that the block runs above read (commit 597c120, 2026-12-21).
+The plots below were drawn by `make layout-plots` at commit 597c120 on 2026-12-21, with the kit's KLayout layer colours, from the same GDS files that runs B, C and D read.
 
 ![Pre-driver layout](layout_predriver.png)
 
