@@ -99,7 +99,7 @@ The project needs the `signoff` command, installed on the machine, to judge its 
 
 One burst run with the three blocks extracted (`signoff sim signoff/gotlume.toml burst --corner CORNER --samples 0`, including the measurement, pinned to one core) took 36.1 s at tt, 44.2 s at ss_cold, 48.1 s at ss_hot and 44.9 s at ff_hot on this machine. The whole CI run (`.ci/run` on a clean clone with an empty HOME, package installation, drawing and extraction included) took 6 min 43 s on eight cores (commit 3e9e94b) and 17 min 53 s pinned to two cores with taskset (commit 3e9e94b), against the targets of 30 and 120 minutes.
 
-The runs behind the datasheet took, with two cores on this machine: `signoff run signoff/gotlume.toml --only spec -j 2` took 12 min 33 s, the predriver, output_stage and modulation_source configurations 25 s, 19 s and 119 s, `make curves` 3 min 45 s and `make datasheet` under a second.
+With two cores on this machine, the runs behind the datasheet took 12 min 33 s for `signoff run signoff/gotlume.toml --only spec -j 2`, 25 s, 19 s and 119 s for the predriver, output_stage and modulation_source configurations, 3 min 45 s for `make curves`, and under a second for `make datasheet`.
 
 ## Layout of the repository
 
