@@ -142,6 +142,8 @@ Then `make layout` draws the pre-driver, output stage and modulation source and 
 
 The project needs the `signoff` command, installed on the machine, to judge its benches against the limits of the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. While any item stands in signoff/pending the verdict is SIGNOFF OPEN at best.
 
+`make datasheet` writes doc/datasheet.md from its template, doc/datasheet.template.md, and from the sign-off runs of the driver and of the three drawn blocks under build/signoff/, so run those first. It stops on a missing file or row, a line it cannot read, or a run whose input files differ from the working tree. `make curves` runs the burst, full-scale and wake-up benches with `signoff sim` into build/datasheet/ and plots the datasheet's curves into doc/, outside CI. It reads the driver's sign-off run as well.
+
 `make nodes` rewrites doc/nodes.rst, the table of every node's level with data held low and high and asleep at tt, ss_cold, ss_hot and ff_hot, beside each tail's current, and a table of each device's largest gate and drain voltage at ff_hot.
 
 ## Run time
@@ -150,15 +152,17 @@ One burst run with the three blocks extracted (`signoff sim signoff/gotlume.toml
 
 The whole CI run (`.ci/run` on a clean clone with an empty HOME, package installation, drawing and extraction included) took 6 min 43 s on eight cores (commit 3e9e94b) and 17 min 53 s pinned to two cores with taskset (commit 3e9e94b), against the targets of 30 and 120 minutes.
 
+With two cores on this machine, the runs behind the datasheet took 12 min 33 s for `signoff run signoff/gotlume.toml --only spec -j 2`, 25 s, 19 s and 119 s for the predriver, output_stage and modulation_source configurations, 3 min 45 s for `make curves`, and under a second for `make datasheet`.
+
 ## Layout of the repository
 
 | Path | Holds |
 |---|---|
 | circuit/ | one block a file, and gotlume.spice for the top level |
 | benches/ | the ngspice decks and their shared bench conditions |
-| gotlume/ | the Python package that reads the waveforms, measures them and fits the model |
+| gotlume/ | the Python package that reads the waveforms, measures them, fits the model, and writes the datasheet and its curves |
 | model/ | the Verilog-A model of the driver, compiled by OpenVAF |
 | layout/ | one Magic script a drawn block, the GDS finishing step and the finger merge |
 | signoff/ | the sign-off configurations, the copied limits and the pending list |
 | tests/ | pytest cases, with their inputs in tests/cases/, and the planted faults in tests/faults/ |
-| doc/ | the design review, the node table, the crossings, the long model records and the design failure notes |
+| doc/ | the datasheet (doc/datasheet.md, written from doc/datasheet.template.md), the design review, the node table, the crossings, the long model records, the design failure notes and the plots |
