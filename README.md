@@ -88,7 +88,7 @@ Each sign-off run also plants three faults, each a patch under tests/faults/ tha
 | Bias cascode reference leg with its cut switch's gate on vdd | uncut_reference.patch | row sleep_current in signoff/gotlume.toml (106.6 uA at ff_hot in a run by hand) |
 | One 80-unit element's tail riser landed on the 240-unit line | tail_riser.patch | the extraction's comparison with the schematic when `make layout` draws the modulation source |
 
-The first fault also slows the edges (the mean rise at tt went from 122 to 144 ps in a burst run by hand on a patched copy, with the drawn blocks extracted), so it moves the poles that the model fits.
+The first fault also slows the edges (the mean rise at tt went from 122 to 144 ps in a burst run by hand on a patched copy, with the drawn blocks extracted), and it moves the model: the model bench at tt on the patched copy fitted rise poles of 41.3 ps against 35.7 ps, and gave a model rise of 142.6 ps against 124.6 ps.
 
 ## Model
 
