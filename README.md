@@ -20,6 +20,10 @@ The data input is terminated on chip and amplified by a resistively loaded pair.
   en_mod and en_bias enable the blocks; either keeps the core bias alive.
 ```
 
+Gotlume has no logic. Its enable and range inputs drive sg13_hv inverters inside the blocks, so the project has no logic bench, reset test or OpenROAD flow.
+
+To integrate Gotlume, read its datasheet, doc/datasheet.md: pins, operating conditions, the electrical table over the corners, curves and application notes. This README covers the design, its verification and how you run it.
+
 ## Results
 
 The figures below come from the CI run (`.ci/run`, which calls `make test`) on a clean clone of commit 3e9e94b on 2026-12-21, with the pre-driver, output stage and modulation source drawn and extracted and the input stage and bias source on the schematic, at the corners of the specification: tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C), ss_hot (3.0 V, 85 C) and ff_hot (3.6 V, 85 C). Rows with mismatch ran fixed-seed samples at every corner. The worst value and its corner are given.
