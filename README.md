@@ -26,7 +26,7 @@ To integrate Gotlume, read its datasheet, doc/datasheet.md: pins, operating cond
 
 ## Results
 
-The figures below come from the CI run (`.ci/run`, which calls `make test`) on a clean clone of commit 3e9e94b on 2026-12-21, with the pre-driver, output stage and modulation source drawn and extracted and the input stage and bias source on the schematic, at the corners of the specification: tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C), ss_hot (3.0 V, 85 C) and ff_hot (3.6 V, 85 C). Rows with mismatch ran fixed-seed samples at every corner. The worst value and its corner are given.
+The figures below come from the CI run (`.ci/run`, which calls `make test`) on a clean clone of commit 664df90 on 2026-12-21, with the pre-driver, output stage and modulation source drawn and extracted and the input stage and bias source on the schematic, at the corners of the specification: tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C), ss_hot (3.0 V, 85 C) and ff_hot (3.6 V, 85 C). Rows with mismatch ran fixed-seed samples at every corner. The worst value and its corner are given.
 
 | Row | Limit | Worst (corner) | Source | Status |
 |---|---|---|---|---|
@@ -60,7 +60,7 @@ The figures below come from the CI run (`.ci/run`, which calls `make test`) on a
 | Rise time, stretch | 150 ps at tt | 122.7 ps (tt) | extracted | met, printed only |
 | Pulse-width error at 800 MHz, stretch | 60 ps | 21.0 ps (ss_cold) | model | met, printed only |
 
-The three model rows come from `signoff sim signoff/gotlume.toml model` at the four corners on commit 97c31e0, not from that CI run (see Model below).
+The model rows compare the Verilog-A model, fitted at each corner by the model bench, with the extracted driver at the same corner (see Model below).
 
 Each drawn block also passed its own configuration in the same run (SIGNOFF PASS): DRC with no error, LVS matched, and its own row at every corner on the extraction. The pre-driver's swing is 1.05 V or more, the output stage's tails sit at 0.94 V or more at the crossing, and the mirror ratio of the modulation source is 331.9 at its farthest, with mismatch. The open items, with their best figures, are in signoff/pending, which `make test` prints before the sign-off runs.
 
@@ -152,11 +152,11 @@ The project needs the `signoff` command, installed on the machine, to judge its 
 
 ## Run time
 
-One burst run with the three blocks extracted (`signoff sim signoff/gotlume.toml burst --corner CORNER --samples 0`, including the measurement, pinned to one core) took 36.1 s at tt, 44.2 s at ss_cold, 48.1 s at ss_hot and 44.9 s at ff_hot on this machine. The model bench (`signoff sim signoff/gotlume.toml model --corner CORNER`, pinned to one core) took 51.5 s at tt, 53.6 s at ss_cold, 52.5 s at ss_hot and 55.3 s at ff_hot, of which its own command took about 30 s, 24 s of it in the transistor run. `make records` took 3 min 39 s with three jobs (commit 6b5c2d0). The CI run times below predate the model bench, which adds about two minutes of one core.
+One burst run with the three blocks extracted (`signoff sim signoff/gotlume.toml burst --corner CORNER --samples 0`, including the measurement, pinned to one core) took 36.1 s at tt, 44.2 s at ss_cold, 48.1 s at ss_hot and 44.9 s at ff_hot on this machine. The model bench (`signoff sim signoff/gotlume.toml model --corner CORNER`, pinned to one core) took 51.5 s at tt, 53.6 s at ss_cold, 52.5 s at ss_hot and 55.3 s at ff_hot, of which its own command took about 30 s, 24 s of it in the transistor run. `make records` took 3 min 39 s with three jobs (commit 6b5c2d0).
 
-The whole CI run (`.ci/run` on a clean clone with an empty HOME, package installation, drawing and extraction included) took 6 min 43 s on eight cores (commit 3e9e94b) and 17 min 53 s pinned to two cores with taskset (commit 3e9e94b), against the targets of 30 and 120 minutes.
+The whole CI run (`.ci/run` on a clean clone with an empty HOME, package installation, drawing and extraction included) took 8 min 42 s on eight cores (commit 664df90, with the model bench and the planted faults). Pinned to two cores with taskset it took 17 min 53 s for commit 3e9e94b, before the model bench and the faults, and was not run again. The targets are 30 and 120 minutes.
 
-With two cores on this machine, the runs behind the datasheet took 12 min 33 s for `signoff run signoff/gotlume.toml --only spec -j 2`, 25 s, 19 s and 119 s for the predriver, output_stage and modulation_source configurations, 3 min 45 s for `make curves`, and under a second for `make datasheet`.
+With two cores on this machine, the runs behind the first draft of the datasheet (commit 597c120) took 12 min 33 s for `signoff run signoff/gotlume.toml --only spec -j 2`, 25 s, 19 s and 119 s for the predriver, output_stage and modulation_source configurations, 3 min 45 s for `make curves`, and under a second for `make datasheet`.
 
 ## Layout of the repository
 
