@@ -90,8 +90,8 @@ The plan was reviewed before any circuit was drawn, and again later by a second 
    * - DR11
      - At tt and ss_cold the switch gates rise in about 400 ps and fall in about 120 ps, so they cross 0.6 to 0.7 V under their high level, the switches break before they make, and each 32 mA pulse loses 19 to 26 ps. At 2 mA in the low range the pulses were 1.10 ns wide.
      - serious
-     - Each mirror segment has its own switch pair (75 and 225 um), so the low range runs at four times the density with a quarter of the tail capacitance, and every low-range width now holds. Seven ways of raising the crossing were tried and dropped (design failure notes). The hand-over rows and the 8 mA high-range width stay open, and ideal gate drive shows the 8 and 2 mA hand-over out of reach with these switches.
-     - burst: handover (open), burst_settings: pulse_width_low, pulse_width_high8 and handover_settings (open)
+     - Each mirror segment has its own switch pair (75 and 225 um), so the low range runs at four times the density with a quarter of the tail capacitance, and every low-range width now holds. Seven ways of raising the crossing were tried and dropped (design failure notes). The 8 mA high-range pulses, still narrow at ss_cold, are widened with every other setting by an unequal load in the input stage (design failure notes). The hand-over rows stay open, and ideal gate drive shows the 8 and 2 mA hand-over out of reach with these switches.
+     - burst: handover (open), burst_settings: pulse_width_low, pulse_width_high8, handover_settings (open)
    * - DR12
      - At ss_hot the pre-driver's tail carried 10.2 of its 13 mA and the input stage 4.2 to 4.4 of its 5 mA, because the core unit's drain sat near 2.1 V against 0.4 to 0.8 V on the tail units, and the pre-driver's mirror had 0.41 V across it.
      - serious
