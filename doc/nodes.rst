@@ -23,82 +23,82 @@ Each level is the median of the last 5 ns of its hold, in volts.
      - ff_hot high
      - ff_hot asleep
    * - gate_n
-     - 3.273
-     - 2.103
+     - 3.267
+     - 2.098
      - 3.300
      - 3.000
-     - 1.726
+     - 1.727
      - 3.000
-     - 2.931
-     - 1.772
+     - 2.918
+     - 1.759
      - 3.000
-     - 3.453
-     - 2.505
+     - 3.436
+     - 2.478
      - 3.600
    * - gate_p
-     - 2.103
-     - 3.273
+     - 2.105
      - 3.300
-     - 1.726
+     - 3.300
+     - 1.727
      - 3.000
      - 3.000
-     - 1.772
-     - 2.931
+     - 1.776
+     - 2.999
      - 3.000
-     - 2.505
-     - 3.453
+     - 2.510
+     - 3.581
      - 3.600
    * - pre_n
-     - 2.894
-     - 1.998
+     - 2.879
+     - 1.748
      - 3.300
-     - 2.599
-     - 1.590
+     - 2.591
+     - 1.319
      - 3.000
-     - 2.539
-     - 1.632
+     - 2.516
+     - 1.377
      - 3.000
-     - 3.189
-     - 2.414
+     - 3.166
+     - 2.188
      - 3.600
    * - pre_p
      - 1.998
-     - 2.894
+     - 2.888
      - 3.300
      - 1.590
-     - 2.599
+     - 2.591
      - 3.000
-     - 1.632
-     - 2.539
+     - 1.631
+     - 2.527
      - 3.000
-     - 2.414
-     - 3.189
+     - 2.413
+     - 3.184
      - 3.600
    * - tail_80
-     - 1.497
-     - 1.480
+     - 1.493
+     - 1.502
      - 2.467
      - 1.228
      - 1.216
      - 2.085
-     - 1.049
-     - 1.035
-     - 2.176
-     - 1.695
-     - 1.679
+     - 1.039
+     - 1.087
+     - 2.175
+     - 1.682
+     - 1.773
      - 2.849
    * - tail_240
-     - 1.497
-     - 1.480
+     - 1.493
+     - 1.502
      - 2.469
      - 1.228
      - 1.216
      - 2.086
-     - 1.049
-     - 1.035
+     - 1.039
+     - 1.087
      - 2.176
-     - 1.695
-     - 1.679
+     - 1.682
+     - 1.773
      - 2.850
    * - vbias
      - 1.024
@@ -229,17 +229,17 @@ Each level is the median of the last 5 ns of its hold, in volts.
      - -0.000
      - 0.108
      - 0.108
-     - -0.000
+     - 0.000
    * - xbs.vc_rep_tail
      - 0.667
      - 0.667
      - 0.000
      - 0.488
      - 0.488
-     - 0.000
-     - 0.529
-     - 0.529
      - -0.000
+     - 0.529
+     - 0.529
+     - 0.000
      - 0.843
      - 0.843
      - 0.000
@@ -255,20 +255,20 @@ Each level is the median of the last 5 ns of its hold, in volts.
      - 0.000
      - 3.007
      - 3.007
-     - 0.000
+     - -0.000
    * - xbs.vc_sink
      - 0.072
      - 0.072
+     - -0.000
+     - 0.054
+     - 0.054
+     - -0.000
+     - 0.084
+     - 0.084
+     - -0.000
+     - 0.090
+     - 0.090
      - 0.000
-     - 0.054
-     - 0.054
-     - -0.000
-     - 0.084
-     - 0.084
-     - -0.000
-     - 0.090
-     - 0.090
-     - -0.000
    * - xbs.vg
      - 1.062
      - 1.062
@@ -298,16 +298,16 @@ Each level is the median of the last 5 ns of its hold, in volts.
    * - xbs.vg_sense
      - 2.239
      - 2.239
-     - -0.000
+     - 0.000
      - 2.367
      - 2.367
-     - -0.000
+     - 0.000
      - 2.400
      - 2.400
      - 0.000
      - 2.109
      - 2.109
-     - 0.000
+     - -0.000
    * - xbs.vg_sink
      - 0.099
      - 0.099
@@ -459,24 +459,24 @@ Each level is the median of the last 5 ns of its hold, in volts.
      - 2.629
      - 3.000
      - 2.626
-     - 2.626
+     - 2.627
      - 3.000
      - 3.272
      - 3.272
      - 3.600
    * - xin.sleep_cut
      - 0.871
-     - 0.871
+     - 0.865
      - -0.000
      - 0.817
-     - 0.817
+     - 0.807
      - -0.000
      - 0.755
-     - 0.755
+     - 0.745
      - -0.000
      - 0.926
-     - 0.926
-     - 0.000
+     - 0.922
+     - -0.000
    * - xin.sleep_on
      - 3.300
      - 3.300
@@ -492,16 +492,16 @@ Each level is the median of the last 5 ns of its hold, in volts.
      - 0.000
    * - xin.tail
      - 0.938
-     - 0.938
+     - 0.932
      - 1.526
      - 0.878
-     - 0.878
+     - 0.867
      - 1.410
      - 0.853
-     - 0.853
+     - 0.842
      - 1.511
      - 0.998
-     - 0.998
+     - 0.993
      - 1.638
    * - xms.bias_degen
      - 0.594
@@ -515,7 +515,7 @@ Each level is the median of the last 5 ns of its hold, in volts.
      - -0.000
      - 0.681
      - 0.681
-     - 0.000
+     - -0.000
    * - xms.bias_gate
      - 2.021
      - 2.021
@@ -525,7 +525,7 @@ Each level is the median of the last 5 ns of its hold, in volts.
      - 2.281
      - 1.742
      - 1.742
-     - 2.438
+     - 2.437
      - 2.305
      - 2.305
      - 3.140
@@ -535,7 +535,7 @@ Each level is the median of the last 5 ns of its hold, in volts.
      - 2.712
      - 0.031
      - 0.031
-     - 2.281
+     - 2.280
      - 0.051
      - 0.051
      - 2.437
@@ -616,10 +616,10 @@ Each level is the median of the last 5 ns of its hold, in volts.
      - -0.000
      - 0.025
      - 0.025
-     - -0.000
-     - 0.020
-     - 0.020
      - 0.000
+     - 0.020
+     - 0.020
+     - -0.000
    * - xms.diode_degen
      - 0.598
      - 0.598
@@ -648,39 +648,39 @@ Each level is the median of the last 5 ns of its hold, in volts.
      - 2.794
    * - xms.drain_80
      - 0.563
-     - 0.562
+     - 0.563
      - -0.000
      - 0.430
      - 0.430
-     - 0.000
-     - 0.396
+     - -0.000
      - 0.395
+     - 0.397
      - -0.000
-     - 0.690
      - 0.689
+     - 0.691
      - 0.000
    * - xms.drain_240
      - 0.563
-     - 0.562
+     - 0.563
      - -0.000
      - 0.430
      - 0.430
      - -0.000
-     - 0.396
      - 0.395
+     - 0.397
      - -0.000
-     - 0.690
      - 0.689
+     - 0.691
      - 0.000
    * - xms.en_b
      - 0.000
-     - 0.000
+     - -0.000
      - 3.300
      - 0.000
-     - 0.000
+     - -0.000
      - 3.000
      - 0.000
-     - 0.000
+     - -0.000
      - 3.000
      - 0.000
      - 0.000
@@ -697,7 +697,7 @@ Each level is the median of the last 5 ns of its hold, in volts.
      - 0.000
      - 3.600
      - 3.600
-     - 0.000
+     - -0.000
    * - xms.gate
      - 1.064
      - 1.064
@@ -736,7 +736,7 @@ Each level is the median of the last 5 ns of its hold, in volts.
      - -0.000
      - 1.006
      - 1.006
-     - -0.000
+     - 0.000
    * - xms.load_gate
      - 1.618
      - 1.618
@@ -766,10 +766,10 @@ Each level is the median of the last 5 ns of its hold, in volts.
    * - xms.mirror_sense
      - 2.046
      - 2.046
-     - -0.000
+     - 0.000
      - 2.186
      - 2.186
-     - -0.000
+     - 0.000
      - 2.155
      - 2.155
      - 0.000
@@ -785,10 +785,10 @@ Each level is the median of the last 5 ns of its hold, in volts.
      - -0.000
      - 0.024
      - 0.024
-     - -0.000
-     - 0.019
-     - 0.019
      - 0.000
+     - 0.019
+     - 0.019
+     - -0.000
    * - xms.nand_mid
      - 0.000
      - 0.000
@@ -797,10 +797,10 @@ Each level is the median of the last 5 ns of its hold, in volts.
      - 0.000
      - 2.046
      - 0.000
-     - -0.000
+     - 0.000
      - 2.139
      - 0.000
-     - 0.000
+     - -0.000
      - 2.779
    * - xms.push_sense
      - 2.269
@@ -826,21 +826,21 @@ Each level is the median of the last 5 ns of its hold, in volts.
      - 0.000
      - 3.000
      - 0.000
-     - 0.000
+     - -0.000
      - 3.600
    * - xms.range_high
      - 3.300
      - 3.300
-     - 0.000
+     - -0.000
      - 3.000
      - 3.000
-     - 0.000
+     - -0.000
      - 3.000
      - 3.000
      - 0.000
      - 3.600
      - 3.600
-     - 0.000
+     - -0.000
    * - xms.ref_drain
      - 0.521
      - 0.521
@@ -868,43 +868,43 @@ Each level is the median of the last 5 ns of its hold, in volts.
      - 0.000
      - 3.600
    * - xpd.gn
-     - 3.273
-     - 2.103
+     - 3.267
+     - 2.098
      - 3.300
      - 3.000
-     - 1.726
+     - 1.727
      - 3.000
-     - 2.931
-     - 1.772
+     - 2.918
+     - 1.759
      - 3.000
-     - 3.453
-     - 2.505
+     - 3.436
+     - 2.478
      - 3.600
    * - xpd.gp
-     - 2.103
-     - 3.273
+     - 2.105
      - 3.300
-     - 1.726
+     - 3.300
+     - 1.727
      - 3.000
      - 3.000
-     - 1.772
-     - 2.931
+     - 1.776
+     - 2.999
      - 3.000
-     - 2.505
-     - 3.453
+     - 2.510
+     - 3.581
      - 3.600
    * - xpd.sleep_cut
-     - 1.072
-     - 1.072
+     - 1.063
+     - 1.063
      - -0.000
-     - 0.811
-     - 0.811
+     - 0.805
+     - 0.805
      - -0.000
-     - 0.646
-     - 0.646
+     - 0.633
+     - 0.624
      - -0.000
-     - 1.357
-     - 1.357
+     - 1.345
+     - 1.327
      - 0.000
    * - xpd.sleep_on
      - 3.300
@@ -920,17 +920,17 @@ Each level is the median of the last 5 ns of its hold, in volts.
      - 3.600
      - 0.000
    * - xpd.tail
-     - 1.135
-     - 1.135
+     - 1.125
+     - 1.126
      - 2.473
-     - 0.859
-     - 0.859
+     - 0.853
+     - 0.853
      - 2.089
-     - 0.716
-     - 0.716
+     - 0.702
+     - 0.693
      - 2.183
-     - 1.435
-     - 1.435
+     - 1.422
+     - 1.402
      - 2.857
    * - inp
      - 1.800
@@ -966,10 +966,10 @@ Each level is the median of the last 5 ns of its hold, in volts.
      - 2.004
      - 3.000
      - 2.804
-     - 2.016
+     - 2.015
      - 3.000
-     - 3.394
-     - 2.603
+     - 3.392
+     - 2.595
      - 3.600
    * - outn
      - 2.497
@@ -981,8 +981,8 @@ Each level is the median of the last 5 ns of its hold, in volts.
      - 2.210
      - 3.000
      - 3.000
-     - 2.801
-     - 3.592
+     - 2.803
+     - 3.600
      - 3.600
    * - iref_mod
      - 2.737
@@ -1048,29 +1048,29 @@ The devices are: input stage tail (xin.xmsw), pre-driver tail (xpd.xmsw), modula
      - ff_hot asleep
    * - input stage tail
      - 5.045
-     - 5.045
+     - 5.041
      - 0.000
      - 4.922
-     - 4.922
+     - 4.915
      - 0.000
      - 4.934
-     - 4.934
+     - 4.927
      - 0.000
      - 5.167
-     - 5.167
+     - 5.164
      - 0.000
    * - pre-driver tail
-     - 12.414
-     - 12.414
+     - 12.400
+     - 12.401
      - 0.000
-     - 11.803
-     - 11.803
+     - 11.793
+     - 11.793
      - 0.000
-     - 11.626
-     - 11.626
+     - 11.596
+     - 11.577
      - 0.000
-     - 12.994
-     - 12.994
+     - 12.978
+     - 12.955
      - 0.000
    * - modulation source, 80-unit output
      - 8.029
@@ -1079,24 +1079,24 @@ The devices are: input stage tail (xin.xmsw), pre-driver tail (xpd.xmsw), modula
      - 7.984
      - 7.984
      - 0.000
-     - 7.903
-     - 7.901
+     - 7.902
+     - 7.908
      - 0.000
-     - 8.044
-     - 8.044
+     - 8.043
+     - 8.045
      - 0.000
    * - modulation source, 240-unit output
      - 24.087
-     - 24.086
+     - 24.088
      - 0.000
      - 23.952
      - 23.951
      - 0.000
-     - 23.710
-     - 23.704
+     - 23.706
+     - 23.724
      - 0.000
-     - 24.131
-     - 24.131
+     - 24.130
+     - 24.136
      - 0.000
    * - bias source output
      - 7.993
@@ -1109,7 +1109,7 @@ The devices are: input stage tail (xin.xmsw), pre-driver tail (xpd.xmsw), modula
      - 7.774
      - 0.000
      - 8.024
-     - 8.017
+     - 8.016
      - 0.000
 
 Device voltages
@@ -1134,48 +1134,48 @@ The flag says 'at an edge only' where every hold's median stays within the suppl
    * - xin.xm1
      - NMOS
      - 0.45
-     - 1.379
-     - 2.203
-     - 1.456
-     - 2.169
+     - 1.357
+     - 2.181
+     - 1.462
+     - 2.171
      - 
    * - xin.xm2
      - NMOS
      - 0.45
-     - 1.391
-     - 2.203
-     - 1.840
-     - 2.198
+     - 1.393
+     - 2.209
+     - 1.841
+     - 2.199
      - 
    * - xin.xmtail
      - NMOS
      - 0.5
      - 0.969
-     - 0.929
+     - 0.926
      - 0.973
-     - 0.931
+     - 0.927
      - 
    * - xin.xmsw
      - NMOS
      - 0.6
      - 2.683
-     - 0.072
-     - 2.694
+     - 0.071
+     - 2.699
      - 1.641
      - 
    * - xin.xmtail_clamp
      - NMOS
      - 0.6
-     - 0.975
-     - 0.929
+     - 0.970
+     - 0.926
      - 3.611
-     - 0.931
+     - 0.927
      - above the supply at an edge only
    * - xin.xmen_n
      - NMOS
      - 0.6
      - 3.607
-     - 0.048
+     - 0.047
      - 3.600
      - 3.600
      - 
@@ -1183,24 +1183,24 @@ The flag says 'at an edge only' where every hold's median stays within the suppl
      - PMOS
      - 0.5
      - 3.607
-     - 3.648
+     - 3.647
      - 3.600
-     - 3.607
+     - 3.604
      - above the supply at an edge only
    * - xin.xmsw_n
      - NMOS
      - 0.6
      - 3.647
+     - 3.606
      - 3.607
-     - 3.610
      - 3.620
      - above the supply at an edge only
    * - xin.xmsw_p
      - PMOS
      - 0.5
-     - 3.648
+     - 3.647
      - 0.023
-     - 3.610
+     - 3.607
      - 3.600
      - above the supply at an edge only
    * - xin.xmnor1
@@ -1222,8 +1222,8 @@ The flag says 'at an edge only' where every hold's median stays within the suppl
    * - xin.xmnor3
      - PMOS
      - 0.5
-     - 1.741
-     - 0.299
+     - 1.774
+     - 0.303
      - 3.601
      - 0.696
      - 
@@ -1233,7 +1233,7 @@ The flag says 'at an edge only' where every hold's median stays within the suppl
      - 3.601
      - 3.601
      - 3.603
-     - 3.216
+     - 3.211
      - 
    * - xin.xmbias_n
      - NMOS
@@ -1249,14 +1249,14 @@ The flag says 'at an edge only' where every hold's median stays within the suppl
      - 3.600
      - 3.666
      - 3.600
-     - 3.632
+     - 3.628
      - above the supply at an edge only
    * - xin.xmnor_keep
      - PMOS
      - 0.5
      - 3.666
-     - 0.299
-     - 3.632
+     - 0.303
+     - 3.628
      - 0.696
      - above the supply at an edge only
    * - xin.xminv1
@@ -1265,7 +1265,7 @@ The flag says 'at an edge only' where every hold's median stays within the suppl
      - 3.620
      - 3.602
      - 3.619
-     - 3.620
+     - 3.621
      - above the supply at an edge only
    * - xin.xminv2
      - PMOS
@@ -1281,15 +1281,15 @@ The flag says 'at an edge only' where every hold's median stays within the suppl
      - 2.104
      - 0.094
      - 2.104
-     - 1.916
+     - 1.915
      - 
    * - xin.xmpreset
      - PMOS
      - 0.5
-     - 1.608
+     - 1.609
      - 1.607
      - 3.600
-     - 2.065
+     - 2.066
      - 
    * - xin.xmcore_level
      - NMOS
@@ -1302,7 +1302,7 @@ The flag says 'at an edge only' where every hold's median stays within the suppl
    * - xin.xmcore_casc
      - NMOS
      - 0.6
-     - 2.881
+     - 2.880
      - 0.013
      - 2.884
      - 2.818
@@ -1311,7 +1311,7 @@ The flag says 'at an edge only' where every hold's median stays within the suppl
      - NMOS
      - 0.5
      - 0.969
-     - 0.722
+     - 0.723
      - 0.973
      - 0.750
      - 
@@ -1319,23 +1319,23 @@ The flag says 'at an edge only' where every hold's median stays within the suppl
      - NMOS
      - 0.6
      - 0.740
-     - 0.722
+     - 0.723
      - 3.603
      - 0.750
      - 
    * - xin.xmfollow
      - NMOS
      - 0.6
-     - 1.524
-     - 2.552
+     - 1.523
+     - 2.553
      - 3.600
-     - 2.709
+     - 2.718
      - 
    * - xin.xmfsw
      - PMOS
      - 0.5
      - 3.621
-     - 0.085
+     - 0.086
      - 3.620
      - 3.600
      - above the supply at an edge only
@@ -1350,7 +1350,7 @@ The flag says 'at an edge only' where every hold's median stays within the suppl
    * - xin.xmoff
      - NMOS
      - 0.6
-     - 0.988
+     - 0.989
      - 0.969
      - 3.603
      - 0.973
@@ -1358,56 +1358,56 @@ The flag says 'at an edge only' where every hold's median stays within the suppl
    * - xpd.xm1
      - NMOS
      - 0.45
-     - 1.774
-     - 2.018
-     - 1.866
-     - 1.310
+     - 1.808
+     - 2.015
+     - 1.907
+     - 1.340
      - 
    * - xpd.xm2
      - NMOS
      - 0.45
-     - 1.755
-     - 2.020
-     - 1.676
-     - 2.506
+     - 1.746
+     - 2.181
+     - 2.070
+     - 2.621
      - 
    * - xpd.xmen_n
      - NMOS
      - 0.6
-     - 3.608
+     - 3.609
      - 0.081
-     - 3.619
-     - 3.619
+     - 3.618
+     - 3.618
      - above the supply at an edge only
    * - xpd.xmen_p
      - PMOS
      - 0.5
-     - 3.608
+     - 3.609
      - 3.681
-     - 3.619
-     - 3.621
+     - 3.618
+     - 3.616
      - above the supply at an edge only
    * - xpd.xmsw_n
      - NMOS
      - 0.6
      - 3.679
      - 3.608
-     - 3.630
+     - 3.626
      - 3.651
      - above the supply at an edge only
    * - xpd.xmsw_p
      - PMOS
      - 0.5
      - 3.681
-     - 0.028
-     - 3.630
+     - 0.035
+     - 3.626
      - 3.600
      - above the supply at an edge only
    * - xpd.xmsw
      - NMOS
      - 0.6
-     - 2.266
-     - 0.078
+     - 2.292
+     - 0.077
      - 2.860
      - 2.860
      - 
@@ -1415,70 +1415,70 @@ The flag says 'at an edge only' where every hold's median stays within the suppl
      - NMOS
      - 0.5
      - 0.969
-     - 1.362
+     - 1.349
      - 0.973
-     - 1.563
+     - 1.558
      - 
    * - xpd.xmtail_clamp
      - NMOS
      - 0.6
-     - 1.438
-     - 1.362
-     - 3.619
-     - 1.563
+     - 1.407
+     - 1.349
+     - 3.618
+     - 1.558
      - above the supply at an edge only
    * - xpd.xpp
      - PMOS
      - 0.4
-     - 1.095
-     - 1.095
-     - 0.817
-     - 1.070
+     - 1.090
+     - 1.090
+     - 0.802
+     - 1.062
      - 
    * - xpd.xpn
      - PMOS
      - 0.4
-     - 1.099
-     - 1.373
-     - 1.204
-     - 1.257
+     - 1.125
+     - 1.433
+     - 1.224
+     - 1.290
      - 
    * - xos.xmp80
      - NMOS
      - 0.45
-     - 1.777
-     - 1.760
-     - 1.777
-     - 1.677
+     - 1.813
+     - 1.764
+     - 1.811
+     - 1.614
      - 
    * - xos.xmn80
      - NMOS
      - 0.45
-     - 1.759
-     - 2.044
-     - 1.256
-     - 1.929
+     - 1.754
+     - 1.997
+     - 1.290
+     - 1.840
      - 
    * - xos.xmp240
      - NMOS
      - 0.45
-     - 1.777
-     - 1.753
-     - 1.788
-     - 1.884
+     - 1.815
+     - 1.757
+     - 1.828
+     - 1.871
      - 
    * - xos.xmn240
      - NMOS
      - 0.45
-     - 1.759
-     - 2.050
-     - 1.256
-     - 2.005
+     - 1.754
+     - 2.009
+     - 1.290
+     - 1.980
      - 
    * - xms.xmen_n
      - NMOS
      - 0.6
-     - 3.603
+     - 3.602
      - 0.079
      - 3.600
      - 3.600
@@ -1486,17 +1486,17 @@ The flag says 'at an edge only' where every hold's median stays within the suppl
    * - xms.xmen_p
      - PMOS
      - 0.5
-     - 3.603
+     - 3.602
      - 3.679
      - 3.600
-     - 3.618
+     - 3.613
      - above the supply at an edge only
    * - xms.xmon_n
      - NMOS
      - 0.6
      - 3.673
-     - 3.600
-     - 3.620
+     - 3.601
+     - 3.616
      - 3.662
      - above the supply at an edge only
    * - xms.xmon_p
@@ -1504,55 +1504,55 @@ The flag says 'at an edge only' where every hold's median stays within the suppl
      - 0.5
      - 3.679
      - 0.006
-     - 3.620
+     - 3.616
      - 3.602
      - above the supply at an edge only
    * - xms.xmrb_n1
      - NMOS
      - 0.6
-     - 3.616
-     - 0.008
-     - 3.651
-     - 0.922
+     - 3.615
+     - 0.007
+     - 3.652
+     - 0.924
      - above the supply at an edge only
    * - xms.xmrb_n2
      - NMOS
      - 0.6
      - 3.607
-     - 0.008
+     - 0.007
      - 3.662
      - 2.782
      - above the supply at an edge only
    * - xms.xmrb_p1
      - PMOS
      - 0.5
-     - 3.616
-     - 3.616
-     - 3.651
-     - 3.651
+     - 3.615
+     - 3.615
+     - 3.649
+     - 3.649
      - above the supply at an edge only
    * - xms.xmrb_p2
      - PMOS
      - 0.5
+     - 3.614
      - 3.615
-     - 3.616
      - 3.660
-     - 3.651
+     - 3.649
      - above the supply at an edge only
    * - xms.xmhi_n
      - NMOS
      - 0.6
-     - 3.612
-     - 3.605
-     - 3.634
-     - 3.631
+     - 3.611
+     - 3.607
+     - 3.633
+     - 3.629
      - above the supply at an edge only
    * - xms.xmhi_p
      - PMOS
      - 0.5
-     - 3.616
+     - 3.615
      - 0.008
-     - 3.651
+     - 3.649
      - 3.602
      - above the supply at an edge only
    * - xms.xmlp
@@ -1560,13 +1560,13 @@ The flag says 'at an edge only' where every hold's median stays within the suppl
      - 1
      - 1.769
      - 1.769
-     - 1.809
-     - 1.809
+     - 1.810
+     - 1.810
      - 
    * - xms.xmlcut
      - NMOS
      - 0.6
-     - 3.600
+     - 3.601
      - 0.217
      - 3.662
      - 3.600
@@ -1577,7 +1577,7 @@ The flag says 'at an edge only' where every hold's median stays within the suppl
      - 1.769
      - 1.769
      - 3.602
-     - 1.809
+     - 1.810
      - 
    * - xms.xmpass
      - PMOS
@@ -1590,24 +1590,24 @@ The flag says 'at an edge only' where every hold's median stays within the suppl
    * - xms.xmpre
      - NMOS
      - 0.6
-     - 1.981
-     - 1.904
+     - 1.980
+     - 1.905
      - 3.601
      - 1.924
      - 
    * - xms.xmrc
      - NMOS
      - 0.6
-     - 1.107
-     - 1.272
+     - 1.108
+     - 1.273
      - 3.600
      - 1.292
      - 
    * - xms.xmref
      - NMOS
      - 1
-     - 1.007
-     - 0.638
+     - 1.008
+     - 0.637
      - 1.012
      - 0.650
      - 
@@ -1615,7 +1615,7 @@ The flag says 'at an edge only' where every hold's median stays within the suppl
      - NMOS
      - 0.6
      - 0.899
-     - 1.676
+     - 1.680
      - 3.600
      - 3.600
      - 
@@ -1623,22 +1623,22 @@ The flag says 'at an edge only' where every hold's median stays within the suppl
      - PMOS
      - 1
      - 1.769
-     - 0.929
-     - 1.809
+     - 0.926
+     - 1.810
      - 0.944
      - 
    * - xms.xmpup
      - PMOS
      - 0.5
-     - 0.929
-     - 0.929
+     - 0.927
+     - 0.926
      - 3.602
      - 0.944
      - 
    * - xms.xmpush
      - PMOS
      - 0.5
-     - 1.676
+     - 1.680
      - 2.598
      - 3.600
      - 3.600
@@ -1647,31 +1647,31 @@ The flag says 'at an edge only' where every hold's median stays within the suppl
      - NMOS
      - 0.5
      - 0.950
-     - 0.988
-     - 0.987
+     - 0.989
+     - 0.989
      - 0.989
      - 
    * - xms.xmfcut
      - NMOS
      - 0.6
-     - 3.600
+     - 3.601
      - 0.019
      - 3.662
-     - 0.104
+     - 0.105
      - above the supply at an edge only
    * - xms.xmfclamp
      - NMOS
      - 0.6
      - 0.098
      - 0.019
-     - 3.601
-     - 0.104
+     - 3.600
+     - 0.105
      - 
    * - xms.xmgoff
      - NMOS
      - 0.6
      - 1.085
-     - 1.007
+     - 1.008
      - 3.600
      - 1.007
      - 
@@ -1679,14 +1679,14 @@ The flag says 'at an edge only' where every hold's median stays within the suppl
      - NMOS
      - 0.6
      - 1.085
-     - 1.007
+     - 1.009
      - 3.600
      - 1.006
      - 
    * - xms.xmbcut
      - NMOS
      - 0.6
-     - 3.600
+     - 3.601
      - 0.064
      - 3.662
      - 3.146
@@ -1696,8 +1696,8 @@ The flag says 'at an edge only' where every hold's median stays within the suppl
      - 1
      - 1.297
      - 1.297
-     - 1.322
-     - 1.322
+     - 1.321
+     - 1.321
      - 
    * - xms.xmd
      - NMOS
@@ -1710,7 +1710,7 @@ The flag says 'at an edge only' where every hold's median stays within the suppl
    * - xms.xmdcut
      - NMOS
      - 0.6
-     - 3.600
+     - 3.601
      - 0.110
      - 3.662
      - 2.797
@@ -1719,46 +1719,46 @@ The flag says 'at an edge only' where every hold's median stays within the suppl
      - PMOS
      - 1
      - 1.297
-     - 0.934
+     - 0.929
      - 3.145
      - 3.599
      - 
    * - xms.xmcr
      - NMOS
      - 0.5
-     - 1.058
-     - 2.040
-     - 1.058
+     - 1.063
+     - 2.036
+     - 1.057
      - 2.028
      - 
    * - xms.xmcpre
      - NMOS
      - 0.6
      - 2.785
-     - 2.724
+     - 2.726
      - 3.600
      - 2.713
      - 
    * - xms.xmcfol
      - NMOS
      - 0.6
-     - 0.995
-     - 1.927
+     - 0.991
+     - 1.920
      - 3.599
      - 3.600
      - 
    * - xms.xmcsink
      - NMOS
      - 0.5
-     - 0.949
-     - 1.726
-     - 0.986
-     - 1.719
+     - 0.948
+     - 1.740
+     - 0.988
+     - 1.718
      - 
    * - xms.xmccut
      - NMOS
      - 0.6
-     - 3.600
+     - 3.601
      - 0.020
      - 3.662
      - 0.102
@@ -1766,96 +1766,96 @@ The flag says 'at an edge only' where every hold's median stays within the suppl
    * - xms.xmcclamp
      - NMOS
      - 0.6
-     - 0.100
+     - 0.099
      - 0.020
-     - 3.601
+     - 3.600
      - 0.102
      - 
    * - xms.xmcoff
      - NMOS
      - 0.6
-     - 1.815
-     - 1.746
+     - 1.814
+     - 1.763
      - 3.600
-     - 1.743
+     - 1.742
      - 
    * - xms.xmrs_n
      - NMOS
      - 0.6
-     - 1.949
-     - 0.017
-     - 2.777
-     - 0.625
+     - 1.939
+     - 0.016
+     - 2.782
+     - 0.622
      - 
    * - xms.xmrs_p
      - PMOS
      - 0.5
-     - 1.745
-     - 0.017
+     - 1.768
+     - 0.016
      - 3.600
-     - 0.625
+     - 0.622
      - 
    * - xms.xmroff
      - NMOS
      - 0.6
-     - 1.745
-     - 1.745
+     - 1.768
+     - 1.768
      - 3.600
-     - 1.739
+     - 1.738
      - 
    * - xms.xmo80
      - NMOS
      - 1
+     - 1.008
+     - 0.711
      - 1.007
      - 0.696
-     - 1.007
-     - 0.695
      - 
    * - xms.xmc80
      - NMOS
      - 0.5
-     - 1.049
-     - 1.005
+     - 1.051
+     - 1.091
      - 2.852
      - 2.852
      - 
    * - xms.xmo240
      - NMOS
      - 1
-     - 1.007
-     - 0.696
+     - 1.009
+     - 0.716
      - 1.006
-     - 0.692
+     - 0.694
      - 
    * - xms.xmc240
      - NMOS
      - 0.5
-     - 1.049
-     - 1.005
+     - 1.053
+     - 1.091
      - 2.853
      - 2.853
      - 
    * - xms.xmd80
      - NMOS
      - 0.6
-     - 0.768
-     - 0.696
+     - 0.770
+     - 0.711
      - 3.653
-     - 0.695
+     - 0.696
      - above the supply at an edge only
    * - xms.xmd240
      - NMOS
      - 0.6
-     - 0.768
-     - 0.696
-     - 3.644
-     - 0.692
+     - 0.770
+     - 0.716
+     - 3.645
+     - 0.694
      - above the supply at an edge only
    * - xbs.xmen_n
      - NMOS
      - 0.6
      - 3.607
-     - 0.074
+     - 0.073
      - 3.600
      - 3.600
      - 
@@ -1863,9 +1863,9 @@ The flag says 'at an edge only' where every hold's median stays within the suppl
      - PMOS
      - 0.5
      - 3.607
-     - 3.674
+     - 3.673
      - 3.600
-     - 3.618
+     - 3.613
      - above the supply at an edge only
    * - xbs.xmref
      - NMOS
@@ -1880,22 +1880,22 @@ The flag says 'at an edge only' where every hold's median stays within the suppl
      - 0.6
      - 1.048
      - 1.343
-     - 1.350
-     - 1.294
+     - 1.351
+     - 1.292
      - 
    * - xbs.xmout
      - NMOS
      - 1
      - 1.007
-     - 0.795
+     - 0.796
      - 1.009
      - 0.767
      - 
    * - xbs.xmout_casc
      - NMOS
      - 0.6
-     - 1.601
-     - 2.623
+     - 1.599
+     - 2.621
      - 3.600
      - 3.626
      - above the supply at an edge only
@@ -1903,14 +1903,14 @@ The flag says 'at an edge only' where every hold's median stays within the suppl
      - NMOS
      - 0.6
      - 0.831
-     - 0.795
+     - 0.796
      - 3.625
      - 0.767
      - above the supply at an edge only
    * - xbs.xmvg_pass
      - PMOS
      - 0.5
-     - 2.174
+     - 2.173
      - 0.019
      - 3.600
      - 3.600
@@ -1918,10 +1918,10 @@ The flag says 'at an edge only' where every hold's median stays within the suppl
    * - xbs.xmvg_sense_off
      - NMOS
      - 0.6
-     - 2.155
+     - 2.154
      - 2.113
      - 3.600
-     - 2.344
+     - 2.343
      - 
    * - xbs.xmvg_follow
      - NMOS
@@ -1936,16 +1936,16 @@ The flag says 'at an edge only' where every hold's median stays within the suppl
      - 0.5
      - 0.960
      - 0.977
-     - 0.942
-     - 0.948
+     - 0.940
+     - 0.947
      - 
    * - xbs.xmvg_cut
      - NMOS
      - 0.6
      - 3.600
      - 0.109
-     - 1.124
-     - 1.124
+     - 1.120
+     - 1.120
      - 
    * - xbs.xmvg_clamp
      - NMOS
@@ -1953,20 +1953,20 @@ The flag says 'at an edge only' where every hold's median stays within the suppl
      - 0.115
      - 0.109
      - 3.600
-     - 1.124
+     - 1.120
      - 
    * - xbs.xmvg_ref_off
      - NMOS
      - 0.6
-     - 1.044
+     - 1.043
      - 1.005
      - 3.600
-     - 1.252
+     - 1.251
      - 
    * - xbs.xmvg_off
      - NMOS
      - 0.6
-     - 1.077
+     - 1.076
      - 1.007
      - 3.600
      - 1.009
@@ -1985,7 +1985,7 @@ The flag says 'at an edge only' where every hold's median stays within the suppl
      - 1.776
      - 1.795
      - 3.600
-     - 1.741
+     - 1.738
      - 
    * - xbs.xmvc_ref
      - NMOS
@@ -2007,54 +2007,54 @@ The flag says 'at an edge only' where every hold's median stays within the suppl
      - PMOS
      - 1
      - 1.151
-     - 0.713
+     - 0.718
      - 3.600
-     - 3.649
+     - 3.650
      - above the supply at an edge only
    * - xbs.xmvc_rep
      - NMOS
      - 1
-     - 1.285
-     - 2.209
-     - 1.398
-     - 2.182
+     - 1.287
+     - 2.210
+     - 1.396
+     - 2.183
      - 
    * - xbs.xmvc_rep_cut
      - NMOS
      - 0.6
      - 3.600
      - 0.112
-     - 0.954
-     - 0.749
+     - 0.917
+     - 0.750
      - 
    * - xbs.xmvc_rep_clamp
      - NMOS
      - 0.6
-     - 0.910
-     - 0.876
-     - 3.628
-     - 0.869
+     - 0.909
+     - 0.878
+     - 3.627
+     - 0.870
      - above the supply at an edge only
    * - xbs.xmvc_sense_off
      - NMOS
      - 0.6
      - 3.078
-     - 3.068
+     - 3.069
      - 3.635
      - 3.014
      - above the supply at an edge only
    * - xbs.xmvc_follow
      - NMOS
      - 0.6
-     - 1.285
-     - 1.992
-     - 3.649
+     - 1.287
+     - 2.000
+     - 3.650
      - 3.600
      - above the supply at an edge only
    * - xbs.xmvc_sink
      - NMOS
      - 0.5
-     - 0.984
+     - 0.983
      - 1.808
      - 0.986
      - 1.807
@@ -2071,7 +2071,7 @@ The flag says 'at an edge only' where every hold's median stays within the suppl
      - NMOS
      - 0.6
      - 1.864
-     - 1.839
+     - 1.840
      - 3.600
      - 1.807
      - 

@@ -64,7 +64,7 @@ The model rows compare the Verilog-A model, fitted at each corner by the model b
 
 Each drawn block also passed its own configuration in the same run (SIGNOFF PASS): DRC with no error, LVS matched, and its own row at every corner on the extraction. The pre-driver's swing is 1.05 V or more, the output stage's tails sit at 0.94 V or more at the crossing, and the mirror ratio of the modulation source is 331.9 at its farthest, with mismatch. The open items, with their best figures, are in signoff/pending, which `make test` prints before the sign-off runs.
 
-Outside CI, `make crossings` runs each block's shortest bench at the four crossings that the specification's ranges allow, with the drawn blocks extracted. Its results are in doc/crossings.md: every row met at the corners holds there too, and the 8 mA high-range width and the hand-over miss as they do at the corners.
+Outside CI, `make crossings` runs each block's shortest bench at the four crossings that the specification's ranges allow, with the drawn blocks extracted. Its results are in doc/crossings.md: every row met at the corners holds there too, and the hand-over misses as it does at the corners.
 
 The hand-over is the least summed switch current (emitter plus dummy, with the bias taken out) over its held value during a burst. The switch gates cross 0.6 to 0.7 V under their high level, so the switches break before they make and the tail dips at every crossing. The design failure notes record seven ways of raising the crossing that were tried and dropped, and a run with ideal gate drive that puts 90% out of reach at 8 and 2 mA with these switches.
 

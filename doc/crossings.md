@@ -9,7 +9,7 @@ The sign-off corners pair slow transistors with 3.0 V and wcs passives, and fast
 | ss_bcs | ss | 3.0 V | -40 C | bcs |
 | ff_wcs | ff | 3.6 V | -40 C | wcs |
 
-The figures below come from one run of `make crossings` on the circuits and layout scripts of commit 54ce656, on 2026-12-21.
+The figures below come from one run of `make crossings` on the circuits and layout scripts of commit b0023aa, on 2026-12-21.
 
 ## Drawn blocks
 
@@ -29,21 +29,21 @@ The burst, the burst settings and the full-scale bench ran without mismatch samp
 | Figure | ff_3v0 | ss_3v6 | ss_bcs | ff_wcs | Limit |
 |---|---|---|---|---|---|
 | Pulses in every setting | 8 | 8 | 8 | 8 | 8 |
-| Rise at 32 mA (ps) | 145.5 | 111.3 | 134.0 | 96.6 | 250 |
-| Fall at 32 mA (ps) | 160.9 | 139.4 | 155.6 | 127.3 | 250 |
-| Pulse width at 32 mA (ns) | 1.242 to 1.243 | 1.232 | 1.231 to 1.232 | 1.237 to 1.238 | 1.20 to 1.30 |
-| Pulse width at 8 and 2 mA, low range (ns) | 1.223 to 1.243 | 1.228 to 1.237 | 1.202 to 1.235 | 1.242 to 1.263 | 1.20 to 1.30 |
-| Pulse width at 8 mA, high range (ns) | 1.207 | 1.187 | 1.181 | 1.206 | 1.20 to 1.30 |
-| Slowest edge of the other settings (ps) | 171.5 | 203.6 | 197.4 | 190.0 | 250 |
-| Tail minimum in the burst (V) | 0.976 | 1.353 | 0.847 | 1.613 | 0.7 |
-| Hand-over at 32 mA (%) | 86.7 | 77.6 | 77.6 | 79.6 | 90 |
-| Hand-over in the other settings (%) | 49.1 to 83.7 | 34.0 to 74.1 | 32.2 to 73.8 | 42.2 to 76.6 | 90 |
-| Full scale, high range (mA) | 31.86 | 32.09 | 32.09 | 32.22 | 28.8 to 35.2 |
-| Full scale, low range (mA) | 8.04 | 8.10 | 8.01 | 8.14 | 7.2 to 8.8 |
-| Bias current (mA) | 8.39 | 8.18 | 8.05 | 8.21 | 7.2 to 8.8 |
-| Supply power (mW) | 60.0 | 72.6 | 58.3 | 75.2 | 70, at tt only |
+| Rise at 32 mA (ps) | 136.2 | 106.4 | 124.1 | 94.1 | 250 |
+| Fall at 32 mA (ps) | 170.1 | 143.6 | 160.7 | 131.9 | 250 |
+| Pulse width at 32 mA (ns) | 1.266 to 1.267 | 1.253 to 1.254 | 1.254 to 1.255 | 1.257 to 1.258 | 1.20 to 1.30 |
+| Pulse width at 8 and 2 mA, low range (ns) | 1.248 to 1.266 | 1.251 to 1.258 | 1.227 to 1.257 | 1.261 to 1.285 | 1.20 to 1.30 |
+| Pulse width at 8 mA, high range (ns) | 1.228 to 1.229 | 1.210 to 1.211 | 1.205 to 1.206 | 1.227 to 1.228 | 1.20 to 1.30 |
+| Slowest edge of the other settings (ps) | 190.3 | 211.0 | 204.5 | 198.9 | 250 |
+| Tail minimum in the burst (V) | 0.980 | 1.357 | 0.847 | 1.623 | 0.7 |
+| Hand-over at 32 mA (%) | 87.1 | 77.5 | 77.6 | 79.7 | 90 |
+| Hand-over in the other settings (%) | 50.0 to 84.0 | 34.9 to 74.2 | 33.5 to 73.8 | 42.9 to 76.8 | 90 |
+| Full scale, high range (mA) | 32.11 | 32.09 | 32.09 | 32.22 | 28.8 to 35.2 |
+| Full scale, low range (mA) | 8.07 | 8.10 | 8.01 | 8.14 | 7.2 to 8.8 |
+| Bias current (mA) | 8.48 | 8.18 | 8.05 | 8.21 | 7.2 to 8.8 |
+| Supply power (mW) | 59.8 | 72.6 | 58.2 | 75.2 | 70, at tt only |
 
-Every figure that holds at the sign-off corners also holds at the crossings. The 8 mA high-range width (1.181 ns at ss_bcs) and the hand-over in every setting miss as they do at the corners, and both stay on the open list with their attempts in the design failure notes. Supply power exceeds 70 mW at the two 3.6 V crossings, since the buffer currents are set by reference currents and the power scales with the supply. The specification's power limit applies at the typical corner only, where the driver took 66.2 mW in the CI run recorded in the README.
+Every figure that holds at the sign-off corners also holds at the crossings. The narrowest pulse is 1.205 ns (8 mA in the high range, ss_bcs) and the widest 1.285 ns (low range, ff_wcs). The hand-over misses in every setting as it does at the corners, and stays on the open list with its attempts in the design failure notes. Supply power exceeds 70 mW at the two 3.6 V crossings, since the buffer currents are set by reference currents and the power scales with the supply. The specification's power limit applies at the typical corner only, where the driver took 66.1 mW in the CI run recorded in the README.
 
 ## Not run
 
