@@ -88,11 +88,11 @@ Each sign-off run also plants three faults, each a patch under tests/faults/ tha
 
 | Fault | Patch | Must fail |
 |---|---|---|
-| Input stage tail written with m=25 for m=50 | half_input_tail.patch | row function in signoff/gotlume.toml (a pulse of the burst short of full swing at ss_hot) |
+| Input stage tail written with m=25 for m=50 | half_input_tail.patch | row tail_headroom in signoff/gotlume.toml (0.679 V at ss_hot in a run by hand) |
 | Bias cascode reference leg with its cut switch's gate on vdd | uncut_reference.patch | row sleep_current in signoff/gotlume.toml (106.6 uA at ff_hot in a run by hand) |
 | One 80-unit element's tail riser landed on the 240-unit line | tail_riser.patch | the extraction's comparison with the schematic when `make layout` draws the modulation source |
 
-The first fault also slows the edges (the mean rise at tt went from 122 to 144 ps in a burst run by hand on a patched copy, with the drawn blocks extracted), and it moves the model: the model bench at tt on the patched copy fitted rise poles of 41.3 ps against 35.7 ps, and gave a model rise of 142.6 ps against 124.6 ps.
+The first fault also slows the edges, and it moves the model. On a patched copy of commit b0023aa, run by hand with the drawn blocks extracted, the mean 32 mA rise at tt went from 113 to 146 ps, the model bench fitted rise poles of 42.6 ps against 32.6 ps, and the model's rise went from 114.7 to 147.0 ps.
 
 ## Model
 
