@@ -133,6 +133,10 @@ en_mod wakes the input stage, the pre-driver and the modulation source, and en_b
 
 Raise the enables at least 20 ns before your first data edge. Hold data low while Gotlume sleeps and until your burst starts, so that the modulation current flows into the dummy and the emitter carries only the bias. The burst benches hold data low before the first pulse and after the last, and the sleep rows were simulated with data held low as the enables fall, so lower the enables only after data has returned low.
 
+### Data input
+
+Drive inp and inn differentially, each from 50 ohm with 400 mV of swing at the pin and a common mode of 2.0 V, as the benches do. The input stage's two loads differ on purpose (200 and 254 ohm), which moves both data crossings towards the low state and widens every pulse by about 24 ps. Without it the 8 mA pulses of the high range came out 1.186 ns wide at ss_cold, and with it every setting stays within 1.20 to 1.30 ns. The widening grows with the transition time of the input stage, so slower data edges can widen the pulses further. Only the benches' 50 ps edges (10 to 90%) were simulated.
+
 ### Range and settings
 
 range, iref_mod and iref_bias are static settings. Set them before you enable Gotlume or between bursts, and do not change them during a burst.
