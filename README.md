@@ -26,39 +26,39 @@ To integrate Gotlume, read its datasheet, doc/datasheet.md: pins, operating cond
 
 ## Results
 
-The figures below come from the CI run (`.ci/run`, which calls `make test`) on a clean clone of commit 664df90 on 2026-12-21, with the pre-driver, output stage and modulation source drawn and extracted and the input stage and bias source on the schematic, at the corners of the specification: tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C), ss_hot (3.0 V, 85 C) and ff_hot (3.6 V, 85 C). Rows with mismatch ran fixed-seed samples at every corner. The worst value and its corner are given.
+The figures below come from the CI run (`.ci/run`, which calls `make test`) on a clean clone of commit 50fd35f on 2026-12-21, with the pre-driver, output stage and modulation source drawn and extracted and the input stage and bias source on the schematic, at the corners of the specification: tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C), ss_hot (3.0 V, 85 C) and ff_hot (3.6 V, 85 C). Rows with mismatch ran fixed-seed samples at every corner. The worst value and its corner are given.
 
 | Row | Limit | Worst (corner) | Source | Status |
 |---|---|---|---|---|
-| High-range full scale | 28.8 to 35.2 mA | 30.91 to 32.81 mA, farthest at ss_cold sample 2 | extracted, with mismatch | met |
-| Low-range full scale | 7.2 to 8.8 mA | 7.86 to 8.23 mA, farthest at tt sample 4 | extracted, with mismatch | met |
-| Rise at 32 mA (10-90%) | 250 ps | 158.0 ps (ss_hot) | extracted, with mismatch | met |
-| Fall at 32 mA (10-90%) | 250 ps | 168.5 ps (ss_hot) | extracted, with mismatch | met |
-| Pulse width at 400 MHz, 32 mA | 1.20 to 1.30 ns | 1.229 ns (ss_cold sample 4) | extracted, with mismatch | met |
+| High-range full scale | 28.8 to 35.2 mA | 30.92 to 32.96 mA, farthest at ss_cold sample 2 | extracted, with mismatch | met |
+| Low-range full scale | 7.2 to 8.8 mA | 7.86 to 8.23 mA, farthest at ff_hot sample 4 | extracted, with mismatch | met |
+| Rise at 32 mA (10-90%) | 250 ps | 144.4 ps (ss_hot) | extracted | met |
+| Fall at 32 mA (10-90%) | 250 ps | 179.0 ps (ss_hot) | extracted | met |
+| Pulse width at 400 MHz, 32 mA | 1.20 to 1.30 ns | 1.251 to 1.270 ns, nearest a limit at ff_hot sample 6 | extracted, with mismatch | met |
 | Wake-up to within 10% | 20 ns | 17.8 ns (ss_cold) | extracted | met |
-| Sleep current | 10 uA at ff_hot | 2.30 uA (ff_hot) | extracted | met |
-| Supply power | 70 mW at tt | 66.2 mW (tt) | extracted | met |
-| Buffer loop phase margin | 45 deg | 52.1 deg (ff_hot) | extracted | met |
+| Sleep current | 10 uA at ff_hot | 2.37 uA (ff_hot) | extracted | met |
+| Supply power | 70 mW at tt | 66.1 mW (tt) | extracted | met |
+| Buffer loop phase margin | 45 deg | 52.0 deg (ff_hot) | extracted | met |
 | Eight pulses, typical corner | 8 | 8 (tt) | extracted | met |
 | Eight pulses, every corner | 8 | 8 (every corner) | extracted | met |
 | Load self-resonance (own row) | 2 GHz | 2.23 GHz (ss_hot) | extracted | met |
-| Rg times gm (own row) | above 1 | 4.73 (tt) | extracted | met |
-| Rise without peaking over rise with it (own row) | 1.2 or more | 1.27 (ss_cold) | extracted | met |
-| Low-range bursts, 2 and 8 mA (own rows) | 8 pulses, 250 ps | 8 pulses, rise 126 ps, fall 206 ps (ss_hot) | extracted | met |
-| Low-range pulse width (own row) | 1.20 to 1.30 ns | 1.212 ns (ss_hot) | extracted | met |
-| 8 mA high-range bursts (own rows) | 8 pulses, 250 ps | 8 pulses, rise 90 ps (ss_hot), fall 162 ps (ss_cold) | extracted | met |
-| 8 mA high-range pulse width (own row) | 1.20 to 1.30 ns | 1.186 ns (ss_cold) | extracted | open |
+| Rg times gm (own row) | above 1 | 4.61 (tt) | extracted | met |
+| Rise without peaking over rise with it (own row) | 1.2 or more | 1.28 (ss_cold) | extracted | met |
+| Low-range bursts, 2 and 8 mA (own rows) | 8 pulses, 250 ps | 8 pulses, rise 112 ps, fall 221 ps (ss_hot) | extracted | met |
+| Low-range pulse width (own row) | 1.20 to 1.30 ns | 1.242 to 1.266 ns, nearest a limit at ff_hot | extracted | met |
+| 8 mA high-range bursts (own rows) | 8 pulses, 250 ps | 8 pulses, rise 80 ps (ss_cold), fall 172 ps (ss_hot) | extracted | met |
+| 8 mA high-range pulse width (own row) | 1.20 to 1.30 ns | 1.209 ns (ss_cold) | extracted | met |
 | Hand-over at 32 mA (own row) | 90% | 77.5% (ss_cold) | extracted | open |
-| Hand-over, other settings (own row) | 90% | 34.4% (ss_cold, 8 mA high range) | extracted | open |
+| Hand-over, other settings (own row) | 90% | 35.6% (ss_cold, 8 mA high range) | extracted | open |
 | Emitter peak on wake (own row) | 10% | 1.7% (ss_hot) | extracted | met |
 | Bias current, en_bias alone (own row) | 7.2 to 8.8 mA | 7.92 to 8.16 mA | extracted | met |
-| Bias current, both enables, data low (own row) | 7.2 to 8.8 mA | 7.98 to 8.43 mA, highest at ff_hot | extracted | met |
+| Bias current, both enables, data low (own row) | 7.2 to 8.8 mA | 7.98 to 8.52 mA, highest at ff_hot | extracted | met |
 | Largest node excursion in sleep (own row) | 0.1 V | 0.073 V (ss_cold) | extracted | met |
-| Lowest tail voltage in a burst (own row) | 0.7 V | 0.776 V (ss_hot) | extracted | met |
-| Model rise agreement | 15% | 1.80% (tt) | model against extracted | met |
-| Model rise (own row) | 250 ps | 159.3 ps (ss_hot) | model | met |
-| Rise time, stretch | 150 ps at tt | 122.7 ps (tt) | extracted | met, printed only |
-| Pulse-width error at 800 MHz, stretch | 60 ps | 21.0 ps (ss_cold) | model | met, printed only |
+| Lowest tail voltage in a burst (own row) | 0.7 V | 0.779 V (ss_hot) | extracted | met |
+| Model rise agreement | 15% | 1.26% (ff_hot) | model against extracted | met |
+| Model rise (own row) | 250 ps | 145.4 ps (ss_hot) | model | met |
+| Rise time, stretch | 150 ps at tt | 113.7 ps (tt) | extracted | met, printed only |
+| Pulse-width error at 800 MHz, stretch | 60 ps | 13.6 ps (ff_hot) | model | met, printed only |
 
 The model rows compare the Verilog-A model, fitted at each corner by the model bench, with the extracted driver at the same corner (see Model below).
 
@@ -122,12 +122,12 @@ The bench prints each of the model's 400 MHz rises (model_rise_ps), the differen
 
 | Corner | Transistor rise | Model rise | Rise error | Rise delay, poles | Fall delay, poles | Width error at 800 MHz |
 |---|---|---|---|---|---|---|
-| tt | 122.4 ps | 124.6 ps | 1.80% | 92.6 ps, 35.7 and 35.7 ps | 64.2 ps, 42.6 and 42.6 ps | 16.8 ps |
-| ss_cold | 121.4 ps | 122.8 ps | 1.15% | 102.2 ps, 35.1 and 35.1 ps | 71.3 ps, 41.1 and 41.1 ps | 21.0 ps |
-| ss_hot | 157.6 ps | 159.3 ps | 1.07% | 87.6 ps, 46.3 and 46.3 ps | 65.1 ps, 48.8 and 48.8 ps | 18.1 ps |
-| ff_hot | 133.5 ps | 134.4 ps | 0.72% | 75.4 ps, 38.7 and 38.7 ps | 55.9 ps, 44.5 and 44.5 ps | 9.8 ps |
+| tt | 113.4 ps | 114.7 ps | 1.22% | 91.2 ps, 32.6 and 32.6 ps | 78.1 ps, 44.5 and 44.5 ps | 6.6 ps |
+| ss_cold | 117.1 ps | 118.3 ps | 1.03% | 99.2 ps, 33.7 and 33.7 ps | 85.4 ps, 42.4 and 42.4 ps | 0.7 ps |
+| ss_hot | 143.7 ps | 145.4 ps | 1.19% | 86.8 ps, 42.1 and 42.1 ps | 80.2 ps, 51.6 and 51.6 ps | 9.3 ps |
+| ff_hot | 124.0 ps | 125.6 ps | 1.26% | 74.0 ps, 36.0 and 36.0 ps | 69.4 ps, 46.9 and 46.9 ps | 13.6 ps |
 
-At every corner the fit puts the two poles of each edge together (a critically damped pair), with a residual of 1.0 to 1.4% of the step, rms. Note that the model leaves out the slow part of the transistors' response. After the long step up, their load current still climbs by 0.7% (ff_hot) to 3.7% (ss_hot) of the swing between the bit that the fit uses and the end of the 10 ns hold, and the model holds its level from the first bit on.
+The table comes from the model bench in the CI run of commit 50fd35f. At every corner the fit puts the two poles of each edge together (a critically damped pair), with a residual of 0.95 to 1.29% of the step, rms. Note that the model leaves out the slow part of the transistors' response. Between the bit that the fit uses and the end of the 10 ns hold, their load current still moves by -0.6% (ff_hot) to +3.2% (ss_cold) of the swing, and the model holds its level from the first bit on.
 
 `make records`, which CI does not run, runs the model bench at the four corners into build/records/fit and then gotlume/records.py. That script runs the model with each corner's fit for a burst of 1000 pulses at 400 MHz and at 800 MHz and writes doc/records.md, with the mean, spread and error of the pulse width, the first-pulse error and any failure.
 
@@ -154,7 +154,7 @@ The project needs the `signoff` command, installed on the machine, to judge its 
 
 One burst run with the three blocks extracted (`signoff sim signoff/gotlume.toml burst --corner CORNER --samples 0`, including the measurement, pinned to one core) took 36.1 s at tt, 44.2 s at ss_cold, 48.1 s at ss_hot and 44.9 s at ff_hot on this machine. The model bench (`signoff sim signoff/gotlume.toml model --corner CORNER`, pinned to one core) took 51.5 s at tt, 53.6 s at ss_cold, 52.5 s at ss_hot and 55.3 s at ff_hot, of which its own command took about 30 s, 24 s of it in the transistor run. `make records` took 3 min 39 s with three jobs (commit 6b5c2d0).
 
-The whole CI run (`.ci/run` on a clean clone with an empty HOME, package installation, drawing and extraction included) took 8 min 42 s on eight cores (commit 664df90, with the model bench and the planted faults). Pinned to two cores with taskset it took 17 min 53 s for commit 3e9e94b, before the model bench and the faults, and was not run again. The targets are 30 and 120 minutes.
+The whole CI run (`.ci/run` on a clean clone with an empty HOME, package installation, drawing and extraction included) took 8 min 56 s on eight cores (commit 50fd35f, with the model bench and the planted faults). Pinned to two cores with taskset it took 17 min 53 s for commit 3e9e94b, before the model bench and the faults, and was not run again. The targets are 30 and 120 minutes.
 
 With two cores on this machine, the runs behind the first draft of the datasheet (commit 597c120) took 12 min 33 s for `signoff run signoff/gotlume.toml --only spec -j 2`, 25 s, 19 s and 119 s for the predriver, output_stage and modulation_source configurations, 3 min 45 s for `make curves`, and under a second for `make datasheet`.
 
