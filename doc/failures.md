@@ -27,7 +27,7 @@ The first bench references (10 um by 1 um PMOS mirrors) lost 2 to 4% of their cu
 With the cascode bias taken from vbias, the reference leg stayed blocked until vbias settled, the sense node ran to vdd and the output overshot by several times. The cascode bias is now referenced to an rppd from the supply, so it is ready at once.
 
 ## Modulation source: 14 pF gate line inside the loop
-Driving the whole mirror gate line from the follower needed about 3 pF on the sense node for 60 degrees of margin, and the 25 uA wake-up then took far over 20 ns. A 195 ohm rppd now isolates the line from the loop.
+Driving the whole mirror gate line from the follower needed about 3 pF on the sense node for 60 degrees of margin, and the 25 uA wake-up then took far over 20 ns. An rppd between the follower and each segment's gate line (650 ohm for the 80-unit line, 400 ohm for the 240-unit line) now isolates the lines from the loop.
 
 ## Modulation source: mirror drains kicked below ground in sleep
 Falling gate lines pulled the mirror drains about 0.1 V below vss, and the cascodes leaked microamps for tens of nanoseconds. Small clamps now hold the drains at vss in sleep.
