@@ -154,7 +154,7 @@ The project needs the `signoff` command, installed on the machine, to judge its 
 
 One burst run with the three blocks extracted (`signoff sim signoff/gotlume.toml burst --corner CORNER --samples 0`, including the measurement, pinned to one core) took 36.1 s at tt, 44.2 s at ss_cold, 48.1 s at ss_hot and 44.9 s at ff_hot on this machine. The model bench (`signoff sim signoff/gotlume.toml model --corner CORNER`, pinned to one core) took 51.5 s at tt, 53.6 s at ss_cold, 52.5 s at ss_hot and 55.3 s at ff_hot, of which its own command took about 30 s, 24 s of it in the transistor run. `make records` took 3 min 39 s with three jobs (commit 6b5c2d0).
 
-The whole CI run (`.ci/run` on a clean clone with an empty HOME, package installation, drawing and extraction included) took 8 min 56 s on eight cores (commit 50fd35f, with the model bench and the planted faults). Pinned to two cores with taskset it took 17 min 53 s for commit 3e9e94b, before the model bench and the faults, and was not run again. The targets are 30 and 120 minutes.
+The whole CI run (`.ci/run` on a clean clone with an empty HOME, package installation, drawing and extraction included) took 8 min 56 s on eight cores (commit 50fd35f, with the model bench and the planted faults). Pinned to two cores with taskset it took 20 min 1 s (commit 6c872d8, whose circuits, benches and configurations are those of 50fd35f). The targets are 30 and 120 minutes.
 
 With two cores on this machine, the runs behind the first draft of the datasheet (commit 597c120) took 12 min 33 s for `signoff run signoff/gotlume.toml --only spec -j 2`, 25 s, 19 s and 119 s for the predriver, output_stage and modulation_source configurations, 3 min 45 s for `make curves`, and under a second for `make datasheet`.
 
