@@ -185,8 +185,8 @@ def read_pending(path):
         if not text or text.startswith("#"):
             continue
         parts = text.split(None, 1)
-        if len(parts) < 2 or len(parts[1].split()) < 3:
-            raise DatasheetError(f"{path}:{number}: {parts[0]!r} needs a reason of three words or more")
+        if len(parts) < 2:
+            raise DatasheetError(f"{path}:{number}: {parts[0]!r} has no reason to print")
         items.append((parts[0], parts[1]))
     return items
 

@@ -8,6 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
+from gotlume.netlist import inline
 from gotlume.waveform import WaveformError, read
 
 DECK = Path("benches/loops.sp")
@@ -75,16 +76,7 @@ def instance_path(cell):
 
 def conditions(reference):
     """The loop deck with its includes inlined and the reference set."""
-    body = []
-    for line in DECK.read_text().splitlines()[1:]:
-        words = line.split()
-        if words and words[0].lower() == ".include":
-            body.extend(Path(words[1]).read_text().splitlines())
-        elif words and words[0].lower() == ".end":
-            continue
-        else:
-            body.append(line)
-    return [re.sub(r"\b(ref_mod|ref_bias)=\S+", rf"\1={reference}", line) for line in body]
+    return [re.sub(r"\b(ref_mod|ref_bias)=\S+", rf"\1={reference}", line) for line in inline(DECK)]
 
 
 def phase_margin(path):

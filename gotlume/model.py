@@ -11,6 +11,7 @@ import numpy as np
 
 from gotlume import measure
 from gotlume.fit import fit_step
+from gotlume.netlist import inline
 from gotlume.peaking_edges import FAILED
 from gotlume.waveform import WaveformError, read
 
@@ -39,20 +40,6 @@ class Burst:
     pulses: list
     sources: list
     low: float
-
-
-def inline(deck):
-    """A deck's lines after its title, with its includes written out."""
-    lines = []
-    for line in deck.read_text().splitlines()[1:]:
-        words = line.split()
-        if words and words[0].lower() == ".include":
-            lines.extend(Path(words[1]).read_text().splitlines())
-        elif words and words[0].lower() == ".end":
-            continue
-        else:
-            lines.append(line)
-    return lines
 
 
 def set_parameters(lines, values):

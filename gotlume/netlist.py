@@ -185,3 +185,17 @@ def inside_device(name):
     if "#" in name or (len(parts) > 1 and parts[-1] == "dt"):
         return True
     return len(parts) > 1 and parts[-2].startswith(("xr", "xc")) and parts[-1].isdigit()
+
+
+def inline(deck):
+    """A deck's lines after its title, with its includes written out and its .end left off."""
+    lines = []
+    for line in Path(deck).read_text().splitlines()[1:]:
+        words = line.split()
+        if words and words[0].lower() == ".include":
+            lines.extend(Path(words[1]).read_text().splitlines())
+        elif words and words[0].lower() == ".end":
+            continue
+        else:
+            lines.append(line)
+    return lines

@@ -70,18 +70,11 @@ def short_gates(text, cell=CELL):
 
 def burst_deck(header, cells, name):
     """The burst deck with its includes inlined, writing NAME.txt."""
-    body = []
-    for line in DECK.read_text().splitlines()[1:]:
-        words = line.split()
-        if words and words[0].lower() == ".include":
-            body.extend(Path(words[1]).read_text().splitlines())
-        else:
-            body.append(line)
-    text = "\n".join(body)
+    text = "\n".join(netlist.inline(DECK))
     if text.count("wrdata burst.txt") != 1:
         raise WaveformError(f"{DECK} does not write burst.txt exactly once")
     text = text.replace("wrdata burst.txt", f"wrdata {name}.txt")
-    return f"Burst for the peaking check, {name}\n{header}\n{cells}\n{text}\n"
+    return f"Burst for the peaking check, {name}\n{header}\n{cells}\n{text}\n.end\n"
 
 
 def simulate(folder, name, deck):

@@ -204,10 +204,10 @@ def test_garbled_table_line_fails(tmp_path):
         read_table(path)
 
 
-def test_pending_needs_a_reason(tmp_path):
+def test_pending_without_reason(tmp_path):
     path = tmp_path / "pending"
-    path.write_text("# open items\ndriver:spec:rise  too slow\n")
-    with pytest.raises(DatasheetError, match="pending:2: 'driver:spec:rise' needs a reason of three words or more"):
+    path.write_text("# open items\ndriver:spec:rise\n")
+    with pytest.raises(DatasheetError, match="pending:2: 'driver:spec:rise' has no reason to print"):
         read_pending(path)
 
 

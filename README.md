@@ -72,6 +72,8 @@ The hand-over is the least summed switch current (emitter plus dummy, with the b
 
 Three blocks are drawn, each by a short Magic script under layout/ that places the kit's device generators and wires them by hand. `make layout` writes each GDS under build/gds/ with EXTBlock added over the rppd bodies, extracts it with `signoff extract`, and merges the parallel fingers of the extraction into devices with m, so that the whole driver simulates the extracted blocks in minutes. Each block has its own configuration of kind analog, signoff/BLOCK.toml, with DRC, LVS, extraction and one row on the block alone.
 
+The areas are those of the drawn blocks' sign-off runs in the CI run of commit 50fd35f.
+
 | Block | Area | Matching | Own row |
 |---|---|---|---|
 | Pre-driver | 4,442 um2 | pair, loads and inductors mirrored about the block's axis, outputs leaving on the output stage's side with 75 fF each | swing at least 1.0 V |
@@ -88,8 +90,8 @@ Each sign-off run also plants three faults, each a patch under tests/faults/ tha
 
 | Fault | Patch | Must fail |
 |---|---|---|
-| Input stage tail written with m=25 for m=50 | half_input_tail.patch | row tail_headroom in signoff/gotlume.toml (0.679 V at ss_hot in a run by hand) |
-| Bias cascode reference leg with its cut switch's gate on vdd | uncut_reference.patch | row sleep_current in signoff/gotlume.toml (106.6 uA at ff_hot in a run by hand) |
+| Input stage tail written with m=25 for m=50 | half_input_tail.patch | row tail_headroom in signoff/gotlume.toml (0.679 V at ss_hot, run by hand on a patched copy of commit b0023aa) |
+| Bias cascode reference leg with its cut switch's gate on vdd | uncut_reference.patch | row sleep_current in signoff/gotlume.toml (106.6 uA at ff_hot, run by hand on a patched copy of commit 597c120, whose bias source is the present one) |
 | One 80-unit element's tail riser landed on the 240-unit line | tail_riser.patch | the extraction's comparison with the schematic when `make layout` draws the modulation source |
 
 The first fault also slows the edges, and it moves the model. On a patched copy of commit b0023aa, run by hand with the drawn blocks extracted, the mean 32 mA rise at tt went from 113 to 146 ps, the model bench fitted rise poles of 42.6 ps against 32.6 ps, and the model's rise went from 114.7 to 147.0 ps.
@@ -140,7 +142,7 @@ python3 -m venv .venv && .venv/bin/pip install -r requirements.txt
 export PATH=$PWD/.venv/bin:$PATH
 ```
 
-Then `make layout` draws the pre-driver, output stage and modulation source and extracts them, `make sim` runs the burst at the typical corner, prints its figures and writes doc/burst_tt.png, and `make test` draws the blocks, compiles the model, runs the measurement tests and every sign-off configuration. CI runs `.ci/run`, which installs the same packages and calls `make test`.
+Then `make layout` draws the pre-driver, output stage and modulation source and extracts them, `make sim` runs the burst at the typical corner, prints its figures and writes doc/burst_tt.png (last written at commit 54693d4), and `make test` draws the blocks, compiles the model, runs the measurement tests and every sign-off configuration. CI runs `.ci/run`, which installs the same packages and calls `make test`.
 
 ## Sign-off
 
@@ -152,7 +154,7 @@ The project needs the `signoff` command, installed on the machine, to judge its 
 
 ## Run time
 
-One burst run with the three blocks extracted (`signoff sim signoff/gotlume.toml burst --corner CORNER --samples 0`, including the measurement, pinned to one core) took 36.1 s at tt, 44.2 s at ss_cold, 48.1 s at ss_hot and 44.9 s at ff_hot on this machine. The model bench (`signoff sim signoff/gotlume.toml model --corner CORNER`, pinned to one core) took 51.5 s at tt, 53.6 s at ss_cold, 52.5 s at ss_hot and 55.3 s at ff_hot, of which its own command took about 30 s, 24 s of it in the transistor run. `make records` took 3 min 39 s with three jobs (commit 6b5c2d0).
+At commit 54693d4, one burst run with the three blocks extracted (`signoff sim signoff/gotlume.toml burst --corner CORNER --samples 0 -j 1`, including the measurement) took 44.6 s at tt, 49.2 s at ss_cold, 45.9 s at ss_hot and 45.4 s at ff_hot, and the model bench (`signoff sim signoff/gotlume.toml model --corner CORNER -j 1`) took 52.2, 58.3, 56.0 and 55.3 s. The eight runs ran side by side, each pinned to a core of its own. `make records` took 3 min 39 s with three jobs (commit 6b5c2d0).
 
 The whole CI run (`.ci/run` on a clean clone with an empty HOME, package installation, drawing and extraction included) took 8 min 56 s on eight cores (commit 50fd35f, with the model bench and the planted faults). Pinned to two cores with taskset it took 20 min 1 s (commit 6c872d8, whose circuits, benches and configurations are those of 50fd35f). The targets are 30 and 120 minutes.
 

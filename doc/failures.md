@@ -72,7 +72,7 @@ The switch gates rise in about 400 ps and fall in about 120 ps, so they cross 0.
 Runs with ideal pulse sources in place of the pre-driver (100 ps edges, outside the product) show the limit of the switches themselves, on the present circuit at tt and ss_cold. With the falling gate delayed by 100 ps, so that the gates cross 0.12 to 0.14 V under the top, the hand-over is 90.4 to 91.2% at 32 mA, 84 to 85% at 8 mA in the high range, 89% at 8 mA in the low range and 56 to 57% at 2 mA, and a 200 ps delay changes none of these by more than a point. The gate-drain capacitance of the switches couples each gate edge into outp and outn, and the tail's return after the overlap draws its charge from the switches, so the 90% row in the 8 and 2 mA settings is out of reach with these switches. The hand-over rows and the 8 mA high-range width (1.183 ns at ss_cold) stay open.
 
 ## 8 mA high-range pulses narrow
-At 8 mA in the high range each segment's switch pair runs at a quarter of its 32 mA density, so the break before make costs more of each pulse, and the narrowest pulse was 1.186 ns at ss_cold in the CI run of commit 664df90, while the 32 mA widths sat at 1.229 to 1.247 ns and the low-range ones at 1.212 to 1.243 ns. Every setting was narrower than 1.25 ns, so the input stage now widens every pulse by the same amount. Its outn load went from 200 to 254 ohm (XRn). The differential swing of the input stage is then larger with data high than with data low, so both data crossings move towards the low state, the rising one earlier and the falling one later. In a run of the four corners on a copy with this change (signoff run of the driver's configuration, spec only) the widths were 1.209 to 1.229 ns at 8 mA in the high range, 1.251 to 1.270 ns at 32 mA with mismatch and 1.242 to 1.266 ns in the low range. The 32 mA rise went from 158 to 144 ps at worst and the fall from 169 to 179 ps, and the low-range fall from 206 to 221 ps. At the crossings the widths stayed within 1.205 and 1.285 ns. The pulse width now depends more on the edge rate of the data source, so the datasheet gives it for the bench's 50 ps edges.
+At 8 mA in the high range each segment's switch pair runs at a quarter of its 32 mA density, so the break before make costs more of each pulse, and the narrowest pulse was 1.186 ns at ss_cold in the CI run of commit 664df90, while the 32 mA widths sat at 1.229 to 1.247 ns and the low-range ones at 1.212 to 1.243 ns. Every setting was narrower than 1.25 ns, so the input stage now widens every pulse by the same amount. Its outn load went from 200 to 254 ohm (XRn). The differential swing of the input stage is then larger with data high than with data low, so both data crossings move towards the low state, the rising one earlier and the falling one later. In a run of the four corners on a copy of commit 664df90 with this change (signoff run of the driver's configuration, spec only), the change that commit b0023aa then made, the widths were 1.209 to 1.229 ns at 8 mA in the high range, 1.251 to 1.270 ns at 32 mA with mismatch and 1.242 to 1.266 ns in the low range. The 32 mA rise went from 158 to 144 ps at worst and the fall from 169 to 179 ps, and the low-range fall from 206 to 221 ps. At the crossings the widths stayed within 1.205 and 1.285 ns. The pulse width now depends more on the edge rate of the data source, so the datasheet gives it for the bench's 50 ps edges.
 
 ## Tails short of their design current
 The pre-driver's tail carried 11.3 of its 13 mA at tt and 10.2 mA at ss_hot, and the input stage 4.2 to 4.4 of its 5 mA. The core unit that sets vbias sat with its drain near 2.1 V, and the tail units at 0.4 to 0.8 V, so channel-length modulation alone took about 13%. At ss_hot the pre-driver's mirror also had only 0.41 V across it. A diode-connected NMOS now drops the core unit's drain to about 0.8 V, the input stage's level shift went from 140 to 70 ohm to lift the pre-driver's common source, and the sleep switches were widened. Both tails now carry their current within 5% at ss_cold and ss_hot (node table), and the pre-driver was trimmed from 13 to 12 mA to hold the power at tt under 70 mW.
