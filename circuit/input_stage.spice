@@ -24,7 +24,7 @@ XMsw_p sleep_on en_b vdd vdd sg13_hv_pmos w=16u l=0.5u
 
 * Loads and level shift
 XRp outp shift vss rppd w=4u l=2.81u b=0  $ 200 ohm, 0.9 V swing turns the pre-driver fully off at ss_hot
-XRn outn shift vss rppd w=4u l=3.65u b=0  $ 254 ohm, the wider outn swing moves both data crossings and widens each pulse by about 24 ps
+XRn outn shift vss rppd w=4u l=2.81u b=0
 XRs shift vdd vss rppd w=8u l=1.87u b=0  $ 70 ohm lifts the pre-driver's tail, and its on device stays saturated at ss_cold
 
 * Core enable, either enable keeps the core bias alive
