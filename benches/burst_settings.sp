@@ -1,9 +1,9 @@
-Bursts at 8 mA in both ranges and at 2 mA in the low range
+Bursts at 32 and 8 mA in the high range and at 8 and 2 mA in the low range
 
 .include circuit/gotlume.spice
 .include benches/bench.inc
 .include benches/burst.inc
-.param ref_mod=25u ref_bias=100u ref_core=100u range_high=1
+.param ref_mod=100u ref_bias=100u ref_core=100u range_high=1
 
 Vrange range 0 {vdd*range_high}
 
@@ -13,6 +13,12 @@ Vrange range 0 {vdd*range_high}
 run
 set wr_singlescale
 set wr_vecnames
+wrdata burst_high32.txt v(vdd) v(en_mod) v(data_p) v(data_n) i(Vemit) i(Vdummy) i(Vdd) i(Vref_mod) i(Vref_bias) i(Vref_core) v(xdut.tail_80) v(xdut.tail_240)
+
+* Rerun at 8 mA in the high range
+alterparam ref_mod=25u
+reset
+tran 5p 45n 0 10p
 wrdata burst_high8.txt v(vdd) v(en_mod) v(data_p) v(data_n) i(Vemit) i(Vdummy) i(Vdd) i(Vref_mod) i(Vref_bias) i(Vref_core) v(xdut.tail_80) v(xdut.tail_240)
 
 * Rerun at 8 mA in the low range

@@ -18,6 +18,8 @@ class Burst:
     power: float
     tail: float
     handover: float
+    centres: list
+    flatness: list
 
 
 def burst(path, swing):
@@ -56,7 +58,11 @@ def burst(path, swing):
     # Summed switch current at the crossings
     handover, when = measure.handover(time, load, dummy, first_edge, last_edge)
     print(f"  least summed switch current {handover:.1f}% at {when * 1e9:.3f} ns", file=sys.stderr)
-    return Burst(pulses, count, power, tail, handover)
+
+    # Place each pulse against its data pulse, and hold its top and low level
+    centres = measure.centres(time, data, pulses)
+    flatness = measure.flatness(time, load, data, low, pulses, end=END)
+    return Burst(pulses, count, power, tail, handover, centres, flatness)
 
 
 def main():
@@ -72,6 +78,8 @@ def main():
     print(f"power_mw = {run.power * 1e3:.3f}")
     print(f"tail_min_v = {run.tail:.4f}")
     print(f"handover_pct = {run.handover:.2f}")
+    for level in run.flatness:
+        print(f"flat_{level.level}_pct = {level.drift * 100:.3f}")
 
 
 if __name__ == "__main__":

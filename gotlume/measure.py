@@ -278,3 +278,75 @@ def excursion(t, vdd, nodes, start):
         if worst_name is None or beyond > worst:
             worst, worst_name = beyond, name
     return max(worst, 0.0), worst_name
+
+
+def centres(t, data, found):
+    """Offset of each pulse's centre from its data pulse's centre: the mean of the
+    pulse's two 50% crossings less the mean of the data's zero crossings."""
+    t, data = _samples(t, data)
+    rises = crossings(t, data, 0.0, "rise")
+    falls = crossings(t, data, 0.0, "fall")
+    offsets = []
+    used = set()
+    for pulse in found:
+        name = f"pulse rising near {_seconds(pulse.start)}"
+
+        # Take the last data rise before the pulse and the first fall after it
+        earlier = np.nonzero(rises < pulse.start)[0]
+        if earlier.size == 0:
+            raise WaveformError(f"{name}: no data rise before it")
+        index = int(earlier[-1])
+        if index in used:
+            raise WaveformError(f"{name}: its data pulse already has a pulse")
+        used.add(index)
+        later = falls[falls > rises[index]]
+        if later.size == 0:
+            raise WaveformError(f"{name}: no data fall after its data rise")
+        if later[0] > pulse.stop:
+            raise WaveformError(f"{name}: its data pulse ends after the pulse does")
+        offsets.append(float((pulse.start + pulse.stop) / 2 - (rises[index] + later[0]) / 2))
+    return offsets
+
+
+@dataclass(frozen=True)
+class Flatness:
+    level: str
+    start: float
+    stop: float
+    drift: float
+
+
+def flatness(t, y, data, low, found, settle=300e-12, end=None):
+    """Largest departure of each pulse top and each following low level from its value
+    at the next data edge, from settle after the level's 50% crossing to that edge, in
+    parts of the pulse's swing. The last low level runs to end, or the record's end."""
+    t, y = _samples(t, y)
+    _, data = _samples(t, data)
+    end = t[-1] if end is None else end
+    rises = crossings(t, data, 0.0, "rise")
+    falls = crossings(t, data, 0.0, "fall")
+    results = []
+    for pulse in found:
+        swing = pulse.high - low
+        if swing <= 0:
+            raise WaveformError(f"pulse rising near {_seconds(pulse.start)} has no swing")
+
+        # Hold the top until the data falls, and the low level until it rises again
+        top_end = falls[falls > pulse.start]
+        if top_end.size == 0 or top_end[0] > pulse.stop:
+            raise WaveformError(f"pulse rising near {_seconds(pulse.start)}: no data fall inside it")
+        next_rise = rises[rises > pulse.stop]
+        low_end = next_rise[0] if next_rise.size else end
+        for level, since, until in (("top", pulse.start, top_end[0]), ("low", pulse.stop, low_end)):
+            since = since + settle
+            if not since < until <= t[-1]:
+                raise WaveformError(
+                    f"pulse rising near {_seconds(pulse.start)}: {level} window"
+                    f" {_seconds(since)} to {_seconds(until)} is empty or outside the record"
+                )
+            inside = (t > since) & (t < until)
+            held = float(np.interp(until, t, y))
+            values = np.concatenate(([np.interp(since, t, y)], y[inside]))
+            drift = float(np.max(np.abs(values - held)) / swing)
+            results.append(Flatness(level, float(since), float(until), drift))
+    return results
