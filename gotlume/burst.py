@@ -65,9 +65,14 @@ def burst(path, swing):
     return Burst(pulses, count, power, tail, handover, centres, flatness)
 
 
-def main():
+def main(arguments=None):
+    # Take the record's name and the setting's swing, the 32 mA burst by default
+    arguments = sys.argv[1:] if arguments is None else arguments
+    if len(arguments) not in (0, 2):
+        sys.exit("usage: python3 -m gotlume.burst [RECORD SWING_AMPS]")
+    name, swing = arguments if arguments else ("burst.txt", "32e-3")
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    run = burst(folder / "burst.txt", 32e-3)
+    run = burst(folder / name, float(swing))
     for pulse in run.pulses:
         print(f"rise_ps = {pulse.rise * 1e12:.2f}")
     for pulse in run.pulses:

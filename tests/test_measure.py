@@ -9,10 +9,12 @@ import pytest
 from gotlume.measure import (
     Pulse,
     average,
+    centres,
     count_pulses,
     crossings,
     excursion,
     first_crossing,
+    flatness,
     handover,
     median_between,
     pulses,
@@ -514,3 +516,114 @@ def test_excursion_errors():
         excursion(t, vdd, {"n": inside}, 30 * NS)
     with pytest.raises(WaveformError, match="NaN"):
         excursion(t, vdd, {"n": np.where(t > 15 * NS, np.nan, inside)}, 10 * NS)
+
+
+# Pulse centres
+
+def data_pulses(t, starts, width=1.25 * NS, edge=62.5 * PS):
+    # Differential data from -0.4 to 0.4 V, each pulse width wide at zero
+    share = np.zeros_like(t)
+    for start in starts:
+        share += np.interp(t, [start - edge / 2, start + edge / 2, start + width - edge / 2, start + width + edge / 2], [0, 1, 1, 0])
+    return 0.8 * share - 0.4
+
+
+@pytest.mark.parametrize("delay, stretch", [(150 * PS, 20 * PS), (150 * PS, -20 * PS), (90 * PS, 0.0)])
+def test_centres_known_offset(delay, stretch):
+    # A pulse widened by stretch at both ends keeps its centre, a delay moves it
+    t = fine_time(12 * NS)
+    starts = [2 * NS, 4.5 * NS, 7 * NS]
+    data = data_pulses(t, starts)
+    shapes = [(start + delay - stretch, 1.25 * NS + 2 * stretch, 40 * MA, 100 * PS, 150 * PS) for start in starts]
+    load = trapezoids(t, 8 * MA, shapes)
+    found = pulses(t, load, 8 * MA)
+    assert centres(t, data, found) == pytest.approx([delay] * 3, abs=0.05 * PS)
+
+
+def test_centres_unequal_delays_in_both_orders():
+    t = fine_time(10 * NS)
+    starts = [2 * NS, 4.5 * NS]
+    data = data_pulses(t, starts)
+    for delays in ([100 * PS, 130 * PS], [130 * PS, 100 * PS]):
+        load = trapezoids(t, 8 * MA, [(s + d, 1.25 * NS, 40 * MA, 100 * PS, 100 * PS) for s, d in zip(starts, delays)])
+        assert centres(t, data, pulses(t, load, 8 * MA)) == pytest.approx(delays, abs=0.05 * PS)
+
+
+def test_centres_errors():
+    t = fine_time(10 * NS)
+    data = data_pulses(t, [4.5 * NS])
+    load = trapezoids(t, 8 * MA, [(2 * NS, 1.25 * NS, 40 * MA, 100 * PS, 100 * PS), (4.6 * NS, 1.25 * NS, 40 * MA, 100 * PS, 100 * PS)])
+    with pytest.raises(WaveformError, match="no data rise"):
+        centres(t, data, pulses(t, load, 8 * MA))
+
+    # Two load pulses after one data pulse
+    load = trapezoids(t, 8 * MA, [(4.6 * NS, 1.25 * NS, 40 * MA, 50 * PS, 50 * PS), (6.5 * NS, 0.5 * NS, 40 * MA, 50 * PS, 50 * PS)])
+    with pytest.raises(WaveformError, match="already has a pulse"):
+        centres(t, data, pulses(t, load, 8 * MA))
+    with pytest.raises(WaveformError, match="shape"):
+        centres(t, data[:-1], [])
+
+
+# Flatness of tops and low levels
+
+def creeping_burst(t, starts, top_slope, low_slope, delay=150 * PS):
+    # Each top and the low level after it move linearly, at a slope in parts of the
+    # 32 mA swing a nanosecond, from their 50% crossing until the next edge.
+    load = trapezoids(t, 8 * MA, [(s + delay, 1.25 * NS, 40 * MA, 60 * PS, 60 * PS) for s in starts])
+    for start in starts:
+        rise, fall = start + delay, start + delay + 1.25 * NS
+        top = (t > rise) & (t < fall)
+        load[top] += 32 * MA * top_slope * (t[top] - rise) / NS
+        low = (t > fall) & (t < fall + 1.25 * NS)
+        load[low] += 32 * MA * low_slope * (t[low] - fall) / NS
+    return load
+
+
+@pytest.mark.parametrize("top_slope, low_slope", [(0.02, -0.01), (-0.01, 0.02), (0.0, 0.0)])
+def test_flatness_known_creep(top_slope, low_slope):
+    # The top is held from 300 ps after its crossing to the data fall, 1.1 ns after it,
+    # so it moves 0.8 ns times its slope; the last low runs to the record's end. The
+    # swing is read from the middle of the top, so a creeping top moves it by about 1%.
+    t = fine_time(7 * NS)
+    starts = [2 * NS, 4.5 * NS]
+    data = data_pulses(t, starts)
+    load = creeping_burst(t, starts, top_slope, low_slope)
+    found = pulses(t, load, 8 * MA)
+    levels = flatness(t, load, data, 8 * MA, found)
+    assert [level.level for level in levels] == ["top", "low", "top", "low"]
+    for level in levels:
+        slope = top_slope if level.level == "top" else low_slope
+        if level.level == "top":
+            assert level.stop - level.start == pytest.approx(0.8 * NS, abs=5 * PS)
+        assert level.drift == pytest.approx(abs(slope) * (level.stop - level.start) / NS, rel=0.02, abs=1e-4)
+    assert levels[1].stop == pytest.approx(4.5 * NS, abs=1 * PS)
+    assert levels[3].stop == pytest.approx(t[-1])
+
+
+def test_flatness_ignores_the_edge_and_takes_the_settle():
+    # A slow 200 ps edge is inside the 300 ps settle, and a 3% dip 100 ps after the
+    # crossing is ignored, while the same dip 400 ps after it is counted
+    t = fine_time(8 * NS)
+    data = data_pulses(t, [2 * NS])
+    load = trapezoids(t, 8 * MA, [(2.15 * NS, 1.25 * NS, 40 * MA, 200 * PS, 200 * PS)])
+    for after, drift in ((100 * PS, 0.0), (400 * PS, 0.03)):
+        dipped = load - 0.03 * 32 * MA * np.interp(t, [2.15 * NS + after - 20 * PS, 2.15 * NS + after, 2.15 * NS + after + 20 * PS], [0, 1, 0])
+        top = flatness(t, dipped, data, 8 * MA, pulses(t, dipped, 8 * MA))[0]
+        assert top.drift == pytest.approx(drift, abs=2e-3)
+
+
+def test_flatness_errors():
+    t = fine_time(8 * NS)
+    data = data_pulses(t, [2 * NS])
+    load = trapezoids(t, 8 * MA, [(2.15 * NS, 1.25 * NS, 40 * MA, 60 * PS, 60 * PS)])
+    found = pulses(t, load, 8 * MA)
+
+    # Data that never falls inside the pulse
+    with pytest.raises(WaveformError, match="no data fall"):
+        flatness(t, load, np.full_like(t, 0.4), 8 * MA, found)
+    with pytest.raises(WaveformError, match="no swing"):
+        flatness(t, load, data, 41 * MA, found)
+    with pytest.raises(WaveformError, match="empty or outside"):
+        flatness(t, load, data, 8 * MA, found, end=3.5 * NS)
+    with pytest.raises(WaveformError, match="NaN"):
+        flatness(t, np.where(t > 5 * NS, np.nan, load), data, 8 * MA, found)

@@ -158,3 +158,45 @@ def test_self_resonance_of_a_known_tank():
     assert peaking.self_resonance(frequency, impedance) == pytest.approx(expected, rel=0.02)
     with pytest.raises(WaveformError, match="never inductive"):
         peaking.self_resonance(frequency, 1 / (s * capacitance))
+
+
+# Spreads across the burst settings
+
+def delayed_record(source, target, delay):
+    # Copy a burst record with the emitter and dummy currents moved later by delay
+    lines = source.read_text().split("\n")
+    header = [line for line in lines if line.startswith("#")]
+    names = next(line for line in lines if line.strip() and not line.startswith("#")).split()
+    table = np.loadtxt(source, skiprows=len(header) + 1)
+    for name in ("i(Vemit)", "i(Vdummy)"):
+        column = names.index(name)
+        table[:, column] = np.interp(table[:, 0] - delay, table[:, 0], table[:, column])
+    body = [" " + "".join(f"{name:<14} " for name in names)]
+    body += ["".join(f"{value: .7e} " for value in row) for row in table]
+    target.write_text("\n".join(header + body) + "\n")
+
+
+def spreads(capsys, monkeypatch, folder):
+    from gotlume import burst_settings
+
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    burst_settings.main()
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    return float(printed["width_spread_ps"]), float(printed["centre_spread_ps"])
+
+
+@pytest.mark.parametrize("late", ["burst_high32.txt", "burst_low2.txt"])
+def test_settings_spread_of_a_late_setting(tmp_path, capsys, monkeypatch, late):
+    # One setting 30 ps late moves every centre of it and no width
+    for name in ("burst_high32.txt", "burst_high8.txt", "burst_low2.txt", "burst_low8.txt"):
+        delayed_record(CASES / "burst.txt", tmp_path / name, 30 * PS if name == late else 0.0)
+    width, centre = spreads(capsys, monkeypatch, tmp_path)
+    assert width == pytest.approx(0.0, abs=0.05)
+    assert centre == pytest.approx(30.0, abs=0.05)
+
+
+def test_settings_spread_needs_every_setting(tmp_path, capsys, monkeypatch):
+    for name in ("burst_high32.txt", "burst_high8.txt", "burst_low8.txt"):
+        delayed_record(CASES / "burst.txt", tmp_path / name, 0.0)
+    with pytest.raises(WaveformError, match="burst_low2.txt"):
+        spreads(capsys, monkeypatch, tmp_path)
