@@ -8,8 +8,8 @@ XRtn inn center vss rppd w=10u l=1.65u b=0
 XCc center vss cap_cmim w=30u l=30u  $ 1.35 pF, a common-mode short above 100 MHz
 
 * Input pair
-XM1 outn inp tail vss sg13_hv_nmos w=150u l=0.45u ng=15  $ low overdrive, steers 5 mA with the 0.4 V differential input
-XM2 outp inn tail vss sg13_hv_nmos w=150u l=0.45u ng=15
+XM1 outn inp tail vss sg13_hv_nmos w=400u l=0.45u ng=40  $ at 300 mV the off device keeps 1.5% (ss_cold) to 6.6% (ff_hot) of the tail, and a wider pair slows every edge
+XM2 outp inn tail vss sg13_hv_nmos w=400u l=0.45u ng=40
 XMtail sleep_cut vbias vss vss sg13_hv_nmos w=5u l=0.5u m=50  $ 50 core units, 5 mA
 XMsw tail sleep_on sleep_cut vss sg13_hv_nmos w=200u l=0.6u ng=20
 XMtail_clamp sleep_cut en_b vss vss sg13_hv_nmos w=4u l=0.6u
