@@ -8,7 +8,7 @@ XRtn inn center vss rppd w=10u l=1.65u b=0
 XCc center vss cap_cmim w=30u l=30u  $ 1.35 pF, a common-mode short above 100 MHz
 
 * Input pair
-XM1 outn inp tail vss sg13_hv_nmos w=400u l=0.45u ng=40  $ at 300 mV the off device keeps 1.5% (ss_cold) to 6.6% (ff_hot) of the tail, and a wider pair slows every edge
+XM1 outn inp tail vss sg13_hv_nmos w=400u l=0.45u ng=40  $ 300 mV at 2.0 V leaves the off device 1.5% (ss_cold) to 6.6% (ff_hot) of the tail, and a wider pair slows every edge
 XM2 outp inn tail vss sg13_hv_nmos w=400u l=0.45u ng=40
 XMtail sleep_cut vbias vss vss sg13_hv_nmos w=5u l=0.5u m=50  $ 50 core units, 5 mA
 XMsw tail sleep_on sleep_cut vss sg13_hv_nmos w=200u l=0.6u ng=20
@@ -23,7 +23,7 @@ XMsw_n sleep_on en_b vss vss sg13_hv_nmos w=8u l=0.6u
 XMsw_p sleep_on en_b vdd vdd sg13_hv_pmos w=16u l=0.5u
 
 * Loads and level shift
-XRp outp shift vss rppd w=4u l=2.81u b=0  $ 200 ohm, 0.9 V swing turns the pre-driver fully off at ss_hot
+XRp outp shift vss rppd w=4u l=2.81u b=0  $ 200 ohm, the 1.0 V swing turns the pre-driver fully off at ss_hot
 XRn outn shift vss rppd w=4u l=2.81u b=0
 XRs shift vdd vss rppd w=8u l=1.87u b=0  $ 70 ohm lifts the pre-driver's tail, and its on device stays saturated at ss_cold
 
