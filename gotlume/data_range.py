@@ -15,7 +15,7 @@ PULSES = 8
 NOMINAL = 32e-3
 WIDTH = 1.25e-9
 
-# Each record and the data that it must hold: p-p swing at each pin, 0-100% edge, common mode
+# Each record with the p-p swing at each pin, the 0-100% edge and the common mode of its data
 RECORDS = {
     "data_swing300.txt": (0.3, 62.5e-12, 2.0),
     "data_swing500.txt": (0.5, 62.5e-12, 2.0),

@@ -14,10 +14,10 @@ LAG, EDGE = 150e-12, 100e-12
 NAMES = ["time", "v(vdd)", "v(en_mod)", "v(data_p)", "v(data_n)", "i(Vemit)", "i(Vdummy)", "i(Vdd)",
          "i(Vref_mod)", "i(Vref_bias)", "i(Vref_core)", "v(xdut.tail_80)", "v(xdut.tail_240)"]
 
-# Each record: p-p swing at the pins, 0-100% data edge, common mode, 50% width of each
-# data pulse and of each load pulse. Between the two records of a pair the load widths
-# move by 1, 2 and 3 ps (swing), 6 then 4 ps (edge) and 7 ps (common mode), each in
-# both directions where the pulses alternate.
+# Each record with its p-p swing at the pins, 0-100% data edge, common mode, 50% width of
+# each data pulse and 50% width of each load pulse. Between the two records of a pair the
+# load widths move by 1, 2 and 3 ps (swing), 6 then 4 ps (edge) and 7 ps (common mode),
+# in both directions where the pulses alternate.
 SWING500 = [1251, 1248, 1253, 1249, 1252, 1247, 1251, 1248]
 EDGE150 = [1251, 1241, 1249, 1241, 1249, 1241, 1249, 1241]
 CASES = {
