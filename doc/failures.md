@@ -127,3 +127,12 @@ The first model wrote each pole as a unit conductance with tau times ddt, and ta
 
 ## Model records read repeated times
 The 1000-pulse records failed to read, because the step and burst sources of each data pin put breakpoints a rounding error apart, and the steps of about 1e-21 s between them printed as repeated times. The stimulus now merges breakpoints closer than 10 fs (minbreak). Records run with a 5 ps largest step also showed a spread of pulse width of up to 0.7 ps that came from the time steps alone, so they now run with 2 ps, as the model bench does, and the spread falls below 0.01 ps.
+
+## Input stage not limiting at 300 mV
+With equal loads the 150 um input pair left its off device 9 to 18% of the tail at 300 mV of data swing (static hold at 2.0 V of common mode, schematic), and the 32 mA width moved 4.6 ps (ss_hot) and 4.8 ps (ff_hot) between 300 and 500 mV. The pair is now 400 um, which leaves 1.1 to 7.8% and moves the width by 2.5 ps or less (data_range bench on the schematic input stage). Five other changes were run and dropped:
+1. A pair of 450 to 600 um. At 600 um the off device kept 0.4 to 5.0%, but its Miller and gate load behind 25 ohm slowed the pin edge from 56 to 139 ps (10-90), the stage's output from 106 to 205 ps (20-80) and the 32 mA rise by 15 ps at ss_hot, and the width then moved 3.46 ps with swing at ss_hot (3.1 ps at 500 um, 2.8 ps at 450 um).
+2. A 1200 um pair, static hold only: 0.85% at 2.0 V of common mode at ss_hot, but 2.6% at 2.4 V, because there the off device's gate-source voltage cannot fall below its gate less the stage's low output level, whatever the width.
+3. The level shift lowered from 70 to 50 and 38 ohm, to lift the outputs out of the pair's triode at 2.4 V: with 600 um the share at ss_hot and 2.4 V went only from 5.0 to 3.8 and 3.6%, while the pre-driver's saturation margin at ss_cold fell from 0.30 to 0.21 and 0.17 V.
+4. MIM capacitors from each input to the opposite output, about the pair's gate-drain capacitance: the pin edge at 600 um went from 139 to 96 ps, but the larger output load slowed the stage's output from 205 to 231 ps.
+5. L of 0.6 um at the same W/L (540 um): 5.8% against 5.7% at ss_hot, with more capacitance.
+A 2.4 pF capacitor on the shift node, against the common-mode bump at each crossing, moved neither the bump nor the switch-gate crossing. At 85 C the off device still keeps 5 to 8% at 300 mV, because reaching 1% there needs about 0.2 V more of differential input than a pair that fits the edge budget gives.
