@@ -135,4 +135,4 @@ With equal loads the 150 um input pair left its off device 9 to 18% of the tail 
 3. The level shift lowered from 70 to 50 and 38 ohm, to lift the outputs out of the pair's triode at 2.4 V: with 600 um the share at ss_hot and 2.4 V went only from 5.0 to 3.8 and 3.6%, while the pre-driver's saturation margin at ss_cold fell from 0.30 to 0.21 and 0.17 V.
 4. MIM capacitors from each input to the opposite output, about the pair's gate-drain capacitance: the pin edge at 600 um went from 139 to 96 ps, but the larger output load slowed the stage's output from 205 to 231 ps.
 5. L of 0.6 um at the same W/L (540 um): 5.8% against 5.7% at ss_hot, with more capacitance.
-A 2.4 pF capacitor on the shift node, against the common-mode bump at each crossing, moved neither the bump nor the switch-gate crossing. At 85 C the off device still keeps 5 to 8% at 300 mV, because reaching 1% there needs about 0.2 V more of differential input than a pair that fits the edge budget gives.
+A 2.4 pF capacitor on the shift node, against the common-mode bump at each crossing, moved neither the bump nor the switch-gate crossing. At 85 C the off device still keeps 5 to 8% at 300 mV. By hand estimate, 1% there needs a pair of about 1.1 mm at 5 mA, which was not run dynamically and is nearly three times the width that attempt 1 shows the edges can bear.
