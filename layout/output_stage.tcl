@@ -15,10 +15,26 @@ proc area {layer x1 y1 x2 y2} {
 # SG13G2 Process Specification, section 2.15, Maximum Current Densities (11
 # years at 105 C, which covers 85 C): Metal2 to Metal5 2 mA/um above 0.3 um
 # width, TopMetal1 15 mA/um, Via2 to Via4 0.4 mA and TopVia1 1.4 mA a via.
-# Drain and tail plates are 20 um wide for 40 mA. A drain strip carries two
-# fingers, 1.33 mA at 32 mA, and its 0.76 um of Metal3 carries 1.52 mA.
+# Drain plates are 20 um wide for 40 mA. An inner drain strip carries two
+# fingers, 1.67 mA at 40 mA, and its 0.86 um of Metal3 carries 1.72 mA. The
+# outer strips carry one finger and stay at 0.76 um, 1.02 um from the next
+# unit's strip.
 set plate 20.0
-set drain_w 0.76
+set drain_w 0.86
+set edge_w 0.76
+
+# Estimated drops at 85 C
+# Sheet resistance at 85 C, 21% above the tool notes' figures at 27 C:
+# Metal3 and Metal5 106 mohm, TopMetal1 22 mohm a square.
+# Inner drain strip, 1.67 mA along 7 um outside the unit and 6 um inside it:
+# 2.1 mV.
+# Drain plate, 40 mA across 20 um of a 93 um plate fed along its outer edge:
+# 0.9 mV, or 10 mV if the top level feeds it from one end only.
+# tail_240 in TopMetal1, 26.4 mA at full scale plus 10% collected over 71 um
+# and carried 22 um to the east edge on 12 um: 2.8 mV.
+# tail_80 in Metal5, 8.8 mA collected over 23 um on 6 um: 1.8 mV.
+# Each source column carries 1.47 mA up its via stack, about 14 cuts of Via2
+# to Via4 and 6 of TopVia1, so no cut takes more than a quarter of its rating.
 
 # Place the units
 # A is the emitter switch (gp, outp) and B the dummy switch (gn, outn). The
@@ -57,8 +73,9 @@ for {set k 0} {$k < $count} {incr k} {
             area via3 [expr {$sx - 0.1}] -3.0 [expr {$sx + 0.1}] 3.0
             area via4 [expr {$sx - 0.1}] -2.95 [expr {$sx + 0.1}] 2.95
         } else {
-            area metal3 [expr {$sx - $drain_w / 2}] [expr {3.05 * $up}] \
-                [expr {$sx + $drain_w / 2}] [expr {-$reach * $up}]
+            set w [expr {$j == 0 || $j == 6 ? $edge_w : $drain_w}]
+            area metal3 [expr {$sx - $w / 2}] [expr {3.05 * $up}] \
+                [expr {$sx + $w / 2}] [expr {-$reach * $up}]
         }
     }
 
@@ -87,14 +104,22 @@ area metal2 0 -5.0 $right -4.4
 area metal3 0 [expr {-$reach - $plate}] $right -$reach
 area metal3 0 $reach $right [expr {$reach + $plate}]
 
-# Draw the tail plates
-# tail_240 climbs to TopMetal1 at the end of its pair and passes over the
-# 80-unit pair, so both tails leave on the east edge.
+# Draw the tails
+# Keep the tails off the drain strips, since every femtofarad on a tail costs
+# pulse width at low current. tail_240 rises from each source column to a
+# TopMetal1 plate, which passes over the 80-unit pair to the east edge, and
+# tail_80 runs in a Metal5 strip no wider than the units.
 set split [expr {$left + $pitch * 11.5}]
-area metal5 0 -$reach [expr {$split - 0.5}] $reach
-area metal5 [expr {$split + 0.5}] -$reach $right $reach
-area via5 [expr {$split - 5.5}] [expr {-$reach + 0.5}] [expr {$split - 1.0}] [expr {$reach - 0.5}]
-area metal6 [expr {$split - 5.9}] -$reach $right $reach
+for {set k 0} {$k < 12} {incr k} {
+    set x [expr {$left + $pitch * $k}]
+    foreach j {1 3 5} {
+        set sx [expr {$x - 2.49 + 0.83 * $j}]
+        area metal5 [expr {$sx - 0.31}] -3.0 [expr {$sx + 0.31}] 3.0
+        area via5 [expr {$sx - 0.31}] -3.0 [expr {$sx + 0.31}] 3.0
+    }
+}
+area metal6 0 -6.0 $right 6.0
+area metal5 [expr {$split + 0.5}] -3.0 $right 3.0
 
 # Tie the guard rings to vss
 area metal2 0.005 -3.6 0.295 3.6
@@ -111,8 +136,8 @@ pin gp metal2 0 4.4 1 5.0
 pin gn metal2 0 -5.0 1 -4.4
 pin outp metal3 0 [expr {-$reach - $plate}] $right [expr {-$reach - $plate + 1}]
 pin outn metal3 0 [expr {$reach + $plate - 1}] $right [expr {$reach + $plate}]
-pin tail_80 metal5 [expr {$right - 1}] -$reach $right $reach
-pin tail_240 metal6 [expr {$right - 2}] -$reach $right $reach
+pin tail_80 metal5 [expr {$right - 1}] -3.0 $right 3.0
+pin tail_240 metal6 [expr {$right - 2}] -6.0 $right 6.0
 pin vss metal2 0.005 -3.6 0.295 3.6
 
 # Check and write
