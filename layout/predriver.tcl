@@ -1,8 +1,19 @@
 # Pre-driver layout
 
+# Mirror the drawing about x = y
+# The coordinates below keep the block's axis vertical with the outputs at the
+# top, and every shape and device is reflected as it is drawn, so the outputs
+# leave on the east edge, level with the output stage's gate pins.
+proc corners {x1 y1 x2 y2} {
+    lmap v [list [expr {min($y1, $y2)}] [expr {min($x1, $x2)}] [expr {max($y1, $y2)}] [expr {max($x1, $x2)}]] {format %.3fum $v}
+}
+proc place {cell cx cy} {
+    getcell $cell child 0 0 parent [format %.3fum $cy] [format %.3fum $cx] 90v
+}
+
 # Paint a box, corners in um
 proc rect {layer x1 y1 x2 y2} {
-    box values {*}[lmap v [list [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]] {format %.3fum $v}]
+    box values {*}[corners $x1 $y1 $x2 $y2]
     paint $layer
 }
 
@@ -31,7 +42,7 @@ proc ringvia {cx nf l k side y1 y2} {
 proc mos {name type cx cy w l nf args} {
     set cell [magic::gencell_makecell sg13g2::$type w [expr {$w / double($nf)}] l $l nf $nf guard 1 {*}$args]
     load predriver -silent
-    getcell $cell child 0 0 parent [format %.3fum $cx] [format %.3fum $cy]
+    place $cell $cx $cy
     identify $name
     set h [expr {$w / double($nf) / 2.0}]
     set x1 [expr {$cx + (0.5 - $nf / 2.0) * ($l + 0.38) - 0.115}]
@@ -49,7 +60,7 @@ proc mos {name type cx cy w l nf args} {
 proc res {name w l cx cy} {
     set cell [magic::gencell_makecell sg13g2::rppd w $w l $l bar 0]
     load predriver -silent
-    getcell $cell child 0 0 parent [format %.3fum $cx] [format %.3fum $cy]
+    place $cell $cx $cy
     identify $name
 }
 
@@ -62,7 +73,7 @@ proc stack {x y} {
 
 # Label a port
 proc pin {name layer x1 y1 x2 y2} {
-    box values {*}[lmap v [list $x1 $y1 $x2 $y2] {format %.3fum $v}]
+    box values {*}[corners $x1 $y1 $x2 $y2]
     label $name c $layer
     select area label
     port make
@@ -164,10 +175,12 @@ foreach s {-1 1} {
 }
 rect metal3 -34.5 [expr {$yA + 0.25}] 34.5 [expr {$yA + 1.85}]
 
-# Run the outputs north
+# Run the outputs to the output stage
+# They end 9.4 um apart, the pitch of the output stage's gate pins.
 set ytop [expr {$yA + 6.7}]
 foreach s {-1 1} {
     rect metal4 [expr {$s * 5.5}] [expr {$yB + 0.25}] [expr {$s * 7.5}] $ytop
+    rect metal4 [expr {$s * 3.7}] [expr {$ytop - 2.0}] [expr {$s * 5.5}] $ytop
     foreach y [list [expr {$yB + 1.05}] [expr {$yA - 1.05}]] {
         rect via3 [expr {$s * 5.6}] [expr {$y - 0.7}] [expr {$s * 7.4}] [expr {$y + 0.7}]
     }
@@ -252,8 +265,8 @@ rect metal1 29.0 [expr {$yE + 3.59}] 29.6 [expr {$yA - 5.59}]
 # Label the ports
 pin inp metal4 -10.8 0 -10.2 0.5
 pin inn metal4 10.2 0 10.8 0.5
-pin outp metal4 5.5 [expr {$ytop - 0.5}] 7.5 $ytop
-pin outn metal4 -7.5 [expr {$ytop - 0.5}] -5.5 $ytop
+pin outp metal4 3.7 [expr {$ytop - 0.5}] 5.7 $ytop
+pin outn metal4 -5.7 [expr {$ytop - 0.5}] -3.7 $ytop
 pin vbias metal2 -35 [expr {$yD1 + 3.45}] -34.5 [expr {$yD2 - 3.45}]
 pin en_mod metal2 35.0 [expr {$yE + 3.95}] 35.5 [expr {$yE + 4.35}]
 pin vdd metal3 -1 [expr {$yA + 0.25}] 1 [expr {$yA + 1.85}]
