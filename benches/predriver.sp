@@ -17,9 +17,9 @@ Rsn data_n inn 200
 
 Xdut inp inn outp outn vbias en_mod vdd 0 predriver
 
-* Switch gates, 0.4 pF a side
-XCgate_p outp 0 cap_cmim w=16.33u l=16.33u
-XCgate_n outn 0 cap_cmim w=16.33u l=16.33u
+* Switch gates, 0.6 pF a side
+XCgate_p outp 0 cap_cmim w=20u l=20u  $ the drawn gates take 0.57 pF at 32 mA, their most, and the wire the rest
+XCgate_n outn 0 cap_cmim w=20u l=20u
 
 .save v(outp) v(outn) v(inp) v(inn)
 .tran 2p 7n 0 5p
