@@ -30,11 +30,11 @@ set edge_w 0.76
 # 2.1 mV.
 # Drain plate, 40 mA across 20 um of a 93 um plate fed along its outer edge:
 # 0.9 mV, or 10 mV if the top level feeds it from one end only.
-# tail_240 in TopMetal1, 26.4 mA at full scale plus 10% collected over 71 um
-# and carried 22 um to the east edge on 12 um: 2.8 mV.
+# tail_240 in TopMetal1, 26.4 mA at full scale plus 10% collected over 70 um
+# and carried 25 um to the east edge on 12 um: 2.9 mV.
 # tail_80 in Metal5, 8.8 mA collected over 23 um on 6 um: 1.8 mV.
-# Each source column carries 1.47 mA up its via stack, about 14 cuts of Via2
-# to Via4 and 6 of TopVia1, so no cut takes more than a quarter of its rating.
+# Each source column carries 1.47 mA up its via stack, 14 or 15 cuts of Via2
+# to Via4 and 7 of TopVia1, so no cut takes more than 0.11 mA.
 
 # Place the units
 # A is the emitter switch (gp, outp) and B the dummy switch (gn, outn). The
