@@ -136,3 +136,32 @@ With equal loads the 150 um input pair left its off device 9 to 18% of the tail 
 4. MIM capacitors from each input to the opposite output, about the pair's gate-drain capacitance: the pin edge at 600 um went from 139 to 96 ps, but the larger output load slowed the stage's output from 205 to 231 ps.
 5. L of 0.6 um at the same W/L (540 um): 5.8% against 5.7% at ss_hot, with more capacitance.
 A 2.4 pF capacitor on the shift node, against the common-mode bump at each crossing, moved neither the bump nor the switch-gate crossing. At 85 C the off device still keeps 5 to 8% at 300 mV. By hand estimate, 1% there needs a pair of about 1.1 mm at 5 mA, which was not run dynamically and is nearly three times the width that attempt 1 shows the edges can bear.
+
+## Settings spread by the switch-gate crossing
+With equal input-stage loads, the 8 mA high-range pulses are 1.186 to 1.208 ns wide and the spread of width over the four settings is 36 to 52 ps, of centre 13 to 21 ps (burst_settings, drawn blocks extracted, schematic input stage at 150 um). At 8 mA in the high range both switch pairs run at a quarter of their density, so at each mid-swing crossing the tail must move about 0.55 V with little current; 1 pF added to tail_240 and 0.33 pF to tail_80 cost 35 ps at 8 mA and 13 ps at 32 mA. At 2 mA in the low range the gate-drain capacitance of all 300 um of switches injects about 0.8 mA while a gate moves. Runs with ideal gate ramps through 20 ohm in place of the pre-driver (1.2 V swing, each falling gate delayed, tt) show the reach of gate timing alone:
+
+| Edges, falling gate delay | 32 mA high | 8 mA high | 8 mA low | 2 mA low | Width spread |
+|---|---|---|---|---|---|
+| 50 ps, none | 1.2450 ns | 1.2345 ns | 1.2460 ns | 1.2460 ns | 11.5 ps (centre 14.9 ps) |
+| 100 ps, none | 1.2425 ns | 1.2143 ns | 1.2410 ns | 1.2410 ns | 28 ps |
+| 100 ps, 100 ps | 1.2574 ns | 1.2567 ns | 1.2639 ns | 1.3098 ns | 53 ps |
+| 150 ps, none | 1.2420 ns | 1.1980 ns | 1.2395 ns | 1.2093 ns | 44 ps |
+| 150 ps, 90 ps | 1.2535 ns | 1.2408 ns | 1.2540 ns | 1.2574 ns | 16.6 ps (centre 11.9 ps) |
+| 200 ps, 150 ps | 1.2564 ns | 1.2480 ns | 1.2580 ns | 1.2604 ns | 12.4 ps, 32 mA rise 181 ps |
+
+The drawn pre-driver behaves like the 150 ps drive with no delay: its differential slew at the crossing is 13.8 V/ns, set by about 0.75 pF a side and 12 mA, and a resistive load with a lagging inductor pushes the releasing side with exactly the held current. Delaying the falling gate helps the quarter-density settings and widens the 2 mA pulses. These candidates were run at tt (4, 10 and 14 also at ss_cold and ss_hot) and dropped:
+1. A cross-coupled hold PMOS gated from the other inductor's gate (100 and 200 um, 32 mA only): the crossing rose from 0.65 to 0.59 and 0.52 V under the top and the hand-over to 84 and 87%, but the rise grew to 127 and 141 ps and the fall to 155 and 168 ps, as its gate load slowed the inductor.
+2. A hold PMOS with its own gate rppd (400 and 800 um): hand-over 89 and 90%, rise 238 and 362 ps. Holding against 12 mA needs about a millimetre of PMOS.
+3. A third pair leg with a replica-biased gate (110 um, 6 kohm, 100 uA): the held swing fell to 1.04 and 1.10 V and the rise grew to 168 and 146 ps. The pair's overdrive is 0.5 to 0.7 V against a 0.9 V input swing, so no fixed gate level is off when held and on at the crossing.
+4. Capacitors from each output to the other inductor's gate (0.1, 0.25 and 0.5 pF): 0.25 pF gave a spread of 45 ps (ss_cold) and 43 ps (ss_hot), but the 2 mA fall reached 270 to 308 ps, and 0.5 pF left the held levels unsettled within a bit.
+5. Pull-ups kicked through 0.5 pF and resting at vdd (200 um): 8 mA high-range width 1.183 ns, since the devices add about 0.2 pF to each output.
+6. The pair's gates driven through a series rppd with a cross-gated PMOS bypass, and 2 to 3 pF on the common source: 1.175 and 1.164 ns at 8 mA high, rise 169 and 212 ps, because the bypass needs nearly the whole input swing before it conducts.
+7. 2 and 6 pF on the pre-driver's common source, and a 220 or 330 um pair with 3 pF: at most 3 ps wider, with slower edges.
+8. A regenerative cross-coupled pair on 2 or 3 mA of the tail: no change, the crossing slew stayed at 13 V/ns.
+9. A 13 mA pre-driver tail: 1.1909 ns at 8 mA high, no change.
+10. 1 mA bleed sources with a 13 mA tail: 6 ps (tt) and 8 ps (ss_cold) wider at 8 mA high, spread 48 ps (ss_cold) and 45 ps (ss_hot), supply power 69.9 mW at tt, and the bleeds conduct in the held low state.
+11. Complementary pull-ups gated by the pair's own inputs (40 and 80 um): no change.
+12. MOS varactors on the switch gates: no gain.
+13. Capacitive coupling from the tails to one gate: up to 42 ps narrower.
+14. Neutralising capacitors of 35 fF from each gate to the opposite drain: centre spread 14 and 16 ps (ss_cold, ss_hot) against 21 and 16 ps, width spread unchanged, and the 2 mA pulses glitch once the falling gate is delayed.
+Two probes outside the pre-driver moved the spread: 3 um cascodes in the schematic modulation source took it from 42 to 36 ps (8 mA high from 1.199 to 1.207 ns), and ideal 30 ps edges into the pre-driver from 47 to 34 ps.
