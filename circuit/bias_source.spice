@@ -12,7 +12,11 @@ XMref_casc iref_bias vc_ref ref_drain vss sg13_hv_nmos w=10u l=0.6u ng=2  $ 0.6u
 
 * Output side
 XMout out_drain vg vss vss sg13_hv_nmos w=10u l=1u ng=2 m=80
-XMout_casc out vc out_drain vss sg13_hv_nmos w=10u l=0.6u ng=2 m=80  $ narrow, its drain loads the emitter node
+XMout_casc out_mid vc out_drain vss sg13_hv_nmos w=10u l=0.6u ng=2 m=80
+* Shield the cascode from the 0.8 V swing on outp with a second cascode whose gate is on
+* vdd. Without it the swing reaches vc through the cascode's gate-drain capacitance, and
+* the slow cascode loop lets each pulse top and low level creep by 2 to 3% of the swing.
+XMout_shield out vdd out_mid vss sg13_hv_nmos w=10u l=0.6u ng=2 m=80  $ narrow, its drain loads the emitter node
 * Clamp the mirror drain in sleep. The falling gate lines kick it 0.34 V below vss
 * at ss_cold, and nothing else pulls it back.
 XMout_clamp out_drain en_b vss vss sg13_hv_nmos w=6u l=0.6u
