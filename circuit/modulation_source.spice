@@ -33,6 +33,7 @@ XMpre   mirror_sense en_b vss vss sg13_hv_nmos w=1u l=0.6u
 XCsk    enable mirror_sense cap_cmim w=6.6u l=6.6u          $ 66 fF stops short of the lowest level, ff_hot at 25 uA
 XMrc    mirror_sense cascode_ref ref_drain vss sg13_hv_nmos w=6u l=0.6u ng=2   $ 0.6u because cascode_ref sits at vdd in sleep
 XMref   ref_drain gate_near vss vss sg13_hv_nmos w=10u l=1u ng=2
+XMref_dummy ref_drain vss ref_drain vss sg13_hv_nmos w=20u l=1u ng=4   $ the drawn reference's drain-side dummies, shorted to its drain
 
 * Mirror gate buffer
 * The follower carries a fixed current and the PMOS pushes the line current,
@@ -47,13 +48,20 @@ XMfsink gate_near vbias mirror_sink vss sg13_hv_nmos w=5u l=0.5u
 XMfcut  mirror_sink enable vss vss sg13_hv_nmos w=10u l=0.6u
 XMfclamp mirror_sink en_b vss vss sg13_hv_nmos w=1u l=0.6u  $ the node floats between two off devices in sleep
 XRbleed gate_near vss vss rppd w=2u l=20u b=0               $ 2.6 kohm, pulls down before vbias is up
-* Isolate each segment's line by its own resistor. The 240-unit line settles
-* slower and filters the bench source's overshoot after wake, and in range
-* low the idle segment no longer loads the 80-unit line.
-XRgate  gate_near gate vss rppd w=1.5u l=3.5u b=0           $ 650 ohm, 2.0 ns with the 80-unit line
-XRg240  gate_near gate_240 vss rppd w=2u l=2.8u b=0         $ 400 ohm, 3.7 ns with the 240-unit line
+* Isolate each segment's line by its own resistor, so that in range low the
+* idle segment does not load the 80-unit line.
+XRgate  gate_near gate vss rppd w=1.5u l=3.5u b=0           $ 650 ohm, 3.1 ns with the 80-unit line and its hold
+XRg240  gate_near gate_240 vss rppd w=4u l=2.66u b=0        $ 190 ohm, 2.4 ns with the 240-unit line and its hold
 XMgoff  gate en_b vss vss sg13_hv_nmos w=4u l=0.6u
 XMg240off gate_240 en_b vss vss sg13_hv_nmos w=8u l=0.6u
+
+* Gate line holds at the array
+* The tail's dip at each switch crossing reaches the gate lines through the mirror's
+* gate-drain capacitance, and each line then recovers through its resistor during the
+* pulse. MOS capacitors hold the lines, since they store far less charge on wake than a
+* MIM capacitor of the same held value.
+XMhold240 vss gate_240 vss vss sg13_hv_nmos w=35u l=4u ng=7 m=4  $ 2.3 to 2.4 pF, a quarter of the line's own, since larger holds tip the tops into overshoot at ss_cold
+XMhold80 vss gate vss vss sg13_hv_nmos w=15u l=4u ng=3 m=4        $ 1.0 pF
 
 * Cascode bias reference
 XRbias  bias_gate bias_low vss rppd w=0.5u l=80u b=0        $ 42 kohm, about 50 uA

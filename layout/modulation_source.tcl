@@ -53,6 +53,24 @@ proc lead {x y1 y2} {
     rect m3 [expr {$x - 0.1}] [expr {$y1 + $back}] [expr {$x + 0.1}] $y2
 }
 
+# Take a source strip to the centre bus through two Via2 cuts, or one where asked
+proc source {x y1 y2 {cuts 2}} {
+    set s [expr {$y2 > $y1 ? 1 : -1}]
+    set hh [expr {$cuts > 1 ? 0.35 : 0.1}]
+    set yc [expr {$y1 - $s * ($hh - 0.1)}]
+    cut via2 $x $yc 0.1 $hh
+    rect m3 [expr {$x - 0.1}] [expr {$yc - $s * ($hh + 0.05)}] [expr {$x + 0.1}] $y2
+}
+
+# Stack the centre bus up to the TopMetal1 plane from x1 to x2
+proc centre_stack {x1 x2} {
+    rect m4 [expr {$x1 - 0.1}] -0.85 [expr {$x2 + 0.1}] 0.85
+    rect via3 $x1 -0.75 $x2 0.75
+    rect via4 $x1 -0.75 $x2 0.75
+    rect m5 [expr {$x1 - 0.1}] -0.85 [expr {$x2 + 0.1}] 0.85
+    rect via5 $x1 -0.75 $x2 0.75
+}
+
 # Take a Metal2 point up to its net's Metal4 track in the control channel
 proc stub {net x y} {
     global track span
@@ -125,7 +143,7 @@ set devices(right) {
     XMfcut     nmos 10  0.6 1 {mirror_sink enable vss}
     XMfclamp   nmos 1   0.6 1 {mirror_sink en_b vss}
     XRgate     rppd 1.5 3.5 1 {gate_near gate}
-    XRg240     rppd 2   2.8 1 {gate_near gate_240}
+    XRg240     rppd 4   2.66 1 {gate_near gate_240}
     XMgoff     nmos 4   0.6 1 {gate en_b vss}
     XMg240off  nmos 8   0.6 1 {gate_240 en_b vss}
     XRbleed    rppd 2   20  1 {gate_near vss}
@@ -149,18 +167,19 @@ set devices(right) {
 # A is a ten-unit element of the 80-unit segment, B one of the 240-unit segment, R half the
 # reference unit and D a dummy. Each row is symmetric about R and holds four A and twelve B,
 # so both segments and the reference share one centroid in either range. The cascode rows
-# outside repeat the order.
+# outside repeat the order. H and J at the ends hold the 240-unit and 80-unit gate lines.
 set rows {
-    1  {D B A B B B A B B R B B A B B B A B D}
-    -1 {D B B B A B B B A R A B B B A B B B D}
+    1  {J H D B A B B B A B B R B B A B B B A B D H J}
+    -1 {J H D B B B A B B B A R A B B B A B B B D H J}
 }
 
 # Set the array levels above the centre line, mirrored below it
-# The tails and the centre vss line are sized by the maximum current densities of the SG13G2
-# process specification (11 years at 105 C): TopMetal1 15 mA/um, Metal2 to Metal5 2 mA/um,
-# Via1 to Via4 0.4 mA and TopVia1 1.4 mA a cut. Each tail line is 2 um of TopMetal1 (30 mA
-# for up to 24 mA), the vss line 3 um (45 mA), and each ten-unit element (1 mA) reaches
-# them through four Via3 and four Via4 cuts and a TopVia1.
+# Every path of the modulation current is sized by the current densities of the SG13G2 process
+# specification at 85 C: 0.4 mA a Via1 to Via4 cut, 1.4 mA a TopVia1 cut, 2 mA/um of Metal2 to
+# Metal5 and 15 mA/um of TopMetal1. A ten-unit element carries 1 mA at full scale, each of its
+# source and drain strips 0.1 mA. Drops are estimated at 85 C from the kit's typical sheet and
+# via resistance (Metal3 and Metal5 88 and TopMetal1 18 mohm a square, 9 ohm a Via1 to Via4
+# cut, 2.2 ohm a TopVia1 cut, each 21% higher), since the extraction holds no resistance.
 set level(vss) 0.0
 set level(gate_near) 1.3
 set level(gate) 1.9
@@ -178,9 +197,10 @@ set level(cascode_ref) 20.5
 set level(mirror_sense) 21.1
 set level(tail_low) 21.7
 set level(tail_high) 22.5
-set level(tail_80) 24.1
-set level(tail_240) 27.74
-set half_height 29.5
+set level(tail_240) 24.7
+set level(tail_80) 28.84
+set level(plane) 21.5
+set half_height 30.5
 
 # List the control channel tracks top to bottom, with their widths
 set tracks {
@@ -209,20 +229,34 @@ set mirror [device sg13_hv_nmos w 5 l 1 nf 20 guard 1 viagl 100]
 set cascode [device sg13_hv_nmos w 3 l 0.5 nf 20 guard 1 viagl 100]
 set mirror_dummy [device sg13_hv_nmos w 5 l 1 nf 4 guard 1 viagl 100]
 set cascode_dummy [device sg13_hv_nmos w 3 l 0.5 nf 4 guard 1 viagl 100]
-set mirror_ref [device sg13_hv_nmos w 5 l 1 nf 1 guard 1 viagl 100]
+set mirror_ref [device sg13_hv_nmos w 5 l 1 nf 5 guard 1 viagl 100]
 set cascode_ref [device sg13_hv_nmos w 3 l 0.6 nf 1 guard 1 viagl 100]
+set hold_fingers(H) 7
+set hold_fingers(J) 3
+foreach slot {H J} {
+    set hold($slot) [device sg13_hv_nmos w 5 l 4 nf $hold_fingers($slot) guard 1 viagl 100]
+}
 
 # Lay out the slots; both rows hold the same widths
 set array_left 14.0
 set x $array_left
 foreach slot [lindex $rows 1] {
-    set cell [expr {$slot eq "D" ? $mirror_dummy : ($slot eq "R" ? $mirror_ref : $mirror)}]
+    switch $slot {
+        D { set cell $mirror_dummy }
+        R { set cell $mirror_ref }
+        H - J { set cell $hold($slot) }
+        default { set cell $mirror }
+    }
     set width [expr {[lindex $cell 3] - [lindex $cell 1]}]
     lappend slot_x [expr {$x + $width / 2.0}]
+    lappend slot_left $x
+    lappend slot_right [expr {$x + $width}]
     set x [expr {$x + $width + 1.0}]
 }
 set array_right [expr {$x - 1.0}]
-set centre [lindex $slot_x 9]
+set centre [lindex $slot_x [lsearch [lindex $rows 1] R]]
+set element_left [lindex $slot_left [lsearch [lindex $rows 1] B]]
+set element_right [lindex $slot_right [lindex [lsearch -all [lindex $rows 1] B] end]]
 
 # Make the control cells and find where the row starts
 set x $centre
@@ -294,7 +328,7 @@ foreach {name type w l nf nets} [concat $devices(left) $devices(right)] {
 set row_end $x
 
 # Draw both halves, s = 1 above the centre line and -1 below it
-array set count {A 0 B 0 D 0}
+array set count {A 0 B 0 D 0 H 0 J 0}
 foreach {s order} $rows {
     set ym [expr {$s * $level(mirror)}]
     set yc [expr {$s * $level(cascode_row)}]
@@ -314,7 +348,7 @@ foreach {s order} $rows {
                 for {set i 0} {$i <= 20} {incr i} {
                     set sx [expr {$ex + ($i - 10) * 1.38}]
                     if {$i % 2 == 0} {
-                        lead $sx [expr {$ym - $s * 2.27}] [expr {$s * 0.5}]
+                        source $sx [expr {$ym - $s * 2.27}] [expr {$s * 0.5}]
                     } else {
                         lead $sx [expr {$ym + $s * 2.27}] [expr {$s * ($level(strap_low) + 0.2)}]
                     }
@@ -354,9 +388,17 @@ foreach {s order} $rows {
                 # Tail strap and riser to the TopMetal1 tail line
                 set ty [expr {$s * ($level(tail_low) + $level(tail_high)) / 2.0}]
                 rect m3 [expr {$ex - 8.46}] [expr {$s * $level(tail_low)}] [expr {$ex + 8.46}] [expr {$s * $level(tail_high)}]
-                stack $ex $ty 0.35 0.4
-                rect m5 [expr {$ex - 0.45}] [expr {$ty - $s * 0.45}] [expr {$ex + 0.45}] [expr {$s * ($level(tail_$segment) + 0.45)}]
-                cut via5 $ex [expr {$s * $level(tail_$segment)}] 0.45 0.45
+                stack $ex $ty 0.9 0.4
+                rect m5 [expr {$ex - 1.0}] [expr {$ty - $s * 0.5}] [expr {$ex + 1.0}] [expr {$s * ($level(tail_$segment) + 0.5)}]
+                cut via5 $ex [expr {$s * $level(tail_$segment)}] 0.9 0.45
+
+                # Stack the centre bus to the plane, clear of the Metal5 at the array centre
+                set x1 [expr {$ex - 12.0}]
+                set x2 [expr {$ex + 12.0}]
+                if {abs($ex - $centre) < 40.0} {
+                    if {$ex < $centre} { set x2 [expr {$centre - 11.5}] } else { set x1 [expr {$centre + 11.5}] }
+                }
+                centre_stack $x1 $x2
             }
             D {
                 incr count(D)
@@ -382,18 +424,56 @@ foreach {s order} $rows {
                     cut via3 $px [expr {$s * $level(vss_line)}]
                 }
             }
+            H - J {
+                set cell $hold($slot)
+                set gate [expr {$slot eq "H" ? "gate_240" : "gate"}]
+                set nf $hold_fingers($slot)
+                incr count($slot)
+                place [lindex $cell 0] X${slot}hold_$count($slot) $ex $ym
+
+                # Hold: gate to its line's bus, every other terminal to vss
+                set first [gate_pads $ex $ym 5 4 $nf [expr {-$s}]]
+                for {set i 0} {$i <= $nf} {incr i} {
+                    lead [expr {$ex + ($i - $nf / 2.0) * 4.38}] [expr {$ym - $s * 2.27}] [expr {$s * 0.5}]
+                }
+                foreach k [lsort -unique [list 1 [expr {$nf - 2}]]] {
+                    set gx [expr {$first + $k * 4.38}]
+                    lead $gx [expr {$ym - $s * [reach 5 4]}] [expr {$s * ($level($gate) - 0.2)}]
+                    cut via3 $gx [expr {$s * $level($gate)}]
+                    lappend bus_span($gate,$s) $gx
+                }
+                lead [expr {$ex + [lindex $cell 1] + 0.46}] [expr {$ym - $s * 2.79}] [expr {$s * 0.5}]
+            }
             R {
                 place [lindex $mirror_ref 0] XMref_$half $ex $ym
                 place [lindex $cascode_ref 0] XMrc_$half $ex $yc
 
-                # Reference half: source to the centre bus, drain to its strap, gate to gate_near
-                gate_pads $ex $ym 5 1 1 [expr {-$s}]
-                lead [expr {$ex - 0.69}] [expr {$ym - $s * 2.27}] [expr {$s * 0.5}]
-                lead [expr {$ex - 1.2}] [expr {$ym - $s * 2.79}] [expr {$s * 0.5}]
-                lead $ex [expr {$ym - $s * [reach 5 1]}] [expr {$s * ($level(gate_near) - 0.2)}]
-                cut via3 $ex [expr {$s * $level(gate_near)}]
-                lead [expr {$ex + 0.69}] [expr {$ym + $s * 2.27}] [expr {$s * $level(strap_high)}]
-                rect m3 [expr {$ex - 0.59}] [expr {$s * ($level(strap_low) - 1.0)}] [expr {$ex + 0.79}] [expr {$s * $level(strap_high)}]
+                # Reference half: the middle finger of five, so its diffusion continues past both
+                # of its edges as an element finger's does. Its source and two dummies sit on one
+                # side, and its drain and two dummies shorted to it on the other, mirrored in the
+                # lower half. Its source strip carries half an element strip's current, so it
+                # takes one Via2 cut for an element strip's two, and both drop about 0.7 mV.
+                set first [expr {$ex - 2 * 1.38}]
+                for {set k 0} {$k < 5} {incr k} {
+                    set gx [expr {$first + $k * 1.38}]
+                    if {$k == 2} {
+                        lead $gx [expr {$ym - $s * [reach 5 1]}] [expr {$s * ($level(gate_near) - 0.2)}]
+                        cut via3 $gx [expr {$s * $level(gate_near)}]
+                    } else {
+                        lead $gx [expr {$ym - $s * [reach 5 1]}] [expr {$s * 0.5}]
+                    }
+                }
+                for {set i 0} {$i <= 5} {incr i} {
+                    set sx [expr {$ex + $s * ($i - 2.5) * 1.38}]
+                    if {$i < 3} {
+                        source $sx [expr {$ym - $s * 2.27}] [expr {$s * 0.5}] 1
+                    } else {
+                        lead $sx [expr {$ym + $s * 2.27}] [expr {$s * $level(strap_high)}]
+                    }
+                }
+                lead [expr {$ex - 3.96}] [expr {$ym - $s * 2.79}] [expr {$s * 0.5}]
+                set reach_x [expr {$ex + $s * 3.55}]
+                rect m3 [expr {min($ex - 0.59, $reach_x)}] [expr {$s * ($level(strap_low) - 1.0)}] [expr {max($ex + 0.79, $reach_x)}] [expr {$s * $level(strap_high)}]
 
                 # Reference cascode: source to the strap, drain to mirror_sense, gate to cascode_ref
                 gate_pads $ex $yc 3 0.6 1 $s
@@ -405,11 +485,6 @@ foreach {s order} $rows {
                 lead [expr {$ex - 1.0}] [expr {$yc - $s * 1.79}] [expr {$s * ($level(vss_line) - 0.2)}]
                 cut via3 [expr {$ex - 1.0}] [expr {$s * $level(vss_line)}]
             }
-        }
-        # Tie the centre bus up to its TopMetal1 line
-        if {$slot ne "R"} {
-            stack $ex 0 0.35 0.35
-            cut via5 $ex 0 0.45 0.45
         }
     }
 }
@@ -449,33 +524,74 @@ foreach net [array names drop] {
     lappend span($net) $dx
 }
 
-# Run the array's Metal3 and TopMetal1 vss along the centre
-set first_slot [lindex $slot_x 0]
-set last_slot [lindex $slot_x end]
-set vss_x [expr {$array_left - 2.5}]
-rect m3 [expr {$vss_x - 0.5}] -0.75 [expr {$last_slot + 3.0}] 0.75
-rect m6 [expr {$vss_x - 1.5}] -1.5 [expr {$last_slot + 2.0}] 1.5
-
-# Tie the vss lines of both halves and the control channel to one Metal5 drop
-foreach s {1 -1} {
-    rect m4 [expr {$vss_x - 0.3}] [expr {$s * $level(vss_line) - 0.25}] [expr {$last_slot + 3.0}] [expr {$s * $level(vss_line) + 0.25}]
-    cut via4 $vss_x [expr {$s * $level(vss_line)}] 0.3 0.2
-}
-stack $vss_x 0 0.35 0.35
-cut via5 $vss_x 0 0.9 0.9
-rect m5 [expr {$vss_x - 1.0}] [expr {$level(vss_line) + 0.3}] [expr {$vss_x + 1.0}] [expr {$track(vss) - 0.9}]
-cut via4 $vss_x $track(vss) 0.8 0.8
-lappend span(vss) $vss_x
-
-# Tails: TopMetal1 lines of both halves joined at the right end
-set tail_x(80) [expr {$array_right + 2.0}]
-set tail_x(240) [expr {$array_right + 6.0}]
-foreach segment {80 240} {
-    set ty $level(tail_$segment)
+# Run the vss bus and plane along the whole array, fed at both ends
+# The plane is cut at the centre for the tail_240 riser, so each half feeds out at its own end.
+# Each column's two elements (2 mA) reach the plane through 150 Via3, 150 Via4 and 56 TopVia1
+# cuts, or 129, 129 and 48 beside the centre. An element's source then sits 1.8 to 2.8 mV above
+# the vss pins, 0.7 mV of it in its strips, 0.4 to 0.5 mV in its column's stack and up to
+# 1.6 mV along the plane. The reference has no stack and sits at the centre's 2.7 mV, 0.35 mV
+# above the elements' mean (0.5 mV with the kit's high-resistance corner values).
+set vss_x(left) [expr {$array_left - 2.5}]
+set vss_x(right) [expr {$array_right + 2.5}]
+set gap [expr {2.5 + 1.64}]
+# TopMetal1 wider than 30 um needs slits, so the plane is a 29 um strip with two outer strips
+# bridged to it at every slot.
+rect m3 [expr {$vss_x(left) - 0.5}] -0.75 [expr {$vss_x(right) + 0.5}] 0.75
+set inner [expr {$level(plane) - 1.64 - 5.36}]
+foreach {x1 x2} [list [expr {$vss_x(left) - 1.5}] [expr {$centre - $gap}] [expr {$centre + $gap}] [expr {$vss_x(right) + 1.5}]] {
+    rect m6 $x1 [expr {-$inner}] $x2 $inner
     foreach s {1 -1} {
-        rect m6 [expr {$array_left + 6.0}] [expr {$s * $ty - 1.0}] [expr {$tail_x($segment) + 2.0}] [expr {$s * $ty + 1.0}]
+        rect m6 $x1 [expr {$s * ($inner + 1.64)}] $x2 [expr {$s * $level(plane)}]
     }
-    rect m6 $tail_x($segment) [expr {-$ty - 1.0}] [expr {$tail_x($segment) + 2.0}] [expr {$ty + 1.0}]
+}
+foreach ex [concat $slot_x $vss_x(left) $vss_x(right)] {
+    if {abs($ex - $centre) > 5.0} {
+        rect m6 [expr {$ex - 1.5}] [expr {-$level(plane)}] [expr {$ex + 1.5}] $level(plane)
+    }
+}
+
+# Tie the vss lines of both halves and the control channel to a Metal5 drop at each end
+foreach s {1 -1} {
+    rect m4 [expr {$vss_x(left) - 0.3}] [expr {$s * $level(vss_line) - 0.25}] [expr {$vss_x(right) + 0.3}] [expr {$s * $level(vss_line) + 0.25}]
+}
+foreach end {left right} {
+    set vx $vss_x($end)
+    foreach s {1 -1} {
+        cut via4 $vx [expr {$s * $level(vss_line)}] 0.3 0.2
+    }
+    stack $vx 0 0.35 0.35
+    cut via5 $vx 0 0.9 0.9
+    rect m5 [expr {$vx - 1.0}] [expr {$level(vss_line) + 0.3}] [expr {$vx + 1.0}] [expr {$track(vss) - 0.9}]
+    cut via4 $vx $track(vss) 0.8 0.8
+    lappend span(vss) [expr {$vx - 0.8}] [expr {$vx + 0.8}]
+}
+
+# Tails: TopMetal1 lines of both halves joined at the array centre
+# tail_240 rises from its lower line through the plane's cut and on past the upper tail_80
+# line, which is bridged under it on Metal5. The lower tail_80 line rises on two Metal5
+# columns, one each side of the centre, to the upper one. Each element reaches its line
+# through eight Via3, eight Via4 and two TopVia1 cuts (4.2 mV at 1 mA), the tail_240 lines
+# and riser are 3 and 5 um wide (45 and 75 mA for 6 and 24 mA), the tail_80 lines 2 um, its
+# columns 3 um (6 mA for 2 mA) and its TopVia1 rows of four and ten cuts carry 2 and 4 mA.
+# The farthest element's drain sits 12 mV (upper) and 16 mV (lower) above the tail_240 pin,
+# and 13 and 14 mV above the tail_80 pin, strips and risers included.
+set top_edge [expr {$level(tail_80) + 3.0}]
+foreach s {1 -1} {
+    rect m6 $element_left [expr {$s * $level(tail_240) - 1.5}] $element_right [expr {$s * $level(tail_240) + 1.5}]
+}
+rect m6 [expr {$centre - 2.5}] [expr {-$level(tail_240) - 1.5}] [expr {$centre + 2.5}] $top_edge
+rect m6 $element_left [expr {-$level(tail_80) - 1.0}] $element_right [expr {-$level(tail_80) + 1.0}]
+rect m6 $element_left [expr {$level(tail_80) - 1.0}] [expr {$centre - $gap}] [expr {$level(tail_80) + 1.0}]
+rect m6 [expr {$centre + $gap}] [expr {$level(tail_80) - 1.0}] $element_right [expr {$level(tail_80) + 1.0}]
+rect m6 [expr {$centre + $gap}] $level(tail_80) [expr {$centre + $gap + 2.4}] $top_edge
+rect m5 [expr {$centre - 12.0}] [expr {$level(tail_80) - 1.0}] [expr {$centre + 12.0}] [expr {$level(tail_80) + 1.0}]
+foreach side {-1 1} {
+    set cx [expr {$centre + $side * 9.0}]
+    rect m5 [expr {$cx - 1.5}] [expr {-$level(tail_80) - 1.0}] [expr {$cx + 1.5}] [expr {$level(tail_80) + 1.0}]
+    rect via5 [expr {$cx - 1.9}] [expr {-$level(tail_80) - 0.45}] [expr {$cx + 1.9}] [expr {-$level(tail_80) + 0.45}]
+    set x1 [expr {$centre + $side * ($gap + 0.55)}]
+    set x2 [expr {$centre + $side * 11.9}]
+    rect via5 [expr {min($x1, $x2)}] [expr {$level(tail_80) - 0.45}] [expr {max($x1, $x2)}] [expr {$level(tail_80) + 0.45}]
 }
 
 # Paint the control channel tracks
@@ -491,9 +607,10 @@ proc pin {net layer x y} {
     select area label
     port make
 }
-pin tail_80 metal6 [expr {$tail_x(80) + 1.0}] 0.0
-pin tail_240 metal6 [expr {$tail_x(240) + 1.0}] 0.0
-pin vss metal6 [expr {$vss_x - 0.5}] 0.0
+pin tail_240 metal6 $centre [expr {$top_edge - 0.5}]
+pin tail_80 metal6 [expr {$centre + $gap + 1.2}] [expr {$top_edge - 0.5}]
+pin vss metal6 [expr {$vss_x(left) - 0.5}] 0.0
+pin vss metal6 [expr {$vss_x(right) + 0.5}] 0.0
 foreach net {iref_mod range en_mod vbias vdd} {
     pin $net metal4 [lindex [lsort -real $span($net)] 0] $track($net)
 }
