@@ -572,9 +572,9 @@ foreach end {left right} {
 # columns, one each side of the centre, to the upper one. Each element reaches its line
 # through eight Via3, eight Via4 and two TopVia1 cuts (4.2 mV at 1 mA), the tail_240 lines
 # and riser are 3 and 5 um wide (45 and 75 mA for 6 and 24 mA), the tail_80 lines 2 um, its
-# columns 3 um (6 mA for 2 mA) and its TopVia1 rows of four and ten cuts carry 2 and 4 mA.
+# columns 3 um (6 mA for 2 mA) and its TopVia1 rows of four and eight cuts carry 2 and 4 mA.
 # The farthest element's drain sits 12 mV (upper) and 16 mV (lower) above the tail_240 pin,
-# and 13 and 14 mV above the tail_80 pin, strips and risers included.
+# and 14 and 15 mV above the tail_80 pin, strips and risers included.
 set top_edge [expr {$level(tail_80) + 3.0}]
 foreach s {1 -1} {
     rect m6 $element_left [expr {$s * $level(tail_240) - 1.5}] $element_right [expr {$s * $level(tail_240) + 1.5}]
