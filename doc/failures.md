@@ -165,3 +165,14 @@ The drawn pre-driver behaves like the 150 ps drive with no delay: its differenti
 13. Capacitive coupling from the tails to one gate: up to 42 ps narrower.
 14. Neutralising capacitors of 35 fF from each gate to the opposite drain: centre spread 14 and 16 ps (ss_cold, ss_hot) against 21 and 16 ps, width spread unchanged, and the 2 mA pulses glitch once the falling gate is delayed.
 Two probes outside the pre-driver moved the spread: 3 um cascodes in the schematic modulation source took it from 42 to 36 ps (8 mA high from 1.199 to 1.207 ns), and ideal 30 ps edges into the pre-driver from 47 to 34 ps.
+
+## Pulse tops and low levels creeping
+Each 32 mA pulse top crept by 2.3 to 4.4% of the swing after its edge and each low level by 1.1 to 2.6% (burst, flat_top_pct and flat_low_pct, drawn blocks extracted). Moving the burst from 20 to 120 ns after enable changed the first top by up to 0.5 points and the others by about 0.1, so little of it was the wake-up's settling. The 0.8 V step on outp reached the bias source's cascode gate line through the cascode's gate-drain capacitance, and the slow cascode loop answered with up to 0.9 mA. A second cascode with its gate on vdd now sits between outp and the first, whose drain then moves 21 to 31 mV for the whole step, and the bias part of the creep is 0.03 to 0.1 mA. The tail's kick at each crossing reached the mirror's gate lines, which now carry MOS capacitors at both ends of the array (2.3 to 2.4 pF on the 240-unit line, 1.0 pF on the 80-unit line), and the 240-unit line's resistor went from 400 to 190 ohm so that the line still settles in 2.4 ns. The tops are now 0.45 to 1.24% and the low levels 0.33 to 0.86%, and ss_cold still misses the 1% of its row on the tops. These were run and dropped:
+1. The shield's gate held by a PMOS diode and a 2 or 4 pF MIM capacitor: the bias part fell to 0.06 to 0.09 mA, but the 1.77 to 1.80 V gate left the cascode 0.29 to 0.32 V at ss_cold and ss_hot, the diode kept charging the capacitor in sleep (8.96 uA at ff_hot), and the gate took tens of nanoseconds to settle on wake.
+2. A 400 um shield instead of 800 um: rise 111 against 117 ps at ss_cold, but low levels of 0.46 to 0.56% against 0.33 to 0.37%.
+3. MIM holds of 6 and 2 pF with the line resistors at 190 and 314 ohm: wake-up 20.45 ns and wake peak 20.4% at ss_cold (range low, 100 uA), because the lines' extra charge wound up the loop. MOS capacitors store much less charge on wake.
+4. MOS holds of 4.7 and 1.7 pF: wake-up 28.0 ns at ss_cold with the resistors unchanged, and a wake peak of 16.4% at ss_hot with both lowered. The 80-unit line keeps its 650 ohm.
+5. Holds of twice the kept size, drawn: tops 1.47% at ss_cold and 1.04% at tt, where the tail's recovery overshoots. Smaller holds gave 1.07% at ss_cold and 0.92% at ss_hot. With the present pre-driver no hold size brings both ss_cold and ss_hot under 1%.
+6. Holding the cascode lines made every top worse: MOS capacitors gave 1.50% at ss_cold against 1.18%, a range switch four times wider with a 40 ohm isolation resistor 1.30%, and ideal 20 and 10 pF capacitors (a probe) 1.22% at ss_hot against 1.05%. The cascode lines are not held.
+7. One TopMetal1 ground plane 43 um wide failed the kit's slot rule (no TopMetal1 wider than 30 um without slits). The plane is now a 29 um strip and two 5.4 um strips bridged at every slot.
+With ideal make-before-break gate drive in place of the pre-driver (a probe outside the product), the same blocks hold every top and low level within 0.09 to 0.34% at ss_cold and ss_hot, so the rest of the creep at ss_cold is the tail's dip at the crossing.
