@@ -3,8 +3,14 @@
 .subckt predriver inp inn outp outn vbias en_mod vdd vss
 
 * Switching pair
-XM1 outn inp tail vss sg13_hv_nmos w=110u l=0.45u ng=11  $ small drain for the load's resonance, off within 0.1 V of vdd at ss_hot
-XM2 outp inn tail vss sg13_hv_nmos w=110u l=0.45u ng=11
+XM1 outn inp tail vss sg13_hv_nmos w=150u l=0.45u ng=12  $ switches fully from 0.9 V, small drain for the load's resonance
+XM2 outp inn tail vss sg13_hv_nmos w=150u l=0.45u ng=12
+
+* Inductor holds
+* Each hold draws a share of the tail through the rising side's gate resistor,
+* so that side's inductor keeps conducting until its output reaches the top.
+XMhp gp inp tail vss sg13_hv_nmos w=4u l=0.45u ng=2  $ about 0.4 mA, which holds the gate about 0.2 V under its output
+XMhn gn inn tail vss sg13_hv_nmos w=4u l=0.45u ng=2
 
 * Enable inverters
 * Open the sleep switch one inverter after the clamp closes, so that the clamp
@@ -26,7 +32,7 @@ XRn outn vdd vss rppd w=2u l=1.2u b=0
 * Active inductors
 XPp outp gp vdd vdd sg13_hv_pmos w=400u l=0.4u ng=40  $ carries about half of the on-side current, so its gate lag drives both edges
 XPn outn gn vdd vdd sg13_hv_pmos w=400u l=0.4u ng=40
-XRgp gp outp vss rppd w=1u l=1.6u b=0  $ 490 ohm, about 5 times 1/gm on the on side, drawn load resonant at 2.2 GHz or more
-XRgn gn outn vss rppd w=1u l=1.6u b=0
+XRgp gp outp vss rppd w=1.04u l=1.6u b=0  $ 465 ohm, about 4 times 1/gm on the on side, drawn load resonant at 2.1 GHz or more
+XRgn gn outn vss rppd w=1.04u l=1.6u b=0
 
 .ends

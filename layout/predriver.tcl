@@ -86,10 +86,12 @@ load predriver -silent
 set yD1 6.3
 set yD2 14.3
 set yC 25.2
-set yB 39.0
+set yB 39.5
+set hB 6.25
 set yE 40.0
-set yR 47.62
-set yA 56.3
+set yR 49.34
+set yL 49.45
+set yA 58.5
 set xD 14.67
 set xB 6.5
 set xA 17.38
@@ -103,16 +105,21 @@ mos XMtail3 sg13_hv_nmos  $xD $yD2 150 0.5 30 viagr 100
 # Place the switch, pair and inductors
 # Short Metal2 ladders on these take about 30 fF off each output and the tail.
 mos XMsw sg13_hv_nmos 0 $yC 600 0.6 60 viasrc 40 viadrn 40
-mos XM1 sg13_hv_nmos -$xB $yB 110 0.45 11 viasrc 40 viadrn 40
-mos XM2 sg13_hv_nmos  $xB $yB 110 0.45 11 viasrc 40 viadrn 40
+mos XM1 sg13_hv_nmos -$xB $yB 150 0.45 12 viasrc 40 viadrn 40
+mos XM2 sg13_hv_nmos  $xB $yB 150 0.45 12 viasrc 40 viadrn 40
 mos XPn sg13_hv_pmos -$xA $yA 400 0.4 40 viagl 100 viasrc 40 viadrn 40
 mos XPp sg13_hv_pmos  $xA $yA 400 0.4 40 viagr 100 viasrc 40 viadrn 40
 
+# Place the inductor holds
+# Each sits beside the far side's inductor, away from the pair and the resistors.
+mos XMhp sg13_hv_nmos -13.0 $yL 4 0.45 2 viasrc 40 viadrn 40
+mos XMhn sg13_hv_nmos  13.0 $yL 4 0.45 2 viasrc 40 viadrn 40
+
 # Place the resistors
-res XRgn 1 1.6 -6.5 $yR
+res XRgn 1.04 1.6 -6.5 $yR
 res XRn  2 1.2 -2.5 $yR
 res XRp  2 1.2  2.5 $yR
-res XRgp 1 1.6  6.5 $yR
+res XRgp 1.04 1.6  6.5 $yR
 
 # Place the enable devices and clamp
 mos XMsw_n   sg13_hv_nmos 14.6 $yE 4 0.6 1 viagl 100
@@ -153,13 +160,13 @@ foreach x {-22 -4 4 22} {
 }
 
 # Strap the pair
+# The drains take the inner strips of both devices, so both outputs carry the same junction.
 foreach s {-1 1} {
     set cx [expr {$s * $xB}]
-    set d [expr {$s < 0 ? 0 : 1}]
-    vias $cx 11 0.45 $d [expr {$yB + 0.25}] [expr {$yB + 1.85}]
-    vias $cx 11 0.45 [expr {1 - $d}] [expr {$yB - 1.85}] [expr {$yB - 0.25}]
-    rect metal3 [expr {$cx - 4.75}] [expr {$yB + 0.25}] [expr {$cx + 4.75}] [expr {$yB + 1.85}]
-    rect metal3 [expr {$cx - 4.75}] [expr {$yB - 1.85}] [expr {$cx + 4.75}] [expr {$yB - 0.25}]
+    vias $cx 12 0.45 1 [expr {$yB + 0.25}] [expr {$yB + 1.85}]
+    vias $cx 12 0.45 0 [expr {$yB - 1.85}] [expr {$yB - 0.25}]
+    rect metal3 [expr {$cx - 5.2}] [expr {$yB + 0.25}] [expr {$cx + 5.2}] [expr {$yB + 1.85}]
+    rect metal3 [expr {$cx - $s * 5.2}] [expr {$yB - 1.85}] [expr {$cx + $s * 6.1}] [expr {$yB - 0.25}]
 
     # Drop the tail to the switch
     rect metal3 [expr {$s * 3.4}] [expr {$yC + 0.25}] [expr {$s * 9.6}] [expr {$yB - 0.25}]
@@ -202,8 +209,49 @@ foreach s {-1 1} {
 # Bring the inputs from the south
 foreach s {-1 1} {
     set x [expr {$s * 10.5}]
-    rect metal4 [expr {$x - 0.3}] 0 [expr {$x + 0.3}] [expr {$yB - 5.95}]
-    stack $x [expr {$yB - 6.15}]
+    rect metal4 [expr {$x - 0.3}] 0 [expr {$x + 0.3}] [expr {$yB - $hB - 0.95}]
+    stack $x [expr {$yB - $hB - 1.15}]
+}
+
+# Wire the inductor holds
+# Each hold's gate branches from its side's input, its source drops to the
+# pair's tail, and its drain crosses in Metal5 to the far inductor's gate line.
+foreach s {-1 1} {
+    set cx [expr {$s * 13.0}]
+    set yd [expr {$s < 0 ? 51.0 : 52.0}]
+
+    # Gate from the input
+    rect metal4 [expr {$s * 10.2}] [expr {$yB - $hB - 1.4}] [expr {$s * 15.8}] [expr {$yB - $hB - 0.9}]
+    rect metal4 [expr {$s * 15.2}] [expr {$yB - $hB - 1.4}] [expr {$s * 15.8}] [expr {$yL - 1.95}]
+    rect metal4 [expr {$s * 13.0}] [expr {$yL - 2.35}] [expr {$s * 15.8}] [expr {$yL - 1.95}]
+    stack [expr {$s * 13.2}] [expr {$yL - 2.15}]
+
+    # Source to the tail
+    foreach k {0 2} {
+        set x [strip $cx 2 0.45 $k]
+        rect via2 [expr {$x - 0.1}] [expr {$yL - 0.3}] [expr {$x + 0.1}] [expr {$yL + 0.3}]
+        rect metal3 [expr {$x - 0.2}] [expr {$yL - 0.4}] [expr {$x + 0.2}] [expr {$yL + 0.4}]
+        rect via3 [expr {$x - 0.1}] [expr {$yL - 0.3}] [expr {$x + 0.1}] [expr {$yL + 0.3}]
+        rect metal4 [expr {$x - 0.2}] [expr {$yL - 1.1}] [expr {$x + 0.2}] [expr {$yL + 0.4}]
+    }
+    rect metal4 [expr {$cx - 1.03}] [expr {$yL - 1.1}] [expr {$cx + 1.03}] [expr {$yL - 0.7}]
+    rect metal4 [expr {$s * 12.0}] [expr {$yB - 1.4}] [expr {$s * 12.4}] [expr {$yL - 0.7}]
+    rect via3 [expr {$s * 12.1}] [expr {$yB - 1.3}] [expr {$s * 12.3}] [expr {$yB - 0.8}]
+
+    # Drain to the far inductor's gate
+    set x [strip $cx 2 0.45 1]
+    rect via2 [expr {$x - 0.1}] [expr {$yL - 0.3}] [expr {$x + 0.1}] [expr {$yL + 0.3}]
+    rect metal3 [expr {$x - 0.2}] [expr {$yL - 0.4}] [expr {$x + 0.2}] [expr {$yL + 0.4}]
+    rect via3 [expr {$x - 0.1}] [expr {$yL - 0.3}] [expr {$x + 0.1}] [expr {$yL + 0.3}]
+    rect metal4 [expr {$x - 0.2}] [expr {$yL - 0.4}] [expr {$x + 0.2}] [expr {$yL + 0.4}]
+    rect via4 [expr {$x - 0.1}] [expr {$yL - 0.3}] [expr {$x + 0.1}] [expr {$yL + 0.3}]
+    rect metal5 [expr {$x - 0.2}] [expr {$yL - 0.4}] [expr {$x + 0.2}] [expr {$yd + 0.2}]
+    rect metal5 [expr {$x + $s * 0.2}] [expr {$yd - 0.2}] [expr {-$s * 9.2}] [expr {$yd + 0.2}]
+    set xd [expr {-$s * 9.0}]
+    rect via4 [expr {$xd - 0.1}] [expr {$yd - 0.1}] [expr {$xd + 0.1}] [expr {$yd + 0.1}]
+    rect metal4 [expr {$xd - 0.2}] [expr {$yd - 0.2}] [expr {$xd + 0.2}] [expr {$yd + 0.2}]
+    stack $xd $yd
+    rect metal2 [expr {-$s * 6.5}] [expr {$yd - 0.2}] [expr {$xd - $s * 0.3}] [expr {$yd + 0.2}]
 }
 
 # Wire the sleep drivers
@@ -252,9 +300,10 @@ rect metal3 29.5 [expr {$yD2 - 3.7}] 34.19 [expr {$yD2 - 0.8}]
 
 # Tie the rings in Metal1
 foreach s {-1 1} {
-    rect metal1 [expr {$s * 6.8}] [expr {$yB + 5.59}] [expr {$s * 6.2}] [expr {$yR - 1.49}]
-    rect metal1 [expr {$s * 2.8}] [expr {$yB + 5.59}] [expr {$s * 2.2}] [expr {$yR - 1.59}]
-    rect metal1 [expr {$s * 2.1}] [expr {$yC + 5.59}] [expr {$s * 1.6}] [expr {$yB - 5.59}]
+    rect metal1 [expr {$s * 6.8}] [expr {$yB + $hB + 0.59}] [expr {$s * 6.2}] [expr {$yR - 1.49}]
+    rect metal1 [expr {$s * 2.8}] [expr {$yB + $hB + 0.59}] [expr {$s * 2.2}] [expr {$yR - 1.59}]
+    rect metal1 [expr {$s * 2.1}] [expr {$yC + 5.59}] [expr {$s * 1.6}] [expr {$yB - $hB - 0.59}]
+    rect metal1 [expr {$s * 12.2}] [expr {$yB + $hB + 0.59}] [expr {$s * 11.6}] [expr {$yL - 1.59}]
     rect metal1 [expr {$s * 10.3}] [expr {$yD2 + 3.09}] [expr {$s * 9.7}] [expr {$yC - 5.59}]
 }
 rect metal1 14.3 [expr {$yC + 5.59}] 14.9 [expr {$yE - 2.59}]
