@@ -23,8 +23,8 @@ XMsw_n sleep_on en_b vss vss sg13_hv_nmos w=8u l=0.6u
 XMsw_p sleep_on en_b vdd vdd sg13_hv_pmos w=16u l=0.5u
 
 * Loads and level shift
-XRp outp shift vss rppd w=4u l=3.73u b=0  $ 260 ohm, a 1.3 V swing that switches the pre-driver's pair in less of each edge
-XRn outn shift vss rppd w=4u l=3.73u b=0
+XRp outp shift vss rppd w=4u l=2.81u b=0  $ 200 ohm, the 1.0 V swing turns the pre-driver fully off at ss_hot
+XRn outn shift vss rppd w=4u l=2.81u b=0
 XRs shift vdd vss rppd w=8u l=1.87u b=0  $ 70 ohm lifts the pre-driver's tail, and its on device stays saturated at ss_cold
 
 * Core enable, either enable keeps the core bias alive

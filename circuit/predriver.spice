@@ -9,8 +9,8 @@ XM2 outp inn tail vss sg13_hv_nmos w=150u l=0.45u ng=12
 * Inductor holds
 * Each hold draws a share of the tail through the rising side's gate resistor,
 * so that side's inductor keeps conducting until its output reaches the top.
-XMhp gp inp tail vss sg13_hv_nmos w=4u l=0.45u ng=2  $ about 0.4 mA, which holds the gate about 0.2 V under its output
-XMhn gn inn tail vss sg13_hv_nmos w=4u l=0.45u ng=2
+XMhp gp inp tail vss sg13_hv_nmos w=5u l=0.45u ng=2  $ about 0.5 mA, which holds the gate about 0.25 V under its output
+XMhn gn inn tail vss sg13_hv_nmos w=5u l=0.45u ng=2
 
 * Enable inverters
 * Open the sleep switch one inverter after the clamp closes, so that the clamp
@@ -26,13 +26,13 @@ XMtail sleep_cut vbias vss vss sg13_hv_nmos w=5u l=0.5u m=120  $ 120 core units,
 XMtail_clamp sleep_cut en_b vss vss sg13_hv_nmos w=8u l=0.6u
 
 * Resistive loads
-XRp outp vdd vss rppd w=2u l=1.2u b=0  $ 190 ohm, holds the off side at vdd
-XRn outn vdd vss rppd w=2u l=1.2u b=0
+XRp outp vdd vss rppd w=1.9u l=1.2u b=0  $ 200 ohm, holds the off side at vdd
+XRn outn vdd vss rppd w=1.9u l=1.2u b=0
 
 * Active inductors
 XPp outp gp vdd vdd sg13_hv_pmos w=400u l=0.4u ng=40  $ carries about half of the on-side current, so its gate lag drives both edges
 XPn outn gn vdd vdd sg13_hv_pmos w=400u l=0.4u ng=40
-XRgp gp outp vss rppd w=1.04u l=1.6u b=0  $ 465 ohm, about 4 times 1/gm on the on side, drawn load resonant at 2.1 GHz or more
-XRgn gn outn vss rppd w=1.04u l=1.6u b=0
+XRgp gp outp vss rppd w=1.01u l=1.6u b=0  $ 480 ohm, about 4 times 1/gm on the on side, drawn load resonant at 2.1 GHz or more
+XRgn gn outn vss rppd w=1.01u l=1.6u b=0
 
 .ends

@@ -91,7 +91,7 @@ set hB 6.25
 set yE 40.0
 set yR 49.34
 set yL 49.45
-set yA 58.5
+set yA 58.8
 set xD 14.67
 set xB 6.5
 set xA 17.38
@@ -112,14 +112,14 @@ mos XPp sg13_hv_pmos  $xA $yA 400 0.4 40 viagr 100 viasrc 40 viadrn 40
 
 # Place the inductor holds
 # Each sits beside the far side's inductor, away from the pair and the resistors.
-mos XMhp sg13_hv_nmos -13.0 $yL 4 0.45 2 viasrc 40 viadrn 40
-mos XMhn sg13_hv_nmos  13.0 $yL 4 0.45 2 viasrc 40 viadrn 40
+mos XMhp sg13_hv_nmos -13.0 $yL 5 0.45 2 viasrc 40 viadrn 40
+mos XMhn sg13_hv_nmos  13.0 $yL 5 0.45 2 viasrc 40 viadrn 40
 
 # Place the resistors
-res XRgn 1.04 1.6 -6.5 $yR
-res XRn  2 1.2 -2.5 $yR
-res XRp  2 1.2  2.5 $yR
-res XRgp 1.04 1.6  6.5 $yR
+res XRgn 1.01 1.6 -6.5 $yR
+res XRn  1.9 1.2 -2.5 $yR
+res XRp  1.9 1.2  2.5 $yR
+res XRgp 1.01 1.6  6.5 $yR
 
 # Place the enable devices and clamp
 mos XMsw_n   sg13_hv_nmos 14.6 $yE 4 0.6 1 viagl 100
@@ -222,9 +222,9 @@ foreach s {-1 1} {
 
     # Gate from the input
     rect metal4 [expr {$s * 10.2}] [expr {$yB - $hB - 1.4}] [expr {$s * 15.8}] [expr {$yB - $hB - 0.9}]
-    rect metal4 [expr {$s * 15.2}] [expr {$yB - $hB - 1.4}] [expr {$s * 15.8}] [expr {$yL - 1.95}]
-    rect metal4 [expr {$s * 13.0}] [expr {$yL - 2.35}] [expr {$s * 15.8}] [expr {$yL - 1.95}]
-    stack [expr {$s * 13.2}] [expr {$yL - 2.15}]
+    rect metal4 [expr {$s * 15.2}] [expr {$yB - $hB - 1.4}] [expr {$s * 15.8}] [expr {$yL - 2.2}]
+    rect metal4 [expr {$s * 13.0}] [expr {$yL - 2.6}] [expr {$s * 15.8}] [expr {$yL - 2.2}]
+    stack [expr {$s * 13.2}] [expr {$yL - 2.4}]
 
     # Source to the tail
     foreach k {0 2} {
@@ -303,7 +303,7 @@ foreach s {-1 1} {
     rect metal1 [expr {$s * 6.8}] [expr {$yB + $hB + 0.59}] [expr {$s * 6.2}] [expr {$yR - 1.49}]
     rect metal1 [expr {$s * 2.8}] [expr {$yB + $hB + 0.59}] [expr {$s * 2.2}] [expr {$yR - 1.59}]
     rect metal1 [expr {$s * 2.1}] [expr {$yC + 5.59}] [expr {$s * 1.6}] [expr {$yB - $hB - 0.59}]
-    rect metal1 [expr {$s * 12.2}] [expr {$yB + $hB + 0.59}] [expr {$s * 11.6}] [expr {$yL - 1.59}]
+    rect metal1 [expr {$s * 12.2}] [expr {$yB + $hB + 0.59}] [expr {$s * 11.6}] [expr {$yL - 1.84}]
     rect metal1 [expr {$s * 10.3}] [expr {$yD2 + 3.09}] [expr {$s * 9.7}] [expr {$yC - 5.59}]
 }
 rect metal1 14.3 [expr {$yC + 5.59}] 14.9 [expr {$yE - 2.59}]
