@@ -26,13 +26,13 @@ XMtail sleep_cut vbias vss vss sg13_hv_nmos w=5u l=0.5u m=120  $ 120 core units,
 XMtail_clamp sleep_cut en_b vss vss sg13_hv_nmos w=8u l=0.6u
 
 * Resistive loads
-XRp outp vdd vss rppd w=1.9u l=1.2u b=0  $ 200 ohm, holds the off side at vdd
+XRp outp vdd vss rppd w=1.9u l=1.2u b=0  $ 200 ohm, holds the off side within 0.11 V of vdd
 XRn outn vdd vss rppd w=1.9u l=1.2u b=0
 
 * Active inductors
 XPp outp gp vdd vdd sg13_hv_pmos w=400u l=0.4u ng=40  $ carries about half of the on-side current, so its gate lag drives both edges
 XPn outn gn vdd vdd sg13_hv_pmos w=400u l=0.4u ng=40
-XRgp gp outp vss rppd w=1.01u l=1.6u b=0  $ 480 ohm, about 4 times 1/gm on the on side, drawn load resonant at 2.1 GHz or more
+XRgp gp outp vss rppd w=1.01u l=1.6u b=0  $ 480 ohm, about 4 times 1/gm on the on side, drawn load resonant at 2.06 GHz at ss_hot
 XRgn gn outn vss rppd w=1.01u l=1.6u b=0
 
 .ends
