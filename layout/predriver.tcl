@@ -111,7 +111,7 @@ mos XPn sg13_hv_pmos -$xA $yA 400 0.4 40 viagl 100 viasrc 40 viadrn 40
 mos XPp sg13_hv_pmos  $xA $yA 400 0.4 40 viagr 100 viasrc 40 viadrn 40
 
 # Place the inductor holds
-# Each sits beside the far side's inductor, away from the pair and the resistors.
+# Each sits on the side of its input, clear of the pair and the resistors.
 mos XMhp sg13_hv_nmos -13.0 $yL 5 0.45 2 viasrc 40 viadrn 40
 mos XMhn sg13_hv_nmos  13.0 $yL 5 0.45 2 viasrc 40 viadrn 40
 
