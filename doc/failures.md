@@ -176,3 +176,19 @@ Each 32 mA pulse top crept by 2.3 to 4.4% of the swing after its edge and each l
 6. Holding the cascode lines made every top worse: MOS capacitors gave 1.50% at ss_cold against 1.18%, a range switch four times wider with a 40 ohm isolation resistor 1.30%, and ideal 20 and 10 pF capacitors (a probe) 1.22% at ss_hot against 1.05%. The cascode lines are not held.
 7. One TopMetal1 ground plane 43 um wide failed the kit's slot rule (no TopMetal1 wider than 30 um without slits). The plane is now a 29 um strip and two 5.4 um strips bridged at every slot.
 With ideal make-before-break gate drive in place of the pre-driver (a probe outside the product), the same blocks hold every top and low level within 0.09 to 0.34% at ss_cold and ss_hot, so the rest of the creep at ss_cold is the tail's dip at the crossing.
+
+## Rising switch gate slow to reach its top
+The pre-driver's rising switch gate came within about 0.5 V of its top quickly and took 300 to 500 ps for the rest, as its inductor turned off while the gate resistor pulled its gate up behind the output, so at 8 mA in the high range each pulse's falling edge came 38 ps early and its rising edge 10 ps late against 32 mA (ss_cold), and the pulses were 1.184 to 1.198 ns wide. Each side of the pre-driver now has a 5 um hold, gated by the pair's own input and fed from the pair's tail, which draws about 0.5 mA through the rising side's gate resistor, so that side's inductor gate sits about 0.25 V under its output and the inductor keeps pulling until the switch gate reaches its top. The hold costs no supply current, and the held high level sits about 0.1 V under vdd. The pair went from 110 to 150 um so that it still switches fully and the swing stays above 1.0 V. These were run and dropped (8 mA high range at ss_cold, short scratch bursts from the operating point unless named):
+1. Input-stage loads of 260 ohm for a 1.3 V swing: 5 ps wider, but the 32 mA width moved 3.56 to 3.76 ps between 300 and 500 mV of data swing at ss_hot (3.1 ps at 230 ohm). That change grows with the input stage's swing and with the pre-driver pair's width (2.2 ps at 110 um, 3.3 ps at 150 um), and the holds take off 0.6 ps.
+2. Holds that charge a 0.4 to 1.6 pF capacitor from the inductor gate, reset by the opposite input: 1.6 pF gave 1.2052 ns (ss_cold) and 1.2092 ns (ss_hot), but the charge comes from the output through the gate resistor over about 1 ns, so the switch gates sagged 0.1 V in each bit and the 32 mA tops crept 4.3 to 4.9%. 0.4 pF gave only 1.3 ps.
+3. Charge dumped into the pre-driver's common source at each edge (0.5 to 1.5 pF charged from vdd): 1 to 2 ps narrower, since it only slows the falling gate.
+4. Holds of 10 um, or holds with a tail of their own (0.4 to 0.8 mA): 13 to 30 ps wider, but the swing at ff_hot fell to 0.91 to 0.98 V, because a hold lowers the high level at every corner alike.
+5. A 130 um pair with the holds: swing 0.991 V. A 170 um pair with 7 um holds: 1.2077 ns, but the load resonated at 2.00 GHz with a 1.000 V swing.
+6. A cross-coupled PMOS pair on the outputs (60 and 150 um): 2.5 and 7.6 ps narrower, as the fight and the added capacitance slow the falling gate.
+7. A hold PMOS gated from the opposite inductor gate (50 and 100 um): 6 and 10 ps wider, but the 2 mA fall reached 216 to 233 ps.
+8. Holds in series with 0.6 to 3 kohm, to weaken them at ff_hot: the swing spread over the corners no better.
+9. Single sweeps: loads of 160 and 140 ohm gave 2.5 and 5 ps, gate resistors of 400 and 600 ohm gave -4 and 4.4 ps with the resonance at 2.48 and 2.07 GHz, inductors of 300 and 500 um gave -6.4 and 5 ps, a 13 mA tail -1.7 ps, an input stage at 6 and 7 mA with its swing kept 2 and 3 ps.
+10. Output switches at 90% and 80% of their width: 1.6 and 4 ps wider, but the width's change with data swing rose to 2.9 ps, and at 80% the tail's lowest voltage fell 57 mV.
+11. The 154 fF between tail_240 and the drain plates taken out (a probe): 0.2 ps at 8 mA in the high range and 8.5 ps narrower at 2 mA in the low range.
+12. 3 um cascodes in the schematic modulation source (a probe): 11 ps wider at 8 mA high and a spread of 30 to 36 ps, but the full scale at ss_hot fell to 28.52 mA in the high range and 7.19 mA in the low range, both under their rows.
+No correction that follows the setting was built, because no block that acts on the switch gates sees iref_mod or range. The tails are the only nodes that follow the setting there, and their held level moves about 0.7 V over the corners while the gap between 32 and 8 mA is only 0.41 to 0.49 V.
