@@ -1,4 +1,4 @@
-Modulation source full-scale ratio, range high
+Modulation source full-scale ratio, at the output pair's common source and at the compliance limit
 
 .include circuit/modulation_source.spice
 .param ref_mod=100u
@@ -26,12 +26,23 @@ Vpin ref pin 0
 Icore vdd vbias 100u
 XMcore vbias vbias 0 0 sg13_hv_nmos w=5u l=0.5u
 
-.op
-
 .control
-run
-let ratio = -(i(Vtail_80) + i(Vtail_240)) / i(Vpin)
+op
+let ratio = -(op1.i(Vtail_80) + op1.i(Vtail_240)) / op1.i(Vpin)
 print ratio
+
+* Drop both tails to 0.7 V, the lowest that the tail_headroom row allows in a burst
+alter Vtail_80 0.7
+alter Vtail_240 0.7
+op
+let ratio_compliance = -(op2.i(Vtail_80) + op2.i(Vtail_240)) / op2.i(Vpin)
+print ratio_compliance
+
+* Repeat in the low range
+alter Vrange 0
+op
+let low_ratio_compliance = -(op3.i(Vtail_80) + op3.i(Vtail_240)) / op3.i(Vpin)
+print low_ratio_compliance
 .endc
 
 .end

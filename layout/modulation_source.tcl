@@ -110,13 +110,13 @@ proc reach {w l} {
 set devices(left) {
     XRbias     rppd 0.5 80  1 {bias_gate bias_low}
     XMbcut     nmos 2   0.6 1 {bias_low enable vss}
-    XMbp       pmos 8   1   1 {bias_gate bias_gate vdd}
-    XMbo       pmos 8   1   2 {cascode_sense bias_gate vdd}
-    XRcr       rppd 2   48  1 {bias_degen vss}
-    XMcr       nmos 3   0.5 2 {cascode_sense cascode_near bias_degen}
+    XMbp       pmos 8   1   2 {bias_gate bias_gate vdd}
+    XMbo       pmos 8   1   4 {cascode_sense bias_gate vdd}
+    XRcr       rppd 2   44  1 {bias_degen vss}
+    XMcr       nmos 3   0.45 1 {cascode_sense cascode_near bias_degen}
     XMcpre     nmos 1   0.6 1 {cascode_sense en_b vss}
-    XMcfol     nmos 12  0.6 6 {vdd cascode_sense cascode_near}
-    XMcsink    nmos 5   0.5 1 {cascode_near vbias cascode_sink}
+    XMcfol     nmos 12  0.6 8 {vdd cascode_sense cascode_near}
+    XMcsink    nmos 1.5 0.5 1 {cascode_near vbias cascode_sink}
     XMccut     nmos 10  0.6 1 {cascode_sink enable vss}
     XMcclamp   nmos 1   0.6 1 {cascode_sink en_b vss}
     XRcasc     rppd 4   1.5 1 {cascode_near cascode}
@@ -197,10 +197,16 @@ set level(cascode_ref) 20.5
 set level(mirror_sense) 21.1
 set level(tail_low) 21.7
 set level(tail_high) 22.5
-set level(tail_240) 24.7
-set level(tail_80) 28.84
+set level(tail_240) 27.7
+set level(tail_80) 34.84
 set level(plane) 21.5
-set half_height 30.5
+set half_height 36.5
+
+# Size the cascode elements: one finger a unit, ten to an element
+set cascode_w 3
+set cascode_l 0.45
+set cascode_fingers 10
+set cascode_pitch [expr {$cascode_l + 0.38}]
 
 # List the control channel tracks top to bottom, with their widths
 set tracks {
@@ -226,15 +232,19 @@ set row_top [expr {$y - 0.6}]
 
 # Make the array cells
 set mirror [device sg13_hv_nmos w 5 l 1 nf 20 guard 1 viagl 100]
-set cascode [device sg13_hv_nmos w 3 l 0.5 nf 20 guard 1 viagl 100]
+set cascode(1) [device sg13_hv_nmos w $cascode_w l $cascode_l nf $cascode_fingers guard 1 viagl 100 viadrn +30 viasrc -30]
+set cascode(-1) [device sg13_hv_nmos w $cascode_w l $cascode_l nf $cascode_fingers guard 1 viagl 100 viadrn -30 viasrc +30]
 set mirror_dummy [device sg13_hv_nmos w 5 l 1 nf 4 guard 1 viagl 100]
-set cascode_dummy [device sg13_hv_nmos w 3 l 0.5 nf 4 guard 1 viagl 100]
+set cascode_dummy [device sg13_hv_nmos w $cascode_w l $cascode_l nf 4 guard 1 viagl 100]
 set mirror_ref [device sg13_hv_nmos w 5 l 1 nf 5 guard 1 viagl 100]
 set cascode_ref [device sg13_hv_nmos w 3 l 0.6 nf 1 guard 1 viagl 100]
 set hold_fingers(H) 7
 set hold_fingers(J) 3
+set cascode_hold_fingers(H) 3
+set cascode_hold_fingers(J) 1
 foreach slot {H J} {
     set hold($slot) [device sg13_hv_nmos w 5 l 4 nf $hold_fingers($slot) guard 1 viagl 100]
+    set cascode_hold($slot) [device sg13_hv_nmos w 3 l 4 nf $cascode_hold_fingers($slot) guard 1 viagl 100]
 }
 
 # Lay out the slots; both rows hold the same widths
@@ -341,7 +351,7 @@ foreach {s order} $rows {
                 set casc [expr {$slot eq "A" ? "cascode" : "cascode_240"}]
                 incr count($slot)
                 place [lindex $mirror 0] XMo${segment}_$count($slot) $ex $ym
-                place [lindex $cascode 0] XMc${segment}_$count($slot) $ex $yc
+                place [lindex $cascode($s) 0] XMc${segment}_$count($slot) $ex $yc
 
                 # Mirror: sources to the centre bus, drains out to the strap, gates to their bus
                 set first [gate_pads $ex $ym 5 1 20 [expr {-$s}]]
@@ -367,27 +377,32 @@ foreach {s order} $rows {
                 lappend bus_span(drain_$segment,$s) $ex
 
                 # Cascode: sources down to the strap, drains up to the tail strap, gates to their bus
-                set first [gate_pads $ex $yc 3 0.5 20 $s]
-                for {set i 0} {$i <= 20} {incr i} {
-                    set sx [expr {$ex + ($i - 10) * 0.88}]
+                set nf $cascode_fingers
+                set pitch $cascode_pitch
+                set strip [expr {$cascode_w / 2.0 - 0.33}]
+                set first [gate_pads $ex $yc $cascode_w $cascode_l $nf $s]
+                for {set i 0} {$i <= $nf} {incr i} {
+                    set sx [expr {$ex + ($i - $nf / 2) * $pitch}]
                     if {$i % 2 == 0} {
-                        lead $sx [expr {$yc - $s * 1.27}] [expr {$s * ($level(strap_high) - 0.2)}]
+                        lead $sx [expr {$yc - $s * $strip}] [expr {$s * ($level(strap_high) - 0.2)}]
                     } else {
-                        lead $sx [expr {$yc + $s * 1.27}] [expr {$s * ($level(tail_low) + 0.2)}]
+                        lead $sx [expr {$yc + $s * $strip}] [expr {$s * ($level(tail_low) + 0.2)}]
                     }
                 }
-                foreach k {4 15} {
-                    set gx [expr {$first + $k * 0.88}]
-                    lead $gx [expr {$yc + $s * 2.0}] [expr {$s * ($level($casc) + 0.2)}]
+                foreach k [list [expr {$nf / 5}] [expr {$nf - 1 - $nf / 5}]] {
+                    set gx [expr {$first + $k * $pitch}]
+                    lead $gx [expr {$yc + $s * [reach $cascode_w $cascode_l]}] [expr {$s * ($level($casc) + 0.2)}]
                     cut via3 $gx [expr {$s * $level($casc)}]
                     lappend bus_span($casc,$s) $gx
                 }
-                lead [expr {$ex - 9.31}] [expr {$yc - $s * 1.79}] [expr {$s * ($level(vss_line) - 0.2)}]
-                cut via3 [expr {$ex - 9.31}] [expr {$s * $level(vss_line)}]
+                set ring [expr {$nf * $pitch / 2.0 + 0.51}]
+                lead [expr {$ex - $ring}] [expr {$yc - $s * ($cascode_w / 2.0 + 0.29)}] [expr {$s * ($level(vss_line) - 0.2)}]
+                cut via3 [expr {$ex - $ring}] [expr {$s * $level(vss_line)}]
 
                 # Tail strap and riser to the TopMetal1 tail line
                 set ty [expr {$s * ($level(tail_low) + $level(tail_high)) / 2.0}]
-                rect m3 [expr {$ex - 8.46}] [expr {$s * $level(tail_low)}] [expr {$ex + 8.46}] [expr {$s * $level(tail_high)}]
+                set reach_x [expr {($nf / 2 - 1) * $pitch + 0.54}]
+                rect m3 [expr {$ex - $reach_x}] [expr {$s * $level(tail_low)}] [expr {$ex + $reach_x}] [expr {$s * $level(tail_high)}]
                 stack $ex $ty 0.9 0.4
                 rect m5 [expr {$ex - 1.0}] [expr {$ty - $s * 0.5}] [expr {$ex + 1.0}] [expr {$s * ($level(tail_$segment) + 0.5)}]
                 cut via5 $ex [expr {$s * $level(tail_$segment)}] 0.9 0.45
@@ -414,10 +429,11 @@ foreach {s order} $rows {
                 foreach {px py} $points {
                     lead $px $py [expr {$s * 0.5}]
                 }
-                set first [gate_pads $ex $yc 3 0.5 4 [expr {-$s}]]
-                set points [list [expr {$ex - 2.27}] [expr {$yc - $s * 1.79}] $first [expr {$yc - $s * 2.0}]]
+                set pitch $cascode_pitch
+                set first [gate_pads $ex $yc $cascode_w $cascode_l 4 [expr {-$s}]]
+                set points [list [expr {$ex - 2 * $pitch - 0.51}] [expr {$yc - $s * ($cascode_w / 2.0 + 0.29)}] $first [expr {$yc - $s * [reach $cascode_w $cascode_l]}]]
                 for {set i 0} {$i <= 4} {incr i} {
-                    lappend points [expr {$ex + ($i - 2) * 0.88}] [expr {$yc - $s * 1.27}]
+                    lappend points [expr {$ex + ($i - 2) * $pitch}] [expr {$yc - $s * ($cascode_w / 2.0 - 0.23)}]
                 }
                 foreach {px py} $points {
                     lead $px $py [expr {$s * ($level(vss_line) - 0.2)}]
@@ -443,6 +459,27 @@ foreach {s order} $rows {
                     lappend bus_span($gate,$s) $gx
                 }
                 lead [expr {$ex + [lindex $cell 1] + 0.46}] [expr {$ym - $s * 2.79}] [expr {$s * 0.5}]
+
+                # Cascode line hold below it: gate to its cascode bus, every other terminal to vss
+                set cell $cascode_hold($slot)
+                set casc [expr {$slot eq "H" ? "cascode_240" : "cascode"}]
+                set nf $cascode_hold_fingers($slot)
+                place [lindex $cell 0] X${slot}cascode_hold_$count($slot) $ex $yc
+                set first [gate_pads $ex $yc 3 4 $nf $s]
+                for {set i 0} {$i <= $nf} {incr i} {
+                    set px [expr {$ex + ($i - $nf / 2.0) * 4.38}]
+                    lead $px [expr {$yc - $s * 1.27}] [expr {$s * ($level(vss_line) - 0.2)}]
+                    cut via3 $px [expr {$s * $level(vss_line)}]
+                }
+                foreach k [expr {$nf > 2 ? [lsort -unique [list 1 [expr {$nf - 2}]]] : 0}] {
+                    set gx [expr {$first + $k * 4.38}]
+                    lead $gx [expr {$yc + $s * [reach 3 4]}] [expr {$s * ($level($casc) + 0.2)}]
+                    cut via3 $gx [expr {$s * $level($casc)}]
+                    lappend bus_span($casc,$s) $gx
+                }
+                set rx [expr {$ex + [lindex $cell 1] + 0.46}]
+                lead $rx [expr {$yc - $s * 1.79}] [expr {$s * ($level(vss_line) - 0.2)}]
+                cut via3 $rx [expr {$s * $level(vss_line)}]
             }
             R {
                 place [lindex $mirror_ref 0] XMref_$half $ex $ym
