@@ -190,9 +190,9 @@ set level(strap_high) 12.2
 set level(drain_80) 11.0
 set level(drain_240) 11.8
 set level(vss_line) 12.8
-set level(cascode_row) 16.15
-set level(cascode) 19.3
-set level(cascode_240) 19.9
+set level(cascode_row) 16.55
+set level(cascode) 14.0
+set level(cascode_240) 13.45
 set level(cascode_ref) 20.5
 set level(mirror_sense) 21.1
 set level(tail_low) 21.7
@@ -380,7 +380,7 @@ foreach {s order} $rows {
                 set nf $cascode_fingers
                 set pitch $cascode_pitch
                 set strip [expr {$cascode_w / 2.0 - 0.33}]
-                set first [gate_pads $ex $yc $cascode_w $cascode_l $nf $s]
+                set first [gate_pads $ex $yc $cascode_w $cascode_l $nf [expr {-$s}]]
                 for {set i 0} {$i <= $nf} {incr i} {
                     set sx [expr {$ex + ($i - $nf / 2) * $pitch}]
                     if {$i % 2 == 0} {
@@ -391,7 +391,7 @@ foreach {s order} $rows {
                 }
                 foreach k [list [expr {$nf / 5}] [expr {$nf - 1 - $nf / 5}]] {
                     set gx [expr {$first + $k * $pitch}]
-                    lead $gx [expr {$yc + $s * [reach $cascode_w $cascode_l]}] [expr {$s * ($level($casc) + 0.2)}]
+                    lead $gx [expr {$yc - $s * [reach $cascode_w $cascode_l]}] [expr {$s * ($level($casc) - 0.2)}]
                     cut via3 $gx [expr {$s * $level($casc)}]
                     lappend bus_span($casc,$s) $gx
                 }
@@ -465,7 +465,7 @@ foreach {s order} $rows {
                 set casc [expr {$slot eq "H" ? "cascode_240" : "cascode"}]
                 set nf $cascode_hold_fingers($slot)
                 place [lindex $cell 0] X${slot}cascode_hold_$count($slot) $ex $yc
-                set first [gate_pads $ex $yc 3 4 $nf $s]
+                set first [gate_pads $ex $yc 3 4 $nf [expr {-$s}]]
                 for {set i 0} {$i <= $nf} {incr i} {
                     set px [expr {$ex + ($i - $nf / 2.0) * 4.38}]
                     lead $px [expr {$yc - $s * 1.27}] [expr {$s * ($level(vss_line) - 0.2)}]
@@ -473,7 +473,7 @@ foreach {s order} $rows {
                 }
                 foreach k [expr {$nf > 2 ? [lsort -unique [list 1 [expr {$nf - 2}]]] : 0}] {
                     set gx [expr {$first + $k * 4.38}]
-                    lead $gx [expr {$yc + $s * [reach 3 4]}] [expr {$s * ($level($casc) + 0.2)}]
+                    lead $gx [expr {$yc - $s * [reach 3 4]}] [expr {$s * ($level($casc) - 0.2)}]
                     cut via3 $gx [expr {$s * $level($casc)}]
                     lappend bus_span($casc,$s) $gx
                 }
