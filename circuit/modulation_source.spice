@@ -62,33 +62,38 @@ XMg240off gate_240 en_b vss vss sg13_hv_nmos w=8u l=0.6u
 * MIM capacitor of the same held value.
 XMhold240 vss gate_240 vss vss sg13_hv_nmos w=35u l=4u ng=7 m=4  $ 2.3 to 2.4 pF, a quarter of the line's own, since larger holds tip the tops into overshoot at ss_cold
 XMhold80 vss gate vss vss sg13_hv_nmos w=15u l=4u ng=3 m=4        $ 1.0 pF
-XMhold_c240 vss cascode_240 vss vss sg13_hv_nmos w=9u l=4u ng=3 m=4
-XMhold_c vss cascode vss vss sg13_hv_nmos w=3u l=4u m=4
+
+* Cascode line holds at the array
+* The same dip pulls the cascode lines down through the cascodes' gate-drain capacitance,
+* and the mirror drains follow them into triode at ss_hot. Holds of about half the lines'
+* gate capacitance keep the tops flat there, and larger ones overshoot them at ss_cold.
+XMhold_c240 vss cascode_240 vss vss sg13_hv_nmos w=9u l=4u ng=3 m=4  $ 0.63 pF
+XMhold_c vss cascode vss vss sg13_hv_nmos w=3u l=4u m=4              $ 0.21 pF
 
 * Cascode bias reference
 XRbias  bias_gate bias_low vss rppd w=0.5u l=80u b=0        $ 42 kohm, about 50 uA
 XMbcut  bias_low enable vss vss sg13_hv_nmos w=2u l=0.6u
-XMbp    bias_gate bias_gate vdd vdd sg13_hv_pmos w=16u l=1u
+XMbp    bias_gate bias_gate vdd vdd sg13_hv_pmos w=16u l=1u     $ wide with XMbo, for a low saturation voltage
 
 * Reference cascode gate
 * Feed the diode from a resistor so that the gate sits at vdd in sleep and
 * settles within a nanosecond of wake. The reference leg then conducts as
 * soon as the mirror gate rises.
-XRtop   vdd cascode_ref vss rppd w=0.5u l=39u b=0           $ 20 kohm matches the replica below within 20 mV
+XRtop   vdd cascode_ref vss rppd w=0.5u l=39u b=0           $ 20 kohm puts the reference drain within 20 mV of the mirror drains at ss_cold and ss_hot
 XMd     cascode_ref cascode_ref diode_degen vss sg13_hv_nmos w=6u l=0.5u ng=2
 XRd     diode_degen diode_foot vss rppd w=2u l=48u b=0
 XMdcut  diode_foot enable vss vss sg13_hv_nmos w=2u l=0.6u
 
 * Output cascode buffer
-XMbo    cascode_sense bias_gate vdd vdd sg13_hv_pmos w=16u l=1u m=2
-XMcr    cascode_sense cascode_near bias_degen vss sg13_hv_nmos w=3u l=0.45u
-XRcr    bias_degen vss vss rppd w=2u l=44u b=0              $ 6.3 kohm, keeps the bias PMOS saturated at ss_cold
+XMbo    cascode_sense bias_gate vdd vdd sg13_hv_pmos w=16u l=1u m=2  $ 0.33 V across it at ss_cold and ss_hot, 0.26 and 0.32 V needed
+XMcr    cascode_sense cascode_near bias_degen vss sg13_hv_nmos w=3u l=0.45u  $ one output cascode unit
+XRcr    bias_degen vss vss rppd w=2u l=44u b=0              $ 5.7 kohm, mirror drains at 0.41 V at ss_hot, where the mirror saturates at 0.39 V
 XMcpre  cascode_sense en_b vss vss sg13_hv_nmos w=1u l=0.6u
 XMcfol  vdd cascode_sense cascode_near vss sg13_hv_nmos w=96u l=0.6u ng=8  $ 0.6u because it takes vdd in sleep
-XMcsink cascode_near vbias cascode_sink vss sg13_hv_nmos w=1.5u l=0.5u
+XMcsink cascode_near vbias cascode_sink vss sg13_hv_nmos w=1.5u l=0.5u  $ 33 to 41 uA, so the follower's gate sits 50 to 60 mV lower and the bias PMOS keeps its headroom
 XMccut  cascode_sink enable vss vss sg13_hv_nmos w=10u l=0.6u
 XMcclamp cascode_sink en_b vss vss sg13_hv_nmos w=1u l=0.6u  $ the node floats between two off devices in sleep
-XRcasc  cascode_near cascode vss rppd w=4u l=1.5u b=0       $ 115 ohm line isolation
+XRcasc  cascode_near cascode vss rppd w=4u l=3u b=0       $ 115 ohm line isolation
 XMcoff  cascode en_b vss vss sg13_hv_nmos w=8u l=0.6u
 
 * Range switch
@@ -98,7 +103,7 @@ XMroff  cascode_240 range_b vss vss sg13_hv_nmos w=6u l=0.6u
 
 * Output segments
 XMo80   drain_80 gate vss vss sg13_hv_nmos w=10u l=1u ng=2 m=80
-XMc80   tail_80 cascode drain_80 vss sg13_hv_nmos w=30u l=0.45u ng=10 m=8      $ narrow, so the tail follows the switch crossing; 0.6% low at 0.7 V, ss_cold
+XMc80   tail_80 cascode drain_80 vss sg13_hv_nmos w=30u l=0.45u ng=10 m=8  $ ten-unit elements of 3 um units, narrow for a light tail; 0.9% low at 0.7 V at ss_cold, 3.0% at ss_hot
 XMo240  drain_240 gate_240 vss vss sg13_hv_nmos w=10u l=1u ng=2 m=240
 XMc240  tail_240 cascode_240 drain_240 vss sg13_hv_nmos w=30u l=0.45u ng=10 m=24
 * Clamp the mirror drains in sleep, each in proportion to its segment. The falling

@@ -119,7 +119,7 @@ set devices(left) {
     XMcsink    nmos 1.5 0.5 1 {cascode_near vbias cascode_sink}
     XMccut     nmos 10  0.6 1 {cascode_sink enable vss}
     XMcclamp   nmos 1   0.6 1 {cascode_sink en_b vss}
-    XRcasc     rppd 4   1.5 1 {cascode_near cascode}
+    XRcasc     rppd 4   3   1 {cascode_near cascode}
     XMcoff     nmos 8   0.6 1 {cascode en_b vss}
     XMrs_n     nmos 10  0.6 1 {cascode range_high cascode_240}
     XMrs_p     pmos 10  0.5 1 {cascode range_b cascode_240}
@@ -232,8 +232,8 @@ set row_top [expr {$y - 0.6}]
 
 # Make the array cells
 set mirror [device sg13_hv_nmos w 5 l 1 nf 20 guard 1 viagl 100]
-set cascode(1) [device sg13_hv_nmos w $cascode_w l $cascode_l nf $cascode_fingers guard 1 viagl 100 viadrn +30 viasrc -30]
-set cascode(-1) [device sg13_hv_nmos w $cascode_w l $cascode_l nf $cascode_fingers guard 1 viagl 100 viadrn -30 viasrc +30]
+set cascode(1) [device sg13_hv_nmos w $cascode_w l $cascode_l nf $cascode_fingers guard 1 viagl 100 viadrn +40 viasrc -40]
+set cascode(-1) [device sg13_hv_nmos w $cascode_w l $cascode_l nf $cascode_fingers guard 1 viagl 100 viadrn -40 viasrc +40]
 set mirror_dummy [device sg13_hv_nmos w 5 l 1 nf 4 guard 1 viagl 100]
 set cascode_dummy [device sg13_hv_nmos w $cascode_w l $cascode_l nf 4 guard 1 viagl 100]
 set mirror_ref [device sg13_hv_nmos w 5 l 1 nf 5 guard 1 viagl 100]
@@ -384,9 +384,9 @@ foreach {s order} $rows {
                 for {set i 0} {$i <= $nf} {incr i} {
                     set sx [expr {$ex + ($i - $nf / 2) * $pitch}]
                     if {$i % 2 == 0} {
-                        lead $sx [expr {$yc - $s * $strip}] [expr {$s * ($level(strap_high) - 0.2)}]
+                        source $sx [expr {$yc - $s * $strip}] [expr {$s * ($level(strap_high) - 0.2)}]
                     } else {
-                        lead $sx [expr {$yc + $s * $strip}] [expr {$s * ($level(tail_low) + 0.2)}]
+                        source $sx [expr {$yc + $s * $strip}] [expr {$s * ($level(tail_low) + 0.2)}]
                     }
                 }
                 foreach k [list [expr {$nf / 5}] [expr {$nf - 1 - $nf / 5}]] {
