@@ -93,7 +93,7 @@ XMcfol  vdd cascode_sense cascode_near vss sg13_hv_nmos w=96u l=0.6u ng=8  $ 0.6
 XMcsink cascode_near vbias cascode_sink vss sg13_hv_nmos w=1.5u l=0.5u  $ 33 to 41 uA, so the follower's gate sits 50 to 60 mV lower and the bias PMOS keeps its headroom
 XMccut  cascode_sink enable vss vss sg13_hv_nmos w=10u l=0.6u
 XMcclamp cascode_sink en_b vss vss sg13_hv_nmos w=1u l=0.6u  $ the node floats between two off devices in sleep
-XRcasc  cascode_near cascode vss rppd w=4u l=3u b=0       $ 115 ohm line isolation
+XRcasc  cascode_near cascode vss rppd w=4u l=3u b=0         $ 212 ohm line isolation, which keeps 50 degrees at ff_hot with the holds on the line
 XMcoff  cascode en_b vss vss sg13_hv_nmos w=8u l=0.6u
 
 * Range switch

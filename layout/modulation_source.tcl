@@ -167,7 +167,8 @@ set devices(right) {
 # A is a ten-unit element of the 80-unit segment, B one of the 240-unit segment, R half the
 # reference unit and D a dummy. Each row is symmetric about R and holds four A and twelve B,
 # so both segments and the reference share one centroid in either range. The cascode rows
-# outside repeat the order. H and J at the ends hold the 240-unit and 80-unit gate lines.
+# outside repeat the order. H and J at the ends hold the 240-unit and 80-unit gate lines,
+# and in the cascode rows the matching cascode lines.
 set rows {
     1  {J H D B A B B B A B B R B B A B B B A B D H J}
     -1 {J H D B B B A B B B A R A B B B A B B B D H J}
@@ -177,9 +178,10 @@ set rows {
 # Every path of the modulation current is sized by the current densities of the SG13G2 process
 # specification at 85 C: 0.4 mA a Via1 to Via4 cut, 1.4 mA a TopVia1 cut, 2 mA/um of Metal2 to
 # Metal5 and 15 mA/um of TopMetal1. A ten-unit element carries 1 mA at full scale, each of its
-# source and drain strips 0.1 mA. Drops are estimated at 85 C from the kit's typical sheet and
-# via resistance (Metal3 and Metal5 88 and TopMetal1 18 mohm a square, 9 ohm a Via1 to Via4
-# cut, 2.2 ohm a TopVia1 cut, each 21% higher), since the extraction holds no resistance.
+# mirror strips 0.1 mA and each of its cascode strips 0.2 mA. Drops are estimated at 85 C from
+# the kit's typical sheet and via resistance (Metal1 110, Metal3 and Metal5 88 and TopMetal1
+# 18 mohm a square, 9 ohm a Via1 to Via4 cut, 2.2 ohm a TopVia1 cut, each 21% higher), since
+# the extraction holds no resistance.
 set level(vss) 0.0
 set level(gate_near) 1.3
 set level(gate) 1.9
@@ -202,7 +204,7 @@ set level(tail_80) 34.84
 set level(plane) 21.5
 set half_height 36.5
 
-# Size the cascode elements: one finger a unit, ten to an element
+# Size the cascode elements, one finger a unit and ten to an element
 set cascode_w 3
 set cascode_l 0.45
 set cascode_fingers 10
@@ -232,6 +234,8 @@ set row_top [expr {$y - 0.6}]
 
 # Make the array cells
 set mirror [device sg13_hv_nmos w 5 l 1 nf 20 guard 1 viagl 100]
+# Cover only the tail end of each cascode drain strip with vias, and the strap end of each
+# source strip, which halves the coupling between the strips. The lower row has its ends swapped.
 set cascode(1) [device sg13_hv_nmos w $cascode_w l $cascode_l nf $cascode_fingers guard 1 viagl 100 viadrn +40 viasrc -40]
 set cascode(-1) [device sg13_hv_nmos w $cascode_w l $cascode_l nf $cascode_fingers guard 1 viagl 100 viadrn -40 viasrc +40]
 set mirror_dummy [device sg13_hv_nmos w 5 l 1 nf 4 guard 1 viagl 100]
@@ -377,6 +381,7 @@ foreach {s order} $rows {
                 lappend bus_span(drain_$segment,$s) $ex
 
                 # Cascode: sources down to the strap, drains up to the tail strap, gates to their bus
+                # The gate comb and buses sit on the source side, clear of the drain leads.
                 set nf $cascode_fingers
                 set pitch $cascode_pitch
                 set strip [expr {$cascode_w / 2.0 - 0.33}]
@@ -460,7 +465,7 @@ foreach {s order} $rows {
                 }
                 lead [expr {$ex + [lindex $cell 1] + 0.46}] [expr {$ym - $s * 2.79}] [expr {$s * 0.5}]
 
-                # Cascode line hold below it: gate to its cascode bus, every other terminal to vss
+                # Cascode line hold in the cascode row: gate to its bus, every other terminal to vss
                 set cell $cascode_hold($slot)
                 set casc [expr {$slot eq "H" ? "cascode_240" : "cascode"}]
                 set nf $cascode_hold_fingers($slot)
@@ -606,12 +611,15 @@ foreach end {left right} {
 # Tails: TopMetal1 lines of both halves joined at the array centre
 # tail_240 rises from its lower line through the plane's cut and on past the upper tail_80
 # line, which is bridged under it on Metal5. The lower tail_80 line rises on two Metal5
-# columns, one each side of the centre, to the upper one. Each element reaches its line
-# through eight Via3, eight Via4 and two TopVia1 cuts (4.2 mV at 1 mA), the tail_240 lines
-# and riser are 3 and 5 um wide (45 and 75 mA for 6 and 24 mA), the tail_80 lines 2 um, its
-# columns 3 um (6 mA for 2 mA) and its TopVia1 rows of four and eight cuts carry 2 and 4 mA.
-# The farthest element's drain sits 12 mV (upper) and 16 mV (lower) above the tail_240 pin,
-# and 14 and 15 mV above the tail_80 pin, strips and risers included.
+# columns, one each side of the centre, to the upper one. The tail_240 lines run 4.7 um from
+# the plane and the tail_80 lines 4.6 um beyond them, because TopMetal1's thick sidewalls
+# couple strongly over the array's length. Each cascode drain strip (0.2 mA) reaches its strap
+# through three Via1 and two Via2 cuts (2.4 mV with its lead), and each element reaches its
+# line through eight Via3, eight Via4 and two TopVia1 cuts (4.1 mV at 1 mA). The tail_240
+# lines and riser are 3 and 5 um wide (45 and 75 mA for 6 and 24 mA), the tail_80 lines 2 um,
+# its columns 3 um (6 mA for 2 mA) and its TopVia1 rows of four and eight cuts carry 2 and 4 mA.
+# The farthest element's drain sits 13 mV (upper) and 17 mV (lower) below the tail_240 pin,
+# and 14 and 18 mV below the tail_80 pin, strips and risers included.
 set top_edge [expr {$level(tail_80) + 3.0}]
 foreach s {1 -1} {
     rect m6 $element_left [expr {$s * $level(tail_240) - 1.5}] $element_right [expr {$s * $level(tail_240) + 1.5}]
