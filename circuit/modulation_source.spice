@@ -66,7 +66,7 @@ XMhold80 vss gate vss vss sg13_hv_nmos w=15u l=4u ng=3 m=4        $ 1.0 pF
 * Cascode line holds at the array
 * The same dip pulls the cascode lines down through the cascodes' gate-drain capacitance,
 * and the mirror drains follow them into triode at ss_hot. Holds of about half the lines'
-* gate capacitance keep the tops flat there, and larger ones overshoot them at ss_cold.
+* gate capacitance keep the tops flat there, and larger ones make them creep at ss_cold.
 XMhold_c240 vss cascode_240 vss vss sg13_hv_nmos w=9u l=4u ng=3 m=4  $ 0.63 pF
 XMhold_c vss cascode vss vss sg13_hv_nmos w=3u l=4u m=4              $ 0.21 pF
 
