@@ -90,7 +90,7 @@ XMcr    cascode_sense cascode_near bias_degen vss sg13_hv_nmos w=3u l=0.45u  $ o
 XRcr    bias_degen vss vss rppd w=2u l=44u b=0              $ 5.7 kohm, mirror drains at 0.41 V at ss_hot, where the mirror saturates at 0.39 V
 XMcpre  cascode_sense en_b vss vss sg13_hv_nmos w=1u l=0.6u
 XMcfol  vdd cascode_sense cascode_near vss sg13_hv_nmos w=96u l=0.6u ng=8  $ 0.6u because it takes vdd in sleep
-XMcsink cascode_near vbias cascode_sink vss sg13_hv_nmos w=1.5u l=0.5u  $ 33 to 41 uA, so the follower's gate sits 50 to 60 mV lower and the bias PMOS keeps its headroom
+XMcsink cascode_near vbias cascode_sink vss sg13_hv_nmos w=1.5u l=0.5u  $ 33 to 41 uA, light so that the follower needs 50 to 60 mV less gate drive and the bias PMOS keeps its headroom
 XMccut  cascode_sink enable vss vss sg13_hv_nmos w=10u l=0.6u
 XMcclamp cascode_sink en_b vss vss sg13_hv_nmos w=1u l=0.6u  $ the node floats between two off devices in sleep
 XRcasc  cascode_near cascode vss rppd w=4u l=3u b=0         $ 212 ohm line isolation, which keeps 50 degrees at ff_hot with the holds on the line

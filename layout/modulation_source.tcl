@@ -53,7 +53,7 @@ proc lead {x y1 y2} {
     rect m3 [expr {$x - 0.1}] [expr {$y1 + $back}] [expr {$x + 0.1}] $y2
 }
 
-# Take a source strip to the centre bus through two Via2 cuts, or one where asked
+# Take a strip out on Metal3 through two Via2 cuts, or one where asked
 proc source {x y1 y2 {cuts 2}} {
     set s [expr {$y2 > $y1 ? 1 : -1}]
     set hh [expr {$cuts > 1 ? 0.35 : 0.1}]
