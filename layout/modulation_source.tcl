@@ -53,7 +53,7 @@ proc lead {x y1 y2} {
     rect m3 [expr {$x - 0.1}] [expr {$y1 + $back}] [expr {$x + 0.1}] $y2
 }
 
-# Take a source strip to the centre bus through two Via2 cuts, or one where asked
+# Take a strip out on Metal3 through two Via2 cuts, or one where asked
 proc source {x y1 y2 {cuts 2}} {
     set s [expr {$y2 > $y1 ? 1 : -1}]
     set hh [expr {$cuts > 1 ? 0.35 : 0.1}]
@@ -110,16 +110,16 @@ proc reach {w l} {
 set devices(left) {
     XRbias     rppd 0.5 80  1 {bias_gate bias_low}
     XMbcut     nmos 2   0.6 1 {bias_low enable vss}
-    XMbp       pmos 8   1   1 {bias_gate bias_gate vdd}
-    XMbo       pmos 8   1   2 {cascode_sense bias_gate vdd}
-    XRcr       rppd 2   48  1 {bias_degen vss}
-    XMcr       nmos 3   0.5 2 {cascode_sense cascode_near bias_degen}
+    XMbp       pmos 8   1   2 {bias_gate bias_gate vdd}
+    XMbo       pmos 8   1   4 {cascode_sense bias_gate vdd}
+    XRcr       rppd 2   44  1 {bias_degen vss}
+    XMcr       nmos 3   0.45 1 {cascode_sense cascode_near bias_degen}
     XMcpre     nmos 1   0.6 1 {cascode_sense en_b vss}
-    XMcfol     nmos 12  0.6 6 {vdd cascode_sense cascode_near}
-    XMcsink    nmos 5   0.5 1 {cascode_near vbias cascode_sink}
+    XMcfol     nmos 12  0.6 8 {vdd cascode_sense cascode_near}
+    XMcsink    nmos 1.5 0.5 1 {cascode_near vbias cascode_sink}
     XMccut     nmos 10  0.6 1 {cascode_sink enable vss}
     XMcclamp   nmos 1   0.6 1 {cascode_sink en_b vss}
-    XRcasc     rppd 4   1.5 1 {cascode_near cascode}
+    XRcasc     rppd 4   3   1 {cascode_near cascode}
     XMcoff     nmos 8   0.6 1 {cascode en_b vss}
     XMrs_n     nmos 10  0.6 1 {cascode range_high cascode_240}
     XMrs_p     pmos 10  0.5 1 {cascode range_b cascode_240}
@@ -167,7 +167,8 @@ set devices(right) {
 # A is a ten-unit element of the 80-unit segment, B one of the 240-unit segment, R half the
 # reference unit and D a dummy. Each row is symmetric about R and holds four A and twelve B,
 # so both segments and the reference share one centroid in either range. The cascode rows
-# outside repeat the order. H and J at the ends hold the 240-unit and 80-unit gate lines.
+# outside repeat the order. H and J at the ends hold the 240-unit and 80-unit gate lines,
+# and in the cascode rows the matching cascode lines.
 set rows {
     1  {J H D B A B B B A B B R B B A B B B A B D H J}
     -1 {J H D B B B A B B B A R A B B B A B B B D H J}
@@ -177,9 +178,10 @@ set rows {
 # Every path of the modulation current is sized by the current densities of the SG13G2 process
 # specification at 85 C: 0.4 mA a Via1 to Via4 cut, 1.4 mA a TopVia1 cut, 2 mA/um of Metal2 to
 # Metal5 and 15 mA/um of TopMetal1. A ten-unit element carries 1 mA at full scale, each of its
-# source and drain strips 0.1 mA. Drops are estimated at 85 C from the kit's typical sheet and
-# via resistance (Metal3 and Metal5 88 and TopMetal1 18 mohm a square, 9 ohm a Via1 to Via4
-# cut, 2.2 ohm a TopVia1 cut, each 21% higher), since the extraction holds no resistance.
+# mirror strips 0.1 mA and each of its cascode strips 0.2 mA. Drops are estimated at 85 C from
+# the kit's typical sheet and via resistance (Metal1 110, Metal3 and Metal5 88 and TopMetal1
+# 18 mohm a square, 9 ohm a Via1 to Via4 cut, 2.2 ohm a TopVia1 cut, each 21% higher), since
+# the extraction holds no resistance.
 set level(vss) 0.0
 set level(gate_near) 1.3
 set level(gate) 1.9
@@ -190,17 +192,23 @@ set level(strap_high) 12.2
 set level(drain_80) 11.0
 set level(drain_240) 11.8
 set level(vss_line) 12.8
-set level(cascode_row) 16.15
-set level(cascode) 19.3
-set level(cascode_240) 19.9
+set level(cascode_row) 16.55
+set level(cascode) 14.0
+set level(cascode_240) 13.45
 set level(cascode_ref) 20.5
 set level(mirror_sense) 21.1
 set level(tail_low) 21.7
 set level(tail_high) 22.5
-set level(tail_240) 24.7
-set level(tail_80) 28.84
+set level(tail_240) 27.7
+set level(tail_80) 34.84
 set level(plane) 21.5
-set half_height 30.5
+set half_height 36.5
+
+# Size the cascode elements, one finger a unit and ten to an element
+set cascode_w 3
+set cascode_l 0.45
+set cascode_fingers 10
+set cascode_pitch [expr {$cascode_l + 0.38}]
 
 # List the control channel tracks top to bottom, with their widths
 set tracks {
@@ -226,15 +234,21 @@ set row_top [expr {$y - 0.6}]
 
 # Make the array cells
 set mirror [device sg13_hv_nmos w 5 l 1 nf 20 guard 1 viagl 100]
-set cascode [device sg13_hv_nmos w 3 l 0.5 nf 20 guard 1 viagl 100]
+# Cover only the tail end of each cascode drain strip with vias, and the strap end of each
+# source strip, which halves the coupling between the strips. The lower row has its ends swapped.
+set cascode(1) [device sg13_hv_nmos w $cascode_w l $cascode_l nf $cascode_fingers guard 1 viagl 100 viadrn +40 viasrc -40]
+set cascode(-1) [device sg13_hv_nmos w $cascode_w l $cascode_l nf $cascode_fingers guard 1 viagl 100 viadrn -40 viasrc +40]
 set mirror_dummy [device sg13_hv_nmos w 5 l 1 nf 4 guard 1 viagl 100]
-set cascode_dummy [device sg13_hv_nmos w 3 l 0.5 nf 4 guard 1 viagl 100]
+set cascode_dummy [device sg13_hv_nmos w $cascode_w l $cascode_l nf 4 guard 1 viagl 100]
 set mirror_ref [device sg13_hv_nmos w 5 l 1 nf 5 guard 1 viagl 100]
 set cascode_ref [device sg13_hv_nmos w 3 l 0.6 nf 1 guard 1 viagl 100]
 set hold_fingers(H) 7
 set hold_fingers(J) 3
+set cascode_hold_fingers(H) 3
+set cascode_hold_fingers(J) 1
 foreach slot {H J} {
     set hold($slot) [device sg13_hv_nmos w 5 l 4 nf $hold_fingers($slot) guard 1 viagl 100]
+    set cascode_hold($slot) [device sg13_hv_nmos w 3 l 4 nf $cascode_hold_fingers($slot) guard 1 viagl 100]
 }
 
 # Lay out the slots; both rows hold the same widths
@@ -341,7 +355,7 @@ foreach {s order} $rows {
                 set casc [expr {$slot eq "A" ? "cascode" : "cascode_240"}]
                 incr count($slot)
                 place [lindex $mirror 0] XMo${segment}_$count($slot) $ex $ym
-                place [lindex $cascode 0] XMc${segment}_$count($slot) $ex $yc
+                place [lindex $cascode($s) 0] XMc${segment}_$count($slot) $ex $yc
 
                 # Mirror: sources to the centre bus, drains out to the strap, gates to their bus
                 set first [gate_pads $ex $ym 5 1 20 [expr {-$s}]]
@@ -367,27 +381,33 @@ foreach {s order} $rows {
                 lappend bus_span(drain_$segment,$s) $ex
 
                 # Cascode: sources down to the strap, drains up to the tail strap, gates to their bus
-                set first [gate_pads $ex $yc 3 0.5 20 $s]
-                for {set i 0} {$i <= 20} {incr i} {
-                    set sx [expr {$ex + ($i - 10) * 0.88}]
+                # The gate comb and buses sit on the source side, clear of the drain leads.
+                set nf $cascode_fingers
+                set pitch $cascode_pitch
+                set strip [expr {$cascode_w / 2.0 - 0.33}]
+                set first [gate_pads $ex $yc $cascode_w $cascode_l $nf [expr {-$s}]]
+                for {set i 0} {$i <= $nf} {incr i} {
+                    set sx [expr {$ex + ($i - $nf / 2) * $pitch}]
                     if {$i % 2 == 0} {
-                        lead $sx [expr {$yc - $s * 1.27}] [expr {$s * ($level(strap_high) - 0.2)}]
+                        source $sx [expr {$yc - $s * $strip}] [expr {$s * ($level(strap_high) - 0.2)}]
                     } else {
-                        lead $sx [expr {$yc + $s * 1.27}] [expr {$s * ($level(tail_low) + 0.2)}]
+                        source $sx [expr {$yc + $s * $strip}] [expr {$s * ($level(tail_low) + 0.2)}]
                     }
                 }
-                foreach k {4 15} {
-                    set gx [expr {$first + $k * 0.88}]
-                    lead $gx [expr {$yc + $s * 2.0}] [expr {$s * ($level($casc) + 0.2)}]
+                foreach k [list [expr {$nf / 5}] [expr {$nf - 1 - $nf / 5}]] {
+                    set gx [expr {$first + $k * $pitch}]
+                    lead $gx [expr {$yc - $s * [reach $cascode_w $cascode_l]}] [expr {$s * ($level($casc) - 0.2)}]
                     cut via3 $gx [expr {$s * $level($casc)}]
                     lappend bus_span($casc,$s) $gx
                 }
-                lead [expr {$ex - 9.31}] [expr {$yc - $s * 1.79}] [expr {$s * ($level(vss_line) - 0.2)}]
-                cut via3 [expr {$ex - 9.31}] [expr {$s * $level(vss_line)}]
+                set ring [expr {$nf * $pitch / 2.0 + 0.51}]
+                lead [expr {$ex - $ring}] [expr {$yc - $s * ($cascode_w / 2.0 + 0.29)}] [expr {$s * ($level(vss_line) - 0.2)}]
+                cut via3 [expr {$ex - $ring}] [expr {$s * $level(vss_line)}]
 
                 # Tail strap and riser to the TopMetal1 tail line
                 set ty [expr {$s * ($level(tail_low) + $level(tail_high)) / 2.0}]
-                rect m3 [expr {$ex - 8.46}] [expr {$s * $level(tail_low)}] [expr {$ex + 8.46}] [expr {$s * $level(tail_high)}]
+                set reach_x [expr {($nf / 2 - 1) * $pitch + 0.54}]
+                rect m3 [expr {$ex - $reach_x}] [expr {$s * $level(tail_low)}] [expr {$ex + $reach_x}] [expr {$s * $level(tail_high)}]
                 stack $ex $ty 0.9 0.4
                 rect m5 [expr {$ex - 1.0}] [expr {$ty - $s * 0.5}] [expr {$ex + 1.0}] [expr {$s * ($level(tail_$segment) + 0.5)}]
                 cut via5 $ex [expr {$s * $level(tail_$segment)}] 0.9 0.45
@@ -414,10 +434,11 @@ foreach {s order} $rows {
                 foreach {px py} $points {
                     lead $px $py [expr {$s * 0.5}]
                 }
-                set first [gate_pads $ex $yc 3 0.5 4 [expr {-$s}]]
-                set points [list [expr {$ex - 2.27}] [expr {$yc - $s * 1.79}] $first [expr {$yc - $s * 2.0}]]
+                set pitch $cascode_pitch
+                set first [gate_pads $ex $yc $cascode_w $cascode_l 4 [expr {-$s}]]
+                set points [list [expr {$ex - 2 * $pitch - 0.51}] [expr {$yc - $s * ($cascode_w / 2.0 + 0.29)}] $first [expr {$yc - $s * [reach $cascode_w $cascode_l]}]]
                 for {set i 0} {$i <= 4} {incr i} {
-                    lappend points [expr {$ex + ($i - 2) * 0.88}] [expr {$yc - $s * 1.27}]
+                    lappend points [expr {$ex + ($i - 2) * $pitch}] [expr {$yc - $s * ($cascode_w / 2.0 - 0.23)}]
                 }
                 foreach {px py} $points {
                     lead $px $py [expr {$s * ($level(vss_line) - 0.2)}]
@@ -443,6 +464,27 @@ foreach {s order} $rows {
                     lappend bus_span($gate,$s) $gx
                 }
                 lead [expr {$ex + [lindex $cell 1] + 0.46}] [expr {$ym - $s * 2.79}] [expr {$s * 0.5}]
+
+                # Cascode line hold in the cascode row: gate to its bus, every other terminal to vss
+                set cell $cascode_hold($slot)
+                set casc [expr {$slot eq "H" ? "cascode_240" : "cascode"}]
+                set nf $cascode_hold_fingers($slot)
+                place [lindex $cell 0] X${slot}cascode_hold_$count($slot) $ex $yc
+                set first [gate_pads $ex $yc 3 4 $nf [expr {-$s}]]
+                for {set i 0} {$i <= $nf} {incr i} {
+                    set px [expr {$ex + ($i - $nf / 2.0) * 4.38}]
+                    lead $px [expr {$yc - $s * 1.27}] [expr {$s * ($level(vss_line) - 0.2)}]
+                    cut via3 $px [expr {$s * $level(vss_line)}]
+                }
+                foreach k [expr {$nf > 2 ? [lsort -unique [list 1 [expr {$nf - 2}]]] : 0}] {
+                    set gx [expr {$first + $k * 4.38}]
+                    lead $gx [expr {$yc - $s * [reach 3 4]}] [expr {$s * ($level($casc) - 0.2)}]
+                    cut via3 $gx [expr {$s * $level($casc)}]
+                    lappend bus_span($casc,$s) $gx
+                }
+                set rx [expr {$ex + [lindex $cell 1] + 0.46}]
+                lead $rx [expr {$yc - $s * 1.79}] [expr {$s * ($level(vss_line) - 0.2)}]
+                cut via3 $rx [expr {$s * $level(vss_line)}]
             }
             R {
                 place [lindex $mirror_ref 0] XMref_$half $ex $ym
@@ -569,12 +611,15 @@ foreach end {left right} {
 # Tails: TopMetal1 lines of both halves joined at the array centre
 # tail_240 rises from its lower line through the plane's cut and on past the upper tail_80
 # line, which is bridged under it on Metal5. The lower tail_80 line rises on two Metal5
-# columns, one each side of the centre, to the upper one. Each element reaches its line
-# through eight Via3, eight Via4 and two TopVia1 cuts (4.2 mV at 1 mA), the tail_240 lines
-# and riser are 3 and 5 um wide (45 and 75 mA for 6 and 24 mA), the tail_80 lines 2 um, its
-# columns 3 um (6 mA for 2 mA) and its TopVia1 rows of four and eight cuts carry 2 and 4 mA.
-# The farthest element's drain sits 12 mV (upper) and 16 mV (lower) above the tail_240 pin,
-# and 14 and 15 mV above the tail_80 pin, strips and risers included.
+# columns, one each side of the centre, to the upper one. The tail_240 lines run 4.7 um from
+# the plane and the tail_80 lines 4.6 um beyond them, because TopMetal1's thick sidewalls
+# couple strongly over the array's length. Each cascode drain strip (0.2 mA) reaches its strap
+# through three Via1 and two Via2 cuts (2.4 mV with its lead), and each element reaches its
+# line through eight Via3, eight Via4 and two TopVia1 cuts (4.1 mV at 1 mA). The tail_240
+# lines and riser are 3 and 5 um wide (45 and 75 mA for 6 and 24 mA), the tail_80 lines 2 um,
+# its columns 3 um (6 mA for 2 mA) and its TopVia1 rows of four and eight cuts carry 2 and 4 mA.
+# The farthest element's drain sits 13 mV (upper) and 17 mV (lower) below the tail_240 pin,
+# and 14 and 18 mV below the tail_80 pin, strips and risers included.
 set top_edge [expr {$level(tail_80) + 3.0}]
 foreach s {1 -1} {
     rect m6 $element_left [expr {$s * $level(tail_240) - 1.5}] $element_right [expr {$s * $level(tail_240) + 1.5}]
