@@ -45,7 +45,7 @@ In the whole driver at tt the emitter peaked at 54 mA against 40 mA (range high,
 The large bench PMOS mirrors coupled the pin's drop on wake into their gate node, which 25 uA recharges only slowly, and delivered up to 20% extra current for about 10 ns. The bench mirrors now have 20 pF on their gate nodes.
 
 ## Tail capacitance narrowed the pulses
-With 20 um cascodes the modulation source loaded the tail with about 7 pF in the high range (its AC admittance at 10 MHz, hand run at tt), the tail could not follow the dip at each switch crossing, both switches lost current there, and the 32 mA pulses came out 1.20 ns wide at ss_cold (one mismatch sample at 1.1975 ns). The cascodes are now 6 um, which gives about 3.9 pF in the high range and 1.2 pF in the low range in the same hand run, and the narrowest pulse in the CI run is 1.219 ns.
+With 20 um cascodes the modulation source loaded the tail with about 7 pF in the high range (its AC admittance at 10 MHz, hand run at tt), the tail could not follow the dip at each switch crossing, both switches lost current there, and the 32 mA pulses came out 1.20 ns wide at ss_cold (one mismatch sample at 1.1975 ns). The cascodes then went to 6 um, which gave about 3.9 pF in the high range and 1.2 pF in the low range in the same hand run, and the narrowest pulse in the CI run was 1.219 ns. They are now 3 um (see the note on the 8 mA high-range width below).
 
 ## Cascode replica loop without gain at ss_cold
 After the cascodes were narrowed, their replica sat higher and the bias PMOS above it went into triode at ss_cold, so the cascode loop's gain fell to 0.9 and the loop bench could not find a crossover. The replica's degeneration went from 7.8 to 6.3 kohm, which keeps the PMOS saturated and gives 63 degrees at ss_cold.
@@ -173,7 +173,7 @@ Each 32 mA pulse top crept by 2.3 to 4.4% of the swing after its edge and each l
 3. MIM holds of 6 and 2 pF with the line resistors at 190 and 314 ohm: wake-up 20.45 ns and wake peak 20.4% at ss_cold (range low, 100 uA), because the lines' extra charge wound up the loop. MOS capacitors store much less charge on wake.
 4. MOS holds of 4.7 and 1.7 pF: wake-up 28.0 ns at ss_cold with the resistors unchanged, and a wake peak of 16.4% at ss_hot with both lowered. The 80-unit line keeps its 650 ohm.
 5. Holds of twice the kept size, drawn: tops 1.47% at ss_cold and 1.04% at tt, where the tail's recovery overshoots. Smaller holds gave 1.07% at ss_cold and 0.92% at ss_hot. With the present pre-driver no hold size brings both ss_cold and ss_hot under 1%.
-6. Holding the cascode lines made every top worse: MOS capacitors gave 1.50% at ss_cold against 1.18%, a range switch four times wider with a 40 ohm isolation resistor 1.30%, and ideal 20 and 10 pF capacitors (a probe) 1.22% at ss_hot against 1.05%. The cascode lines are not held.
+6. Holding the cascode lines made every top worse: MOS capacitors gave 1.50% at ss_cold against 1.18%, a range switch four times wider with a 40 ohm isolation resistor 1.30%, and ideal 20 and 10 pF capacitors (a probe) 1.22% at ss_hot against 1.05%. The cascode lines were left unheld then. Once the cascodes were narrowed, small holds on them became worth having (see the next notes).
 7. One TopMetal1 ground plane 43 um wide failed the kit's slot rule (no TopMetal1 wider than 30 um without slits). The plane is now a 29 um strip and two 5.4 um strips bridged at every slot.
 With ideal make-before-break gate drive in place of the pre-driver (a probe outside the product), the same blocks hold every top and low level within 0.09 to 0.34% at ss_cold and ss_hot, so the rest of the creep at ss_cold is the tail's dip at the crossing.
 
@@ -192,3 +192,15 @@ The pre-driver's rising switch gate came within about 0.5 V of its top quickly a
 11. The 154 fF between tail_240 and the drain plates taken out (a probe): 0.2 ps at 8 mA in the high range and 8.5 ps narrower at 2 mA in the low range.
 12. 3 um cascodes in the schematic modulation source (a probe): 11 ps wider at 8 mA high and a spread of 30 to 36 ps, but the full scale at ss_hot fell to 28.52 mA in the high range and 7.19 mA in the low range, both under their rows.
 No correction that follows the setting was built, because no block that acts on the switch gates sees iref_mod or range. The tails are the only nodes that follow the setting there, and their held level moves about 0.7 V over the corners while the gap between 32 and 8 mA is only 0.41 to 0.49 V.
+
+## Tail capacitance at 8 mA in the high range
+At 8 mA in the high range the pulses were 1.179 ns wide at ss_cold with the redrawn modulation source, whose ground plane and wider risers had added about 0.12 pF to tail_240 and 0.04 pF to tail_80. The cascodes are now 3 um units at 0.45 um, drawn as ten-finger elements with vias only at the tail end of each drain strip and at the strap end of each source strip, the tail lines sit 4.7 um from the plane and 4.6 um from each other, and the cascode gate combs run on the source side of the cascode row. At 2 GHz (AC admittance of the drawn block alone at tt) tail_240 went from 1.12 to 0.62 pF and tail_80 from 0.50 to 0.31 pF, and with the pre-driver of that time the 8 mA high-range width went from 1.179 to 1.201 ns at ss_cold and ss_hot. The narrower cascode needs its gate about 0.1 V higher, so the cascode bias was rebuilt to keep the mirror drains at their former level: a one-unit replica, bias PMOS of 16 um, a 96 um follower on a light sink, and a 212 ohm line resistor for the loop's margin. MOS capacitors of 0.63 and 0.21 pF now hold the two cascode lines, because the lighter tail no longer hid the drains' recovery after each crossing and the ss_hot tops crept about 1.2%. These were run and dropped:
+1. 3 um cascodes at 0.5 um with the bias unchanged: 1.2075 ns at ss_cold on the schematic, but the 8 um bias PMOS was left 0.24 V against the 0.33 V it needs at ss_cold, the loop's gain fell to 0.63 and the loops bench found no crossover. With a 3 um replica instead the mirror drains fell to 0.34 V at ss_hot and the ratio to 305.
+2. Bias PMOS of 24 and 32 um: the loop's gain came back, but the larger gate node delayed the cascode line about 3 ns on wake, and the wake peak reached 10.2% at ss_cold.
+3. Less bias current (a 57 to 84 kohm reference resistor), less replica degeneration, or 0.5 um bias PMOS: wake peaks of 6.3 to 10%, or a loop gain of 0.67 to 1.44 at ss_hot.
+4. Mirror drains lowered to 0.35 V at ss_hot, to keep the 8 um bias pair: 1.1954 ns (ss_cold) and 1.1962 ns (ss_hot) drawn, but the mirror sat in triode and the 32 mA tops crept 1.5 to 2.0% at ss_hot.
+5. A 144 um follower on a light sink: the wide gate delayed the cascode line on wake (6.8% peak at ss_cold). A 72 um follower on a 1 um sink left 43 degrees at ff_hot.
+6. 4 um cascodes at 0.45 um: 1.2024 ns against 1.2072 ns for 3 um (schematic, ss_cold). 2.5 um units would need the mirror drains at 0.31 V at ss_hot, and were not run.
+7. No holds on the cascode lines, drawn: the ss_hot tops crept 0.99 to 1.25%.
+8. Larger cascode-line holds (0.6 and 1.4 pF drawn): ss_cold tops of 0.86 to 0.91%, and only 1.1 ps more at 8 mA high with ideal capacitors added.
+9. Twenty 1.5 um fingers in place of ten 3 um ones: 162 fF more wiring on tail_240. Tail straps moved further from the plane changed nothing or added coupling to vss.
