@@ -17,7 +17,7 @@ Vdata_n data_n 0 pwl(0 2.4 25n 2.4 25.1n 1.6)
 .save allv
 + @n.xdut.xin.xmsw.nsg13_hv_nmos[ids] @n.xdut.xpd.xmsw.nsg13_hv_nmos[ids]
 + @n.xdut.xms.xmc80.nsg13_hv_nmos[ids] @n.xdut.xms.xmc240.nsg13_hv_nmos[ids]
-+ @n.xdut.xbs.xmout_casc.nsg13_hv_nmos[ids]
++ @n.xdut.xbs.xmout_shield.nsg13_hv_nmos[ids]
 .tran 100p 80n 0 200p
 
 .control
@@ -25,7 +25,7 @@ run
 set wr_singlescale
 set wr_vecnames
 wrdata nodes.txt allv
-wrdata currents.txt @n.xdut.xin.xmsw.nsg13_hv_nmos[ids] @n.xdut.xpd.xmsw.nsg13_hv_nmos[ids] @n.xdut.xms.xmc80.nsg13_hv_nmos[ids] @n.xdut.xms.xmc240.nsg13_hv_nmos[ids] @n.xdut.xbs.xmout_casc.nsg13_hv_nmos[ids]
+wrdata currents.txt @n.xdut.xin.xmsw.nsg13_hv_nmos[ids] @n.xdut.xpd.xmsw.nsg13_hv_nmos[ids] @n.xdut.xms.xmc80.nsg13_hv_nmos[ids] @n.xdut.xms.xmc240.nsg13_hv_nmos[ids] @n.xdut.xbs.xmout_shield.nsg13_hv_nmos[ids]
 .endc
 
 .end

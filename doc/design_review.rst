@@ -152,3 +152,38 @@ The plan was reviewed before any circuit was drawn, and again later by a second 
      - minor
      - The pin sits about 0.5 V below vdd by design, to limit the wake overshoot. The datasheet will state that each reference source needs 0.6 V of compliance.
      - fullscale with the bench's references
+   * - DR17
+     - With equal input-stage loads the output stage takes 15 to 18 ps off each 32 mA pulse and 57 to 63 ps off each 8 mA high-range pulse, the unequal load that widened every pulse by 22 to 25 ps centres one data swing only, and the 8 mA high-range pulse centre sits 12 to 13 ps earlier than the 32 mA one.
+     - serious
+     - The input stage has equal loads again. In the pre-driver, a small device beside each side of the pair draws about 0.5 mA through the rising side's gate resistor, so that side's active inductor keeps conducting until its output reaches the top, and its pair (150 um) and loads (200 ohm) are sized so the rising switch gate follows; and the modulation source's cascodes are 3 um units at 0.45 um so the tails carry less capacitance for their current. The spreads stay open: width spread 30.2 to 30.4 ps and centre spread 15.2 to 15.3 ps at ss_hot and ss_cold (signoff sim, drawn blocks extracted), against 11.5 to 16.6 ps and 11.9 ps with ideal gate ramps on the same switches.
+     - burst_settings: width_spread, centre_spread, pulse_width_high8; burst_high8: pulse_width_high8_mismatch; data_range: width_swing, width_edge
+   * - DR18
+     - At ss_cold each 32 mA pulse top creeps 2.45% of the swing and each low level 2.55%, from the tail's kick on the mirror's lines and the bias source answering the step on outp.
+     - serious
+     - A second cascode with its gate on vdd shields the bias source from outp, MOS capacitors hold the mirror's gate lines at the array (2.3 to 2.4 pF and 1.0 pF), and smaller MOS capacitors hold the rebuilt cascode lines (0.63 and 0.21 pF) behind a 212 ohm isolating resistor. Larger holds tip the tops into overshoot at ss_cold (design failure notes). The flat rows are met: tops 0.53 to 0.59% and low levels 0.25 to 0.37% at ss_cold and ss_hot (signoff sim, drawn blocks extracted).
+     - burst: flat_top, flat_low
+   * - DR19
+     - The modulation source's ground was fed from one end, its tails from one end, and its via stacks carried more than the current-density table allows, which raised full scale by about 2% and took 60 to 95% of the tail margin, simulated nowhere.
+     - serious
+     - The ground is a TopMetal1 plane along the whole array fed at both ends, both tails are fed from the array's centre, and every stack is sized by the current-density table. The layout script's notes estimate an element's source 1.8 to 2.8 mV above the vss pins and the farthest element's drain 13 to 18 mV below its tail pin, strips and risers included.
+     - layout notes of the modulation source, drawn modulation source at every corner
+   * - DR20
+     - The blocks are joined only by estimated capacitors, 2 to 9 times smaller than the extraction shows, and the input stage and bias source are not drawn.
+     - serious
+     - Not fixed here. The pre-driver's bench is loaded with 0.6 pF a side, the drawn switch gates at 32 mA with their wire, and its outputs now leave on the edge beside the output stage. Drawing the input stage, the bias source and the top level is the next step of the work order.
+     - pending: the whole driver drawn and extracted
+   * - DR21
+     - The reference unit was two single-finger devices beside 20-finger elements, so its diffusion edges differed from theirs.
+     - minor
+     - The reference is the middle finger of five, with dummies at both ends, like an element. The script's notes estimate its source 0.35 mV above the elements' mean (0.49 mV at the high sheet resistance).
+     - drawn modulation source, mirror ratio with mismatch
+   * - DR22
+     - The output stage's inner drain strips were 0.76 um of Metal3 carrying 1.67 mA at 40 mA.
+     - minor
+     - The inner strips are 0.86 um (1.72 mA at 85 C). The outer strips carry half as much and stay 0.76 um.
+     - layout notes of the output stage
+   * - DR23
+     - At ss_cold and 2.4 V of common mode the input pair's on device is in triode and the off device keeps 9% of the tail, and at 1.6 V the tail node has 0.54 V.
+     - minor
+     - The pair is 400 um instead of 150 um. At 300 mV the off device keeps 1.1 to 2.7% at ss_cold and up to 7.8% at ss_hot over 1.6 to 2.4 V (static hold, schematic), and the tail node has 0.65 V or more at 1.6 V. The datasheet gives the tested ranges with their figures.
+     - data_range: width_swing, width_edge, width_common

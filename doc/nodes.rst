@@ -23,83 +23,83 @@ Each level is the median of the last 5 ns of its hold, in volts.
      - ff_hot high
      - ff_hot asleep
    * - gate_n
-     - 3.267
-     - 2.098
+     - 3.199
+     - 2.096
      - 3.300
+     - 2.889
+     - 1.726
      - 3.000
-     - 1.727
+     - 2.903
+     - 1.749
      - 3.000
-     - 2.918
-     - 1.759
-     - 3.000
-     - 3.436
-     - 2.478
+     - 3.504
+     - 2.472
      - 3.600
    * - gate_p
-     - 2.105
+     - 2.096
+     - 3.199
      - 3.300
-     - 3.300
-     - 1.727
+     - 1.726
+     - 2.889
      - 3.000
+     - 1.749
+     - 2.903
      - 3.000
-     - 1.776
-     - 2.999
-     - 3.000
-     - 2.510
-     - 3.581
+     - 2.472
+     - 3.504
      - 3.600
    * - pre_n
-     - 2.879
-     - 1.748
+     - 2.940
+     - 1.922
      - 3.300
-     - 2.591
-     - 1.319
+     - 2.622
+     - 1.535
      - 3.000
-     - 2.516
-     - 1.377
+     - 2.609
+     - 1.526
      - 3.000
-     - 3.166
-     - 2.188
+     - 3.254
+     - 2.320
      - 3.600
    * - pre_p
-     - 1.998
-     - 2.888
+     - 1.922
+     - 2.940
      - 3.300
-     - 1.590
-     - 2.591
+     - 1.535
+     - 2.622
      - 3.000
-     - 1.631
-     - 2.527
+     - 1.526
+     - 2.609
      - 3.000
-     - 2.413
-     - 3.184
+     - 2.320
+     - 3.254
      - 3.600
    * - tail_80
-     - 1.493
-     - 1.502
-     - 2.467
-     - 1.228
-     - 1.216
-     - 2.085
-     - 1.039
-     - 1.087
-     - 2.175
-     - 1.682
-     - 1.773
-     - 2.849
+     - 1.436
+     - 1.422
+     - 2.480
+     - 1.137
+     - 1.127
+     - 2.095
+     - 1.027
+     - 1.013
+     - 2.191
+     - 1.732
+     - 1.714
+     - 2.864
    * - tail_240
-     - 1.493
-     - 1.502
-     - 2.469
-     - 1.228
-     - 1.216
-     - 2.086
-     - 1.039
-     - 1.087
-     - 2.176
-     - 1.682
-     - 1.773
-     - 2.850
+     - 1.436
+     - 1.422
+     - 2.484
+     - 1.137
+     - 1.127
+     - 2.098
+     - 1.027
+     - 1.013
+     - 2.195
+     - 1.732
+     - 1.714
+     - 2.868
    * - vbias
      - 1.024
      - 1.024
@@ -128,30 +128,43 @@ Each level is the median of the last 5 ns of its hold, in volts.
      - 3.600
    * - xbs.en_b
      - 0.000
-     - -0.000
+     - 0.000
      - 3.300
      - 0.000
      - -0.000
      - 3.000
      - 0.000
-     - -0.000
+     - 0.000
      - 3.000
      - 0.000
      - 0.000
      - 3.600
    * - xbs.out_drain
-     - 0.573
-     - 0.562
-     - 0.000
-     - 0.377
-     - 0.367
+     - 0.558
+     - 0.557
      - -0.000
-     - 0.371
      - 0.362
-     - 0.000
-     - 0.771
-     - 0.760
-     - 0.000
+     - 0.362
+     - -0.000
+     - 0.358
+     - 0.357
+     - -0.000
+     - 0.756
+     - 0.755
+     - -0.000
+   * - xbs.out_mid
+     - 1.986
+     - 1.960
+     - 2.401
+     - 1.675
+     - 1.653
+     - 2.034
+     - 1.663
+     - 1.638
+     - 2.129
+     - 2.304
+     - 2.272
+     - 2.770
    * - xbs.ref_drain
      - 0.587
      - 0.587
@@ -174,7 +187,7 @@ Each level is the median of the last 5 ns of its hold, in volts.
      - 0.000
      - 1.440
      - 1.440
-     - -0.000
+     - 0.000
      - 1.794
      - 1.794
      - 0.000
@@ -210,10 +223,10 @@ Each level is the median of the last 5 ns of its hold, in volts.
      - 2.349
      - 0.505
      - 0.505
-     - 1.990
+     - 1.991
      - 0.561
      - 0.561
-     - 2.091
+     - 2.092
      - 0.857
      - 0.857
      - 2.710
@@ -223,26 +236,26 @@ Each level is the median of the last 5 ns of its hold, in volts.
      - -0.000
      - 0.042
      - 0.042
-     - 0.000
+     - -0.000
      - 0.071
      - 0.071
      - -0.000
      - 0.108
      - 0.108
-     - 0.000
+     - -0.000
    * - xbs.vc_rep_tail
      - 0.667
      - 0.667
-     - 0.000
+     - -0.000
      - 0.488
      - 0.488
      - -0.000
      - 0.529
      - 0.529
-     - 0.000
+     - -0.000
      - 0.843
      - 0.843
-     - 0.000
+     - -0.000
    * - xbs.vc_sense
      - 2.851
      - 2.851
@@ -252,20 +265,20 @@ Each level is the median of the last 5 ns of its hold, in volts.
      - -0.000
      - 2.686
      - 2.686
-     - 0.000
-     - 3.007
-     - 3.007
      - -0.000
+     - 3.007
+     - 3.007
+     - 0.000
    * - xbs.vc_sink
      - 0.072
      - 0.072
-     - -0.000
+     - 0.000
      - 0.054
      - 0.054
-     - -0.000
+     - 0.000
      - 0.084
      - 0.084
-     - -0.000
+     - 0.000
      - 0.090
      - 0.090
      - 0.000
@@ -301,13 +314,13 @@ Each level is the median of the last 5 ns of its hold, in volts.
      - 0.000
      - 2.367
      - 2.367
-     - 0.000
-     - 2.400
-     - 2.400
-     - 0.000
-     - 2.109
-     - 2.109
      - -0.000
+     - 2.400
+     - 2.400
+     - 0.000
+     - 2.109
+     - 2.109
+     - 0.000
    * - xbs.vg_sink
      - 0.099
      - 0.099
@@ -337,7 +350,7 @@ Each level is the median of the last 5 ns of its hold, in volts.
    * - xin.core_drain
      - 0.814
      - 0.814
-     - 0.000
+     - -0.000
      - 0.913
      - 0.913
      - -0.000
@@ -356,7 +369,7 @@ Each level is the median of the last 5 ns of its hold, in volts.
      - 2.060
      - 0.851
      - 0.851
-     - 2.115
+     - 2.116
      - 0.732
      - 0.732
      - 2.813
@@ -365,7 +378,7 @@ Each level is the median of the last 5 ns of its hold, in volts.
      - 0.000
      - 3.300
      - 0.000
-     - -0.000
+     - 0.000
      - 3.000
      - 0.000
      - 0.000
@@ -395,7 +408,7 @@ Each level is the median of the last 5 ns of its hold, in volts.
      - 2.999
      - 2.306
      - 2.306
-     - 2.995
+     - 2.996
      - 1.994
      - 1.994
      - 3.600
@@ -407,7 +420,7 @@ Each level is the median of the last 5 ns of its hold, in volts.
      - -0.000
      - 3.000
      - 0.000
-     - -0.000
+     - 0.000
      - 3.000
      - 0.000
      - 0.000
@@ -452,30 +465,30 @@ Each level is the median of the last 5 ns of its hold, in volts.
      - 3.600
      - 3.600
    * - xin.shift
-     - 2.950
-     - 2.950
+     - 2.944
+     - 2.944
      - 3.300
-     - 2.629
-     - 2.629
+     - 2.622
+     - 2.622
      - 3.000
-     - 2.626
-     - 2.627
+     - 2.619
+     - 2.619
      - 3.000
-     - 3.272
-     - 3.272
+     - 3.266
+     - 3.266
      - 3.600
    * - xin.sleep_cut
-     - 0.871
-     - 0.865
+     - 1.008
+     - 1.008
      - -0.000
-     - 0.817
-     - 0.807
+     - 0.945
+     - 0.945
      - -0.000
-     - 0.755
-     - 0.745
+     - 0.897
+     - 0.897
      - -0.000
-     - 0.926
-     - 0.922
+     - 1.071
+     - 1.071
      - -0.000
    * - xin.sleep_on
      - 3.300
@@ -491,95 +504,95 @@ Each level is the median of the last 5 ns of its hold, in volts.
      - 3.600
      - 0.000
    * - xin.tail
-     - 0.938
-     - 0.932
-     - 1.526
-     - 0.878
-     - 0.867
-     - 1.410
-     - 0.853
-     - 0.842
-     - 1.511
-     - 0.998
-     - 0.993
-     - 1.638
+     - 1.083
+     - 1.083
+     - 1.534
+     - 1.016
+     - 1.016
+     - 1.416
+     - 1.011
+     - 1.011
+     - 1.520
+     - 1.150
+     - 1.150
+     - 1.647
    * - xms.bias_degen
      - 0.594
      - 0.594
+     - -0.000
+     - 0.500
+     - 0.500
+     - -0.000
+     - 0.495
+     - 0.495
+     - -0.000
+     - 0.682
+     - 0.682
      - 0.000
-     - 0.495
-     - 0.495
-     - -0.000
-     - 0.483
-     - 0.483
-     - -0.000
-     - 0.681
-     - 0.681
-     - -0.000
    * - xms.bias_gate
-     - 2.021
-     - 2.021
-     - 2.712
-     - 1.727
-     - 1.727
-     - 2.281
-     - 1.742
-     - 1.742
-     - 2.437
-     - 2.305
-     - 2.305
-     - 3.140
+     - 2.191
+     - 2.191
+     - 2.717
+     - 1.864
+     - 1.864
+     - 2.285
+     - 1.910
+     - 1.910
+     - 2.444
+     - 2.509
+     - 2.509
+     - 3.145
    * - xms.bias_low
-     - 0.047
-     - 0.047
-     - 2.712
-     - 0.031
-     - 0.031
-     - 2.280
      - 0.051
      - 0.051
-     - 2.437
-     - 0.064
-     - 0.064
-     - 3.139
+     - 2.717
+     - 0.034
+     - 0.034
+     - 2.285
+     - 0.056
+     - 0.056
+     - 2.443
+     - 0.070
+     - 0.070
+     - 3.144
    * - xms.cascode
-     - 1.641
-     - 1.641
+     - 1.738
+     - 1.738
      - 0.000
-     - 1.532
-     - 1.532
+     - 1.607
+     - 1.607
      - 0.000
-     - 1.541
-     - 1.541
+     - 1.668
+     - 1.668
      - 0.000
-     - 1.736
-     - 1.736
+     - 1.862
+     - 1.862
      - 0.000
    * - xms.cascode_240
-     - 1.641
-     - 1.641
+     - 1.738
+     - 1.738
      - 0.000
-     - 1.532
-     - 1.532
+     - 1.607
+     - 1.607
      - 0.000
-     - 1.541
-     - 1.541
+     - 1.668
+     - 1.668
      - 0.000
-     - 1.736
-     - 1.736
+     - 1.862
+     - 1.862
      - 0.000
    * - xms.cascode_near
-     - 1.641
-     - 1.641
+     - 1.738
+     - 1.738
      - 0.000
-     - 1.532
-     - 1.532
+     - 1.607
+     - 1.607
      - 0.000
-     - 1.541
-     - 1.541
+     - 1.668
+     - 1.668
      - 0.000
-     - 1.736
-     - 1.736
+     - 1.862
+     - 1.862
      - 0.000
    * - xms.cascode_ref
      - 1.648
@@ -595,31 +608,31 @@ Each level is the median of the last 5 ns of its hold, in volts.
      - 1.740
      - 3.600
    * - xms.cascode_sense
-     - 2.686
-     - 2.686
+     - 2.725
+     - 2.725
      - 0.001
-     - 2.645
-     - 2.645
-     - 0.000
-     - 2.613
-     - 2.613
+     - 2.672
+     - 2.672
      - 0.001
-     - 2.707
-     - 2.707
-     - 0.001
+     - 2.676
+     - 2.676
+     - 0.002
+     - 2.769
+     - 2.769
+     - 0.002
    * - xms.cascode_sink
-     - 0.018
-     - 0.018
+     - 0.007
+     - 0.007
      - -0.000
-     - 0.015
-     - 0.015
-     - -0.000
-     - 0.025
-     - 0.025
+     - 0.007
+     - 0.007
      - 0.000
-     - 0.020
-     - 0.020
-     - -0.000
+     - 0.009
+     - 0.009
+     - 0.000
+     - 0.007
+     - 0.007
+     - 0.000
    * - xms.diode_degen
      - 0.598
      - 0.598
@@ -647,40 +660,40 @@ Each level is the median of the last 5 ns of its hold, in volts.
      - 0.109
      - 2.794
    * - xms.drain_80
-     - 0.563
-     - 0.563
-     - -0.000
-     - 0.430
-     - 0.430
+     - 0.568
+     - 0.568
+     - 0.000
+     - 0.425
+     - 0.425
      - -0.000
      - 0.395
-     - 0.397
-     - -0.000
-     - 0.689
-     - 0.691
+     - 0.394
+     - 0.000
+     - 0.717
+     - 0.716
      - 0.000
    * - xms.drain_240
-     - 0.563
-     - 0.563
+     - 0.568
+     - 0.568
      - -0.000
-     - 0.430
-     - 0.430
+     - 0.425
+     - 0.425
      - -0.000
      - 0.395
-     - 0.397
+     - 0.394
      - -0.000
-     - 0.689
-     - 0.691
+     - 0.717
+     - 0.716
      - 0.000
    * - xms.en_b
      - 0.000
-     - -0.000
+     - 0.000
      - 3.300
      - 0.000
-     - -0.000
+     - 0.000
      - 3.000
      - 0.000
-     - -0.000
+     - 0.000
      - 3.000
      - 0.000
      - 0.000
@@ -688,26 +701,26 @@ Each level is the median of the last 5 ns of its hold, in volts.
    * - xms.enable
      - 3.300
      - 3.300
-     - 0.000
-     - 3.000
-     - 3.000
-     - 0.000
-     - 3.000
-     - 3.000
-     - 0.000
-     - 3.600
-     - 3.600
      - -0.000
+     - 3.000
+     - 3.000
+     - 0.000
+     - 3.000
+     - 3.000
+     - 0.000
+     - 3.600
+     - 3.600
+     - 0.000
    * - xms.gate
      - 1.064
      - 1.064
-     - -0.000
+     - 0.000
      - 1.119
      - 1.119
      - -0.000
      - 1.136
      - 1.136
-     - -0.000
+     - 0.000
      - 1.006
      - 1.006
      - 0.000
@@ -720,7 +733,7 @@ Each level is the median of the last 5 ns of its hold, in volts.
      - 0.000
      - 1.136
      - 1.136
-     - -0.000
+     - 0.000
      - 1.006
      - 1.006
      - 0.000
@@ -730,7 +743,7 @@ Each level is the median of the last 5 ns of its hold, in volts.
      - 0.000
      - 1.119
      - 1.119
-     - 0.000
+     - -0.000
      - 1.136
      - 1.136
      - -0.000
@@ -766,7 +779,7 @@ Each level is the median of the last 5 ns of its hold, in volts.
    * - xms.mirror_sense
      - 2.046
      - 2.046
-     - 0.000
+     - -0.000
      - 2.186
      - 2.186
      - 0.000
@@ -782,20 +795,20 @@ Each level is the median of the last 5 ns of its hold, in volts.
      - -0.000
      - 0.015
      - 0.015
-     - -0.000
+     - 0.000
      - 0.024
      - 0.024
      - 0.000
      - 0.019
      - 0.019
-     - -0.000
+     - 0.000
    * - xms.nand_mid
      - 0.000
-     - 0.000
+     - -0.000
      - 2.412
      - 0.000
-     - 0.000
-     - 2.046
+     - -0.000
+     - 2.047
      - 0.000
      - 0.000
      - 2.139
@@ -820,10 +833,10 @@ Each level is the median of the last 5 ns of its hold, in volts.
      - -0.000
      - 3.300
      - 0.000
-     - 0.000
+     - -0.000
      - 3.000
      - 0.000
-     - 0.000
+     - -0.000
      - 3.000
      - 0.000
      - -0.000
@@ -831,16 +844,16 @@ Each level is the median of the last 5 ns of its hold, in volts.
    * - xms.range_high
      - 3.300
      - 3.300
-     - -0.000
-     - 3.000
-     - 3.000
-     - -0.000
-     - 3.000
-     - 3.000
      - 0.000
-     - 3.600
-     - 3.600
+     - 3.000
+     - 3.000
      - -0.000
+     - 3.000
+     - 3.000
+     - -0.000
+     - 3.600
+     - 3.600
+     - 0.000
    * - xms.ref_drain
      - 0.521
      - 0.521
@@ -856,55 +869,55 @@ Each level is the median of the last 5 ns of its hold, in volts.
      - 0.000
    * - xpd.en_b
      - 0.000
-     - 0.000
+     - -0.000
      - 3.300
      - 0.000
      - -0.000
      - 3.000
      - 0.000
-     - -0.000
+     - 0.000
      - 3.000
      - 0.000
      - 0.000
      - 3.600
    * - xpd.gn
-     - 3.267
-     - 2.098
+     - 2.960
+     - 2.096
      - 3.300
+     - 2.626
+     - 1.726
      - 3.000
-     - 1.727
+     - 2.671
+     - 1.749
      - 3.000
-     - 2.918
-     - 1.759
-     - 3.000
-     - 3.436
-     - 2.478
+     - 3.285
+     - 2.472
      - 3.600
    * - xpd.gp
-     - 2.105
+     - 2.096
+     - 2.960
      - 3.300
-     - 3.300
-     - 1.727
+     - 1.726
+     - 2.626
      - 3.000
+     - 1.749
+     - 2.671
      - 3.000
-     - 1.776
-     - 2.999
-     - 3.000
-     - 2.510
-     - 3.581
+     - 2.472
+     - 3.285
      - 3.600
    * - xpd.sleep_cut
-     - 1.063
-     - 1.063
+     - 1.226
+     - 1.226
      - -0.000
-     - 0.805
-     - 0.805
+     - 0.943
+     - 0.943
      - -0.000
-     - 0.633
-     - 0.624
+     - 0.815
+     - 0.815
      - -0.000
-     - 1.345
-     - 1.327
+     - 1.510
+     - 1.510
      - 0.000
    * - xpd.sleep_on
      - 3.300
@@ -920,18 +933,18 @@ Each level is the median of the last 5 ns of its hold, in volts.
      - 3.600
      - 0.000
    * - xpd.tail
-     - 1.125
-     - 1.126
-     - 2.473
-     - 0.853
-     - 0.853
-     - 2.089
-     - 0.702
-     - 0.693
-     - 2.183
-     - 1.422
-     - 1.402
-     - 2.857
+     - 1.300
+     - 1.300
+     - 2.479
+     - 0.999
+     - 0.999
+     - 2.094
+     - 0.898
+     - 0.898
+     - 2.190
+     - 1.599
+     - 1.599
+     - 2.863
    * - inp
      - 1.800
      - 2.200
@@ -959,30 +972,30 @@ Each level is the median of the last 5 ns of its hold, in volts.
      - 1.809
      - 1.809
    * - outp
-     - 3.100
-     - 2.298
+     - 3.101
+     - 2.297
      - 3.300
-     - 2.802
-     - 2.004
+     - 2.803
+     - 2.005
      - 3.000
-     - 2.804
-     - 2.015
+     - 2.806
+     - 2.017
      - 3.000
-     - 3.392
+     - 3.399
      - 2.595
      - 3.600
    * - outn
-     - 2.497
+     - 2.496
      - 3.300
      - 3.300
-     - 2.202
+     - 2.203
      - 3.000
      - 3.000
      - 2.210
      - 3.000
      - 3.000
-     - 2.803
-     - 3.600
+     - 2.794
+     - 3.598
      - 3.600
    * - iref_mod
      - 2.737
@@ -1028,7 +1041,7 @@ Tail currents
 -------------
 
 Each tail current is the summed drain current of the devices whose drains are on that tail, in mA, over the same holds.
-The devices are: input stage tail (xin.xmsw), pre-driver tail (xpd.xmsw), modulation source, 80-unit output (xms.xmc80), modulation source, 240-unit output (xms.xmc240), bias source output (xbs.xmout_casc).
+The devices are: input stage tail (xin.xmsw), pre-driver tail (xpd.xmsw), modulation source, 80-unit output (xms.xmc80), modulation source, 240-unit output (xms.xmc240), bias source output (xbs.xmout_shield).
 
 .. list-table::
    :header-rows: 1
@@ -1047,70 +1060,70 @@ The devices are: input stage tail (xin.xmsw), pre-driver tail (xpd.xmsw), modula
      - ff_hot high
      - ff_hot asleep
    * - input stage tail
-     - 5.045
-     - 5.041
+     - 5.133
+     - 5.133
      - 0.000
-     - 4.922
-     - 4.915
+     - 5.010
+     - 5.010
      - 0.000
-     - 4.934
-     - 4.927
+     - 5.031
+     - 5.031
      - 0.000
-     - 5.167
-     - 5.164
+     - 5.255
+     - 5.255
      - 0.000
    * - pre-driver tail
-     - 12.400
-     - 12.401
+     - 12.632
+     - 12.632
      - 0.000
-     - 11.793
-     - 11.793
+     - 12.020
+     - 12.020
      - 0.000
-     - 11.596
-     - 11.577
+     - 11.947
+     - 11.947
      - 0.000
-     - 12.978
-     - 12.955
+     - 13.185
+     - 13.185
      - 0.000
    * - modulation source, 80-unit output
-     - 8.029
-     - 8.029
+     - 8.036
+     - 8.035
      - 0.000
-     - 7.984
-     - 7.984
+     - 7.975
+     - 7.974
      - 0.000
-     - 7.902
-     - 7.908
+     - 7.898
+     - 7.895
      - 0.000
-     - 8.043
-     - 8.045
+     - 8.065
+     - 8.065
      - 0.000
    * - modulation source, 240-unit output
-     - 24.087
-     - 24.088
+     - 24.107
+     - 24.105
      - 0.000
-     - 23.952
-     - 23.951
+     - 23.924
+     - 23.922
      - 0.000
-     - 23.706
-     - 23.724
+     - 23.695
+     - 23.686
      - 0.000
-     - 24.130
-     - 24.136
+     - 24.196
+     - 24.195
      - 0.000
    * - bias source output
-     - 7.993
-     - 7.980
-     - 0.000
-     - 7.927
-     - 7.898
-     - 0.000
-     - 7.822
-     - 7.774
-     - 0.000
-     - 8.024
-     - 8.016
-     - 0.000
+     - 7.976
+     - 7.975
+     - 0.001
+     - 7.886
+     - 7.885
+     - 0.001
+     - 7.751
+     - 7.749
+     - 0.001
+     - 8.014
+     - 8.013
+     - 0.001
 
 Device voltages
 ---------------
@@ -1134,112 +1147,112 @@ The flag says 'at an edge only' where every hold's median stays within the suppl
    * - xin.xm1
      - NMOS
      - 0.45
-     - 1.357
-     - 2.181
-     - 1.462
-     - 2.171
+     - 1.445
+     - 2.158
+     - 1.445
+     - 2.125
      - 
    * - xin.xm2
      - NMOS
      - 0.45
-     - 1.393
-     - 2.209
-     - 1.841
-     - 2.199
+     - 1.462
+     - 2.124
+     - 1.835
+     - 2.154
      - 
    * - xin.xmtail
      - NMOS
      - 0.5
-     - 0.969
-     - 0.926
+     - 0.971
+     - 1.072
      - 0.973
-     - 0.927
+     - 1.076
      - 
    * - xin.xmsw
      - NMOS
      - 0.6
-     - 2.683
-     - 0.071
-     - 2.699
-     - 1.641
+     - 2.548
+     - 0.079
+     - 2.550
+     - 1.650
      - 
    * - xin.xmtail_clamp
      - NMOS
      - 0.6
-     - 0.970
-     - 0.926
+     - 1.118
+     - 1.072
      - 3.611
-     - 0.927
+     - 1.076
      - above the supply at an edge only
    * - xin.xmen_n
      - NMOS
      - 0.6
-     - 3.607
-     - 0.047
+     - 3.613
+     - 0.046
      - 3.600
      - 3.600
-     - 
+     - above the supply at an edge only
    * - xin.xmen_p
      - PMOS
      - 0.5
-     - 3.607
-     - 3.647
+     - 3.613
+     - 3.646
      - 3.600
-     - 3.604
+     - 3.639
      - above the supply at an edge only
    * - xin.xmsw_n
      - NMOS
      - 0.6
-     - 3.647
-     - 3.606
-     - 3.607
+     - 3.645
+     - 3.612
+     - 3.640
      - 3.620
      - above the supply at an edge only
    * - xin.xmsw_p
      - PMOS
      - 0.5
-     - 3.647
-     - 0.023
-     - 3.607
+     - 3.646
+     - 0.043
+     - 3.640
      - 3.600
      - above the supply at an edge only
    * - xin.xmnor1
      - NMOS
      - 0.6
-     - 3.601
-     - 0.021
+     - 3.602
+     - 0.017
      - 3.603
      - 3.603
      - 
    * - xin.xmnor2
      - NMOS
      - 0.6
-     - 3.601
-     - 0.021
+     - 3.602
+     - 0.017
      - 3.603
      - 3.603
      - 
    * - xin.xmnor3
      - PMOS
      - 0.5
-     - 1.774
-     - 0.303
+     - 1.293
+     - 0.238
      - 3.601
      - 0.696
      - 
    * - xin.xmnor4
      - PMOS
      - 0.5
-     - 3.601
-     - 3.601
+     - 3.602
+     - 3.602
      - 3.603
-     - 3.211
+     - 3.280
      - 
    * - xin.xmbias_n
      - NMOS
      - 0.6
      - 3.600
-     - 0.066
+     - 0.060
      - 3.600
      - 3.600
      - 
@@ -1247,62 +1260,62 @@ The flag says 'at an edge only' where every hold's median stays within the suppl
      - PMOS
      - 0.5
      - 3.600
-     - 3.666
+     - 3.660
      - 3.600
-     - 3.628
+     - 3.661
      - above the supply at an edge only
    * - xin.xmnor_keep
      - PMOS
      - 0.5
-     - 3.666
-     - 0.303
-     - 3.628
+     - 3.660
+     - 0.238
+     - 3.661
      - 0.696
      - above the supply at an edge only
    * - xin.xminv1
      - NMOS
      - 0.6
-     - 3.620
-     - 3.602
-     - 3.619
+     - 3.616
+     - 3.604
      - 3.621
+     - 3.620
      - above the supply at an edge only
    * - xin.xminv2
      - PMOS
      - 0.5
-     - 3.621
-     - 0.002
-     - 3.620
+     - 3.617
+     - 0.004
+     - 3.622
      - 3.600
      - above the supply at an edge only
    * - xin.xmpin
      - PMOS
      - 0.5
-     - 2.104
+     - 2.101
      - 0.094
-     - 2.104
-     - 1.915
+     - 2.105
+     - 1.906
      - 
    * - xin.xmpreset
      - PMOS
      - 0.5
-     - 1.609
-     - 1.607
+     - 1.611
+     - 1.608
      - 3.600
-     - 2.066
+     - 2.053
      - 
    * - xin.xmcore_level
      - NMOS
      - 0.45
-     - 1.262
-     - 1.262
-     - 1.494
-     - 1.494
+     - 1.264
+     - 1.264
+     - 1.499
+     - 1.499
      - 
    * - xin.xmcore_casc
      - NMOS
      - 0.6
-     - 2.880
+     - 2.881
      - 0.013
      - 2.884
      - 2.818
@@ -1310,249 +1323,265 @@ The flag says 'at an edge only' where every hold's median stays within the suppl
    * - xin.xmcore
      - NMOS
      - 0.5
-     - 0.969
-     - 0.723
+     - 0.971
+     - 0.726
      - 0.973
-     - 0.750
+     - 0.748
      - 
    * - xin.xmcore_clamp
      - NMOS
      - 0.6
-     - 0.740
-     - 0.723
+     - 0.736
+     - 0.726
      - 3.603
-     - 0.750
+     - 0.748
      - 
    * - xin.xmfollow
      - NMOS
      - 0.6
-     - 1.523
-     - 2.553
+     - 1.524
+     - 2.555
      - 3.600
-     - 2.718
+     - 2.666
      - 
    * - xin.xmfsw
      - PMOS
      - 0.5
-     - 3.621
-     - 0.086
-     - 3.620
+     - 3.617
+     - 0.088
+     - 3.622
      - 3.600
      - above the supply at an edge only
    * - xin.xmfbias
      - NMOS
      - 0.5
-     - 0.969
-     - 0.969
+     - 0.971
+     - 0.971
      - 0.973
      - 0.973
      - 
    * - xin.xmoff
      - NMOS
      - 0.6
-     - 0.989
-     - 0.969
+     - 0.984
+     - 0.971
      - 3.603
      - 0.973
      - 
    * - xpd.xm1
      - NMOS
      - 0.45
-     - 1.808
-     - 2.015
-     - 1.907
-     - 1.340
+     - 1.691
+     - 1.932
+     - 1.757
+     - 1.011
      - 
    * - xpd.xm2
      - NMOS
      - 0.45
-     - 1.746
-     - 2.181
-     - 2.070
-     - 2.621
+     - 1.663
+     - 1.930
+     - 1.808
+     - 2.220
+     - 
+   * - xpd.xmhp
+     - NMOS
+     - 0.45
+     - 1.691
+     - 1.687
+     - 1.757
+     - 1.936
+     - 
+   * - xpd.xmhn
+     - NMOS
+     - 0.45
+     - 1.663
+     - 1.757
+     - 1.449
+     - 1.008
      - 
    * - xpd.xmen_n
      - NMOS
      - 0.6
-     - 3.609
-     - 0.081
-     - 3.618
-     - 3.618
+     - 3.615
+     - 0.077
+     - 3.607
+     - 3.607
      - above the supply at an edge only
    * - xpd.xmen_p
      - PMOS
      - 0.5
-     - 3.609
-     - 3.681
-     - 3.618
-     - 3.616
+     - 3.615
+     - 3.677
+     - 3.607
+     - 3.669
      - above the supply at an edge only
    * - xpd.xmsw_n
      - NMOS
      - 0.6
-     - 3.679
-     - 3.608
-     - 3.626
-     - 3.651
+     - 3.671
+     - 3.620
+     - 3.671
+     - 3.650
      - above the supply at an edge only
    * - xpd.xmsw_p
      - PMOS
      - 0.5
-     - 3.681
-     - 0.035
-     - 3.626
+     - 3.677
+     - 0.062
+     - 3.671
      - 3.600
      - above the supply at an edge only
    * - xpd.xmsw
      - NMOS
      - 0.6
-     - 2.292
-     - 0.077
-     - 2.860
-     - 2.860
+     - 2.151
+     - 0.091
+     - 2.866
+     - 2.866
      - 
    * - xpd.xmtail
      - NMOS
      - 0.5
-     - 0.969
-     - 1.349
+     - 0.971
+     - 1.520
      - 0.973
-     - 1.558
+     - 1.528
      - 
    * - xpd.xmtail_clamp
      - NMOS
      - 0.6
-     - 1.407
-     - 1.349
-     - 3.618
-     - 1.558
+     - 1.585
+     - 1.520
+     - 3.614
+     - 1.528
      - above the supply at an edge only
    * - xpd.xpp
      - PMOS
      - 0.4
-     - 1.090
-     - 1.090
-     - 0.802
-     - 1.062
+     - 1.128
+     - 1.131
+     - 0.762
+     - 0.833
      - 
    * - xpd.xpn
      - PMOS
      - 0.4
-     - 1.125
-     - 1.433
-     - 1.224
-     - 1.290
+     - 1.144
+     - 1.421
+     - 1.250
+     - 1.324
      - 
    * - xos.xmp80
      - NMOS
      - 0.45
-     - 1.813
-     - 1.764
-     - 1.811
-     - 1.614
+     - 1.792
+     - 1.731
+     - 1.791
+     - 1.457
      - 
    * - xos.xmn80
      - NMOS
      - 0.45
-     - 1.754
-     - 1.997
-     - 1.290
-     - 1.840
+     - 1.775
+     - 1.988
+     - 1.324
+     - 1.893
      - 
    * - xos.xmp240
      - NMOS
      - 0.45
-     - 1.815
-     - 1.757
-     - 1.828
-     - 1.871
+     - 1.795
+     - 1.724
+     - 1.817
+     - 1.714
      - 
    * - xos.xmn240
      - NMOS
      - 0.45
-     - 1.754
-     - 2.009
-     - 1.290
-     - 1.980
+     - 1.775
+     - 2.000
+     - 1.324
+     - 1.927
      - 
    * - xms.xmen_n
      - NMOS
      - 0.6
-     - 3.602
-     - 0.079
+     - 3.601
+     - 0.076
      - 3.600
      - 3.600
      - 
    * - xms.xmen_p
      - PMOS
      - 0.5
-     - 3.602
-     - 3.679
+     - 3.601
+     - 3.676
      - 3.600
-     - 3.613
+     - 3.667
      - above the supply at an edge only
    * - xms.xmon_n
      - NMOS
      - 0.6
-     - 3.673
-     - 3.601
-     - 3.616
-     - 3.662
+     - 3.669
+     - 3.600
+     - 3.663
+     - 3.661
      - above the supply at an edge only
    * - xms.xmon_p
      - PMOS
      - 0.5
-     - 3.679
-     - 0.006
-     - 3.616
+     - 3.676
+     - 0.007
+     - 3.667
      - 3.602
      - above the supply at an edge only
    * - xms.xmrb_n1
      - NMOS
      - 0.6
-     - 3.615
-     - 0.007
-     - 3.652
-     - 0.924
+     - 3.608
+     - 0.004
+     - 3.658
+     - 0.923
      - above the supply at an edge only
    * - xms.xmrb_n2
      - NMOS
      - 0.6
-     - 3.607
-     - 0.007
-     - 3.662
+     - 3.604
+     - 0.004
+     - 3.661
      - 2.782
      - above the supply at an edge only
    * - xms.xmrb_p1
      - PMOS
      - 0.5
-     - 3.615
-     - 3.615
-     - 3.649
-     - 3.649
+     - 3.608
+     - 3.608
+     - 3.657
+     - 3.657
      - above the supply at an edge only
    * - xms.xmrb_p2
      - PMOS
      - 0.5
-     - 3.614
-     - 3.615
+     - 3.608
+     - 3.608
      - 3.660
-     - 3.649
+     - 3.657
      - above the supply at an edge only
    * - xms.xmhi_n
      - NMOS
      - 0.6
-     - 3.611
-     - 3.607
-     - 3.633
-     - 3.629
+     - 3.606
+     - 3.604
+     - 3.638
+     - 3.625
      - above the supply at an edge only
    * - xms.xmhi_p
      - PMOS
      - 0.5
-     - 3.615
-     - 0.008
-     - 3.649
+     - 3.608
+     - 0.005
+     - 3.657
      - 3.602
      - above the supply at an edge only
    * - xms.xmlp
@@ -1560,15 +1589,15 @@ The flag says 'at an edge only' where every hold's median stays within the suppl
      - 1
      - 1.769
      - 1.769
-     - 1.810
-     - 1.810
+     - 1.812
+     - 1.812
      - 
    * - xms.xmlcut
      - NMOS
      - 0.6
-     - 3.601
+     - 3.600
      - 0.217
-     - 3.662
+     - 3.661
      - 3.600
      - above the supply at an edge only
    * - xms.xmlup
@@ -1577,45 +1606,53 @@ The flag says 'at an edge only' where every hold's median stays within the suppl
      - 1.769
      - 1.769
      - 3.602
-     - 1.810
+     - 1.812
      - 
    * - xms.xmpass
      - PMOS
      - 0.5
      - 1.062
      - 0.993
+     - 3.603
      - 3.601
-     - 3.600
      - 
    * - xms.xmpre
      - NMOS
      - 0.6
-     - 1.980
-     - 1.905
-     - 3.601
-     - 1.924
+     - 1.977
+     - 1.904
+     - 3.603
+     - 1.923
      - 
    * - xms.xmrc
      - NMOS
      - 0.6
-     - 1.108
-     - 1.273
+     - 1.107
+     - 1.270
      - 3.600
-     - 1.292
+     - 1.289
      - 
    * - xms.xmref
      - NMOS
      - 1
-     - 1.008
-     - 0.637
-     - 1.012
-     - 0.650
+     - 1.006
+     - 0.635
+     - 1.010
+     - 0.635
+     - 
+   * - xms.xmref_dummy
+     - NMOS
+     - 1
+     - 0.635
+     - 0.000
+     - 0.635
+     - 0.000
      - 
    * - xms.xmfol
      - NMOS
      - 0.6
-     - 0.899
-     - 1.680
+     - 0.898
+     - 1.673
      - 3.600
      - 3.600
      - 
@@ -1623,81 +1660,113 @@ The flag says 'at an edge only' where every hold's median stays within the suppl
      - PMOS
      - 1
      - 1.769
-     - 0.926
-     - 1.810
+     - 0.925
+     - 1.812
      - 0.944
      - 
    * - xms.xmpup
      - PMOS
      - 0.5
-     - 0.927
-     - 0.926
+     - 0.925
+     - 0.925
      - 3.602
      - 0.944
      - 
    * - xms.xmpush
      - PMOS
      - 0.5
-     - 1.680
-     - 2.598
+     - 1.673
+     - 2.596
      - 3.600
      - 3.600
      - 
    * - xms.xmfsink
      - NMOS
      - 0.5
-     - 0.950
-     - 0.989
-     - 0.989
-     - 0.989
+     - 0.952
+     - 0.988
+     - 0.992
+     - 0.988
      - 
    * - xms.xmfcut
      - NMOS
      - 0.6
-     - 3.601
+     - 3.600
      - 0.019
-     - 3.662
-     - 0.105
+     - 3.661
+     - 0.102
      - above the supply at an edge only
    * - xms.xmfclamp
      - NMOS
      - 0.6
-     - 0.098
+     - 0.094
      - 0.019
      - 3.600
-     - 0.105
+     - 0.102
      - 
    * - xms.xmgoff
      - NMOS
      - 0.6
-     - 1.085
-     - 1.008
+     - 1.082
+     - 1.006
      - 3.600
      - 1.007
      - 
    * - xms.xmg240off
      - NMOS
      - 0.6
-     - 1.085
-     - 1.009
+     - 1.082
+     - 1.006
      - 3.600
      - 1.006
+     - 
+   * - xms.xmhold240
+     - NMOS
+     - 4
+     - 1.006
+     - 0.000
+     - 1.006
+     - 0.000
+     - 
+   * - xms.xmhold80
+     - NMOS
+     - 4
+     - 1.006
+     - 0.000
+     - 1.007
+     - 0.000
+     - 
+   * - xms.xmhold_c240
+     - NMOS
+     - 4
+     - 1.864
+     - 0.000
+     - 1.863
+     - 0.000
+     - 
+   * - xms.xmhold_c
+     - NMOS
+     - 4
+     - 1.864
+     - 0.000
+     - 1.867
+     - 0.000
      - 
    * - xms.xmbcut
      - NMOS
      - 0.6
-     - 3.601
-     - 0.064
-     - 3.662
-     - 3.146
+     - 3.600
+     - 0.070
+     - 3.661
+     - 3.151
      - above the supply at an edge only
    * - xms.xmbp
      - PMOS
      - 1
-     - 1.297
-     - 1.297
-     - 1.321
-     - 1.321
+     - 1.092
+     - 1.092
+     - 1.116
+     - 1.116
      - 
    * - xms.xmd
      - NMOS
@@ -1710,168 +1779,168 @@ The flag says 'at an edge only' where every hold's median stays within the suppl
    * - xms.xmdcut
      - NMOS
      - 0.6
-     - 3.601
-     - 0.110
-     - 3.662
+     - 3.600
+     - 0.109
+     - 3.661
      - 2.797
      - above the supply at an edge only
    * - xms.xmbo
      - PMOS
      - 1
-     - 1.297
-     - 0.929
-     - 3.145
+     - 1.092
+     - 0.849
+     - 3.150
      - 3.599
      - 
    * - xms.xmcr
      - NMOS
-     - 0.5
-     - 1.063
-     - 2.036
-     - 1.057
-     - 2.028
+     - 0.45
+     - 1.181
+     - 2.092
+     - 1.182
+     - 2.089
      - 
    * - xms.xmcpre
      - NMOS
      - 0.6
-     - 2.785
-     - 2.726
+     - 2.844
+     - 2.774
      - 3.600
-     - 2.713
+     - 2.774
      - 
    * - xms.xmcfol
      - NMOS
      - 0.6
-     - 0.991
-     - 1.920
+     - 0.921
+     - 1.769
      - 3.599
      - 3.600
      - 
    * - xms.xmcsink
      - NMOS
      - 0.5
-     - 0.948
-     - 1.740
-     - 0.988
-     - 1.718
+     - 0.964
+     - 1.857
+     - 1.032
+     - 1.856
      - 
    * - xms.xmccut
      - NMOS
      - 0.6
-     - 3.601
-     - 0.020
-     - 3.662
-     - 0.102
+     - 3.600
+     - 0.007
+     - 3.661
+     - 0.080
      - above the supply at an edge only
    * - xms.xmcclamp
      - NMOS
      - 0.6
-     - 0.099
-     - 0.020
+     - 0.083
+     - 0.007
      - 3.600
-     - 0.102
+     - 0.080
      - 
    * - xms.xmcoff
      - NMOS
      - 0.6
-     - 1.814
-     - 1.763
+     - 1.937
+     - 1.864
      - 3.600
-     - 1.742
+     - 1.867
      - 
    * - xms.xmrs_n
      - NMOS
      - 0.6
-     - 1.939
-     - 0.016
-     - 2.782
-     - 0.622
+     - 1.780
+     - 0.008
+     - 2.789
+     - 0.667
      - 
    * - xms.xmrs_p
      - PMOS
      - 0.5
-     - 1.768
-     - 0.016
+     - 1.864
+     - 0.008
      - 3.600
-     - 0.622
+     - 0.667
      - 
    * - xms.xmroff
      - NMOS
      - 0.6
-     - 1.768
-     - 1.768
+     - 1.864
+     - 1.864
      - 3.600
-     - 1.738
+     - 1.863
      - 
    * - xms.xmo80
      - NMOS
      - 1
-     - 1.008
-     - 0.711
+     - 1.006
+     - 0.718
      - 1.007
-     - 0.696
+     - 0.721
      - 
    * - xms.xmc80
      - NMOS
-     - 0.5
-     - 1.051
-     - 1.091
-     - 2.852
-     - 2.852
+     - 0.45
+     - 1.146
+     - 1.022
+     - 2.867
+     - 2.867
      - 
    * - xms.xmo240
      - NMOS
      - 1
-     - 1.009
-     - 0.716
      - 1.006
-     - 0.694
+     - 0.718
+     - 1.006
+     - 0.719
      - 
    * - xms.xmc240
      - NMOS
-     - 0.5
-     - 1.053
-     - 1.091
-     - 2.853
-     - 2.853
+     - 0.45
+     - 1.146
+     - 1.022
+     - 2.871
+     - 2.871
      - 
    * - xms.xmd80
      - NMOS
      - 0.6
-     - 0.770
-     - 0.711
-     - 3.653
-     - 0.696
+     - 0.792
+     - 0.718
+     - 3.643
+     - 0.721
      - above the supply at an edge only
    * - xms.xmd240
      - NMOS
      - 0.6
-     - 0.770
-     - 0.716
-     - 3.645
-     - 0.694
+     - 0.792
+     - 0.718
+     - 3.640
+     - 0.719
      - above the supply at an edge only
    * - xbs.xmen_n
      - NMOS
      - 0.6
-     - 3.607
-     - 0.073
+     - 3.600
+     - 0.070
      - 3.600
      - 3.600
      - 
    * - xbs.xmen_p
      - PMOS
      - 0.5
-     - 3.607
-     - 3.673
      - 3.600
-     - 3.613
+     - 3.670
+     - 3.600
+     - 3.663
      - above the supply at an edge only
    * - xbs.xmref
      - NMOS
      - 1
-     - 1.005
-     - 0.781
+     - 1.004
+     - 0.778
      - 2.775
      - 2.775
      - 
@@ -1879,119 +1948,127 @@ The flag says 'at an edge only' where every hold's median stays within the suppl
      - NMOS
      - 0.6
      - 1.048
-     - 1.343
-     - 1.351
-     - 1.292
+     - 1.344
+     - 1.352
+     - 1.318
      - 
    * - xbs.xmout
      - NMOS
      - 1
-     - 1.007
-     - 0.796
-     - 1.009
-     - 0.767
+     - 1.004
+     - 0.757
+     - 1.008
+     - 0.763
      - 
    * - xbs.xmout_casc
      - NMOS
      - 0.6
-     - 1.599
-     - 2.621
-     - 3.600
-     - 3.626
-     - above the supply at an edge only
+     - 1.039
+     - 1.548
+     - 2.773
+     - 2.773
+     - 
+   * - xbs.xmout_shield
+     - NMOS
+     - 0.6
+     - 1.329
+     - 1.099
+     - 1.346
+     - 1.069
+     - 
    * - xbs.xmout_clamp
      - NMOS
      - 0.6
-     - 0.831
-     - 0.796
-     - 3.625
-     - 0.767
+     - 0.824
+     - 0.757
+     - 3.626
+     - 0.763
      - above the supply at an edge only
    * - xbs.xmvg_pass
      - PMOS
      - 0.5
-     - 2.173
-     - 0.019
+     - 2.171
+     - 0.018
      - 3.600
      - 3.600
      - 
    * - xbs.xmvg_sense_off
      - NMOS
      - 0.6
-     - 2.154
-     - 2.113
+     - 2.153
+     - 2.109
      - 3.600
-     - 2.343
+     - 2.346
      - 
    * - xbs.xmvg_follow
      - NMOS
      - 0.6
-     - 1.519
-     - 2.630
+     - 1.517
+     - 2.626
      - 3.604
      - 3.600
      - 
    * - xbs.xmvg_sink
      - NMOS
      - 0.5
-     - 0.960
-     - 0.977
-     - 0.940
-     - 0.947
+     - 0.959
+     - 0.974
+     - 0.953
+     - 0.955
      - 
    * - xbs.xmvg_cut
      - NMOS
      - 0.6
      - 3.600
      - 0.109
-     - 1.120
-     - 1.120
+     - 1.484
+     - 1.129
      - 
    * - xbs.xmvg_clamp
      - NMOS
      - 0.6
-     - 0.115
+     - 0.109
      - 0.109
      - 3.600
-     - 1.120
+     - 1.129
      - 
    * - xbs.xmvg_ref_off
      - NMOS
      - 0.6
-     - 1.043
-     - 1.005
+     - 1.045
+     - 1.004
      - 3.600
-     - 1.251
+     - 1.252
      - 
    * - xbs.xmvg_off
      - NMOS
      - 0.6
-     - 1.076
-     - 1.007
+     - 1.073
+     - 1.004
      - 3.600
-     - 1.009
+     - 1.008
      - 
    * - xbs.xmbias_p
      - PMOS
      - 1
-     - 1.151
-     - 1.151
-     - 1.148
-     - 1.148
+     - 1.149
+     - 1.149
+     - 1.149
+     - 1.149
      - 
    * - xbs.xmvc_ref_up
      - PMOS
      - 0.5
      - 1.776
-     - 1.795
+     - 1.794
      - 3.600
-     - 1.738
+     - 1.773
      - 
    * - xbs.xmvc_ref
      - NMOS
      - 1
-     - 0.968
-     - 0.968
+     - 0.967
+     - 0.967
      - 1.133
      - 1.133
      - 
@@ -2006,72 +2083,72 @@ The flag says 'at an edge only' where every hold's median stays within the suppl
    * - xbs.xmvc_load
      - PMOS
      - 1
-     - 1.151
-     - 0.718
+     - 1.149
+     - 0.598
      - 3.600
-     - 3.650
+     - 3.643
      - above the supply at an edge only
    * - xbs.xmvc_rep
      - NMOS
      - 1
-     - 1.287
-     - 2.210
-     - 1.396
-     - 2.183
+     - 1.216
+     - 2.168
+     - 1.329
+     - 2.184
      - 
    * - xbs.xmvc_rep_cut
      - NMOS
      - 0.6
      - 3.600
-     - 0.112
-     - 0.917
-     - 0.750
+     - 0.108
+     - 1.487
+     - 0.752
      - 
    * - xbs.xmvc_rep_clamp
      - NMOS
      - 0.6
-     - 0.909
-     - 0.878
-     - 3.627
+     - 0.908
+     - 0.845
+     - 3.623
      - 0.870
      - above the supply at an edge only
    * - xbs.xmvc_sense_off
      - NMOS
      - 0.6
-     - 3.078
-     - 3.069
-     - 3.635
+     - 3.075
+     - 3.009
+     - 3.631
      - 3.014
      - above the supply at an edge only
    * - xbs.xmvc_follow
      - NMOS
      - 0.6
-     - 1.287
-     - 2.000
-     - 3.650
+     - 1.216
+     - 1.814
+     - 3.643
      - 3.600
      - above the supply at an edge only
    * - xbs.xmvc_sink
      - NMOS
      - 0.5
-     - 0.983
-     - 1.808
-     - 0.986
-     - 1.807
+     - 0.982
+     - 1.806
+     - 0.984
+     - 1.806
      - 
    * - xbs.xmvc_cut
      - NMOS
      - 0.6
      - 3.600
-     - 0.092
-     - 1.759
-     - 1.759
+     - 0.090
+     - 1.757
+     - 1.757
      - 
    * - xbs.xmvc_off
      - NMOS
      - 0.6
-     - 1.864
-     - 1.840
+     - 1.862
+     - 1.796
      - 3.600
      - 1.807
      - 
