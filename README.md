@@ -66,7 +66,9 @@ Each drawn block also passed its own configuration in the same run (SIGNOFF PASS
 
 Outside CI, `make crossings` runs each block's shortest bench at the four crossings that the specification's ranges allow, with the drawn blocks extracted. Its results are in doc/crossings.md: every row met at the corners holds there too, and the hand-over misses as it does at the corners.
 
-The hand-over is the least summed switch current (emitter plus dummy, with the bias taken out) over its held value during a burst. The switch gates cross 0.6 to 0.7 V under their high level, so the switches break before they make and the tail dips at every crossing. The design failure notes record seven ways of raising the crossing that were tried and dropped, and a run with ideal gate drive that puts 90% out of reach at 8 and 2 mA with these switches.
+The hand-over is the least summed switch current (emitter plus dummy, with the bias taken out) over its held value during a burst. The switch gates still cross under the middle of their top, so the switches break before they make and the tail dips at every crossing. The design failure notes record the ways of raising the crossing that were tried and dropped, and runs with ideal gate drive on the same switches that put 90% out of reach at 8 and 2 mA.
+
+The same dip sets the spread of the pulses over the four settings (32 and 8 mA in the high range, 8 and 2 mA in the low range). The 8 mA high-range pulse, whose switches carry a quarter of their current per width, comes out about 27 ps narrower and 12 to 15 ps earlier than the others, so the rows `width_spread` (10 ps) and `centre_spread` (5 ps) stay open. With ideal gate ramps in place of the pre-driver the same switches reached 11.5 to 16.6 ps and 11.9 ps at best, so a better gate drive alone cannot meet them with these switches (design failure notes).
 
 ## Layout
 

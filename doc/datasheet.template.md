@@ -61,7 +61,7 @@ Gotlume is simulated only within the operating conditions above, so no figure co
 
 The kit rates the gate of an sg13_hv device for 3.3 V. Every gate that is driven from rail to rail has the rated length, 0.6 um or more for NMOS and 0.5 um or more for PMOS. At vdd of 3.6 V these gates still see 0.3 V more than the kit's 3.3 V rating. This is an exception to the kit's rating that you accept by running Gotlume above 3.3 V, as the design review records in finding DR10.
 
-The node table (`make nodes`, on the schematic at ff_hot) shows that no device shorter than the rated length sees more than 3.3 V, awake or asleep, and that a node passes the supply only at an edge, by 81 mV or less. On wake, a few internal nodes are kicked past vdd for well under a nanosecond, by up to 0.6 V, which the design review records in finding C3 and leaves unfixed. In sleep every internal node stays within 0.1 V of the rails, which the row `sleep_excursion` below holds.
+The node table (`make nodes`, on the schematic at ff_hot) shows that no device shorter than the rated length sees more than 3.3 V, awake or asleep, and that a node passes the supply only at an edge, by 77 mV or less. On wake, a few internal nodes are kicked past vdd for well under a nanosecond, by up to 0.6 V, which the design review records in finding C3 and leaves unfixed. In sleep every internal node stays within 0.1 V of the rails, which the row `sleep_excursion` below holds.
 
 ## Electrical characteristics
 
@@ -99,7 +99,7 @@ The wake-up plot shows each case of the wakeup bench at tt and at its slowest co
 
 ## Layout
 
-The pre-driver, output stage and modulation source are drawn in Magic from the kit's device generators. The pre-driver sits beside the output stage with short gate wires of equal length. Each switch pair is interdigitated, with its drains and tails sized for 40 mA at 85 C. The modulation source's 80-unit and 240-unit segments and its reference unit share one common-centroid array with dummy units around it. The input stage and bias source are not drawn.
+The pre-driver, output stage and modulation source are drawn in Magic from the kit's device generators. The pre-driver's outputs leave on its east edge, beside the output stage, with short gate wires of equal length. Each switch pair is interdigitated, with its drains and tails sized for 40 mA at 85 C. The modulation source's 80-unit and 240-unit segments and its reference unit share one common-centroid array with dummy units around it, the reference drawn like an element with dummies at its ends. Its ground is a TopMetal1 plane along the whole array, fed from both ends, and both tails leave from the array's centre. The input stage and bias source are not drawn.
 
 <!-- generated layout -->
 
@@ -135,7 +135,11 @@ Raise the enables at least 20 ns before your first data edge. Hold data low whil
 
 ### Data input
 
-Drive inp and inn differentially, each from 50 ohm with 400 mV of swing at the pin and a common mode of 2.0 V, as the benches do. The input stage's two loads differ on purpose (200 and 254 ohm), which moves both data crossings towards the low state and widens every pulse by about 24 ps. Without it the 8 mA pulses of the high range came out 1.186 ns wide at ss_cold, and with it every setting stays within 1.20 to 1.30 ns. The widening grows with the transition time of the input stage, so slower data edges can widen the pulses further. Only the benches' 50 ps edges (10 to 90%) were simulated.
+Drive inp and inn differentially, each from 50 ohm with 400 mV of swing at the pin and a common mode of 2.0 V, as the benches do. The input stage's two loads are equal, so the stage passes the data's crossings on without moving them, and the width of every pulse comes from the pre-driver, the switches and the mirror (rows `width_spread` and `centre_spread`).
+
+The bench data_range runs the 32 mA burst with the data source changed one way at a time: 300 and 500 mV of swing at each pin, 30 and 150 ps edges (0 to 100%) at 400 mV, and common modes of 1.6 and 2.4 V. The rows `width_swing` and `width_edge` in the table above give how far the pulse width moves between the two swings and between the two edges. The shift between the two common modes is printed by the bench as `width_common_ps` and has no row. These are the tested ranges of the input: 300 to 500 mV of swing, 30 to 150 ps edges and 1.6 to 2.4 V of common mode. Nothing outside them was simulated.
+
+At 300 mV the input pair does not switch its tail over fully: the off device keeps up to 7.8% of it at ss_hot with data held (schematic), which stands on the open list as `input_limiting`. The pulse widths still meet `width_swing` there.
 
 ### Range and settings
 
