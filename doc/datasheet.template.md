@@ -103,7 +103,7 @@ The pre-driver, output stage and modulation source are drawn in Magic from the k
 
 <!-- generated layout -->
 
-The plots below were drawn by `make layout-plots` at commit 597c120 on 2026-12-21, with the kit's KLayout layer colours, from the same GDS files that runs B, C and D read.
+The plots below were drawn by `make layout-plots` from the layout scripts of commit 38cd14b on 2026-12-21, with the kit's KLayout layer colours, from the same GDS files that runs B, C and D read.
 
 ![Pre-driver layout](layout_predriver.png)
 
