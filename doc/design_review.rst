@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, and again later by a second reading of the plan (R1 to R5). The first cut was then read block by block and its benches run at every corner and at the crossings (DR11 to DR16), and the change that split the output pairs and moved the core unit's drain was read by a reviewer who had only the specification, the plan and the change (C1 to C5, P1 and P2). Each finding below states the case that fails, how serious it is, what was changed, and the bench row or test that now covers it. A finding whose cover is listed as pending is not yet shown by a run.
+The plan was reviewed before any circuit was drawn, and again later by a second reading of the plan (R1 to R5). The first cut was then read block by block and its benches run at every corner and at the crossings (DR11 to DR16), and the change that split the output pairs and moved the core unit's drain was read by a reviewer who had only the specification, the plan and the change (C1 to C5, P1 and P2). The pulse-fidelity findings (DR17 to DR23) were answered by a change that was read in the same way (F1 to F6). Each finding below states the case that fails, how serious it is, what was changed, and the bench row or test that now covers it. A finding whose cover is listed as pending is not yet shown by a run.
 
 .. list-table::
    :header-rows: 1
@@ -186,4 +186,34 @@ The plan was reviewed before any circuit was drawn, and again later by a second 
      - At ss_cold and 2.4 V of common mode the input pair's on device is in triode and the off device keeps 9% of the tail, and at 1.6 V the tail node has 0.54 V.
      - minor
      - The pair is 400 um instead of 150 um. At 300 mV the off device keeps 1.1 to 2.7% at ss_cold and up to 7.8% at ss_hot over 1.6 to 2.4 V (static hold, schematic), and the tail node has 0.65 V or more at 1.6 V. The datasheet gives the tested ranges with their figures.
-     - data_range: width_swing, width_edge, width_common
+     - data_range: width_swing, width_edge, and width_common_ps printed without a row
+   * - F1
+     - Wake at ff and 3.6 V, 85 C and -40 C. vbias overshoots to 1.64 V, the input stage pulls both outputs down to 0.4 V, and the pre-driver's pair and its new holds, at L 0.45 um, take 3.29 to 3.60 V from drain to source for about 2 ns while the pre-driver's tail sits at vss. The node table missed it because its run started awake.
+     - serious
+     - The input stage's tail gate is fed through about 6 kohm of rppd, which holds its tail back for the 2 ns of the overshoot. On the schematic the pre-driver's devices now take 2.26 V (ff, 3.6 V, -40 C) and 2.51 V (ff_hot) at most, and the inputs of the pre-driver stay above 1.5 V. The node table's run now starts asleep, and it flags no device under the rated length above 3.3 V. The wake-up row is unchanged (16.99 ns at ss_cold, signoff sim).
+     - node table, wakeup
+   * - F2
+     - Wake in the high range. On the schematic modulation source the emitter overshoots 16.7% at ss_hot with data high and 100 uA, gate_240 overshoots its final level, and the mirror loop keeps 54.3 degrees at ss_hot against 62.2 before.
+     - minor
+     - Not changed. With the drawn modulation source extracted, the same case peaks at 40.67 mA on 39.78 mA (2.2%), every wake case peaks at 3.6% or less at ss_hot, and the loops keep 50.4 degrees or more at ff_hot (signoff sim). The schematic has no wiring on the gate lines, so it overstates the overshoot.
+     - wakeup: wakeup, wake_peak; loops: stability
+   * - F3
+     - Hand-over. The switch gates cross at 0.49 to 0.55 of their swing at 32 mA, so the summed current dips to 84 to 88% at 32 mA and to 45 to 53% at 8 mA high and 2 mA low.
+     - minor
+     - Not fixed. The rows stay on the open list with their best figures.
+     - pending: handover, handover_settings
+   * - F4
+     - Flatness at the small settings. On the schematic each 2 mA low level undershoots by about 80 uA after its fall and settles in about 0.6 ns (3.6 to 4.2% of the swing), and the 8 mA high-range tops ring after the peaked rise (1.9 to 2.8%).
+     - minor
+     - Not fixed. The flat rows are judged at 32 mA only, as the pulse-fidelity section of the plan sets them, so these settings have no row yet.
+     - none
+   * - F5
+     - Spread over the four settings: 23 to 31 ps in width and 19 to 20 ps in centre on the schematic.
+     - minor
+     - Not fixed. The rows stay on the open list with their best figures.
+     - pending: width_spread, centre_spread
+   * - F6
+     - Compliance of the modulation source at ss_hot. With its tail forced to 0.7 V the current is 3.0% low (1.75% before), against the plan's 2% budget for the off switch and compliance, and its units sit 2 mV from saturation at DC.
+     - minor
+     - Not changed. The full-scale rows and the mirror ratios with the tails at 0.7 V are met, and the burst's lowest tail voltage is 0.80 V at ss_hot with the blocks drawn.
+     - fullscale: full_scale_high, full_scale_low; modulation source: full_scale_ratio_compliance, low_ratio_compliance; burst: tail_headroom

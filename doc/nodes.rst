@@ -2,8 +2,8 @@ Node levels
 ===========
 
 This file is written by ``make nodes`` (gotlume/nodes.py) from the nodes bench at tt, ss_cold, ss_hot, ff_hot, on the schematic.
-The driver is awake with the burst's settings (iref_mod, iref_bias and iref_core 100 uA, range high).
-Data is held low for 25 ns and then high for 25 ns, and then both enables fall for 30 ns of sleep.
+The driver wakes from sleep with the burst's settings (iref_mod, iref_bias and iref_core 100 uA, range high).
+Both enables rise at 2 ns with data low, data steps high at 45 ns, and both enables fall at 70 ns for 30 ns of sleep.
 Each level is the median of the last 5 ns of its hold, in volts.
 
 .. list-table::
@@ -23,95 +23,95 @@ Each level is the median of the last 5 ns of its hold, in volts.
      - ff_hot high
      - ff_hot asleep
    * - gate_n
-     - 3.199
-     - 2.096
+     - 3.198
+     - 2.093
      - 3.300
      - 2.889
-     - 1.726
+     - 1.724
      - 3.000
-     - 2.903
-     - 1.749
+     - 2.902
+     - 1.746
      - 3.000
      - 3.504
-     - 2.472
+     - 2.469
      - 3.600
    * - gate_p
-     - 2.096
+     - 2.090
      - 3.199
      - 3.300
-     - 1.726
+     - 1.721
      - 2.889
      - 3.000
-     - 1.749
-     - 2.903
+     - 1.743
+     - 2.902
      - 3.000
-     - 2.472
+     - 2.465
      - 3.504
      - 3.600
    * - pre_n
-     - 2.940
-     - 1.922
+     - 2.935
+     - 1.913
      - 3.300
-     - 2.622
-     - 1.535
+     - 2.617
+     - 1.528
      - 3.000
-     - 2.609
-     - 1.526
+     - 2.603
+     - 1.517
      - 3.000
-     - 3.254
-     - 2.320
+     - 3.248
+     - 2.310
      - 3.600
    * - pre_p
-     - 1.922
-     - 2.940
+     - 1.903
+     - 2.938
      - 3.300
-     - 1.535
-     - 2.622
+     - 1.518
+     - 2.620
      - 3.000
-     - 1.526
-     - 2.609
+     - 1.507
+     - 2.606
      - 3.000
-     - 2.320
-     - 3.254
+     - 2.299
+     - 3.251
      - 3.600
    * - tail_80
-     - 1.436
-     - 1.422
+     - 1.430
+     - 1.419
      - 2.480
-     - 1.137
-     - 1.127
+     - 1.132
+     - 1.125
      - 2.095
-     - 1.027
-     - 1.013
+     - 1.020
+     - 1.010
      - 2.191
-     - 1.732
-     - 1.714
+     - 1.725
+     - 1.710
      - 2.864
    * - tail_240
-     - 1.436
-     - 1.422
+     - 1.430
+     - 1.419
      - 2.484
-     - 1.137
-     - 1.127
+     - 1.132
+     - 1.125
      - 2.098
-     - 1.027
-     - 1.013
+     - 1.020
+     - 1.010
      - 2.195
-     - 1.732
-     - 1.714
+     - 1.725
+     - 1.710
      - 2.868
    * - vbias
-     - 1.024
-     - 1.024
+     - 1.027
+     - 1.026
      - 0.000
-     - 1.078
-     - 1.078
+     - 1.080
+     - 1.079
      - 0.000
-     - 1.109
-     - 1.109
-     - 0.000
-     - 0.968
-     - 0.968
+     - 1.112
+     - 1.110
+     - 0.001
+     - 0.972
+     - 0.970
      - 0.000
    * - xbs.bias_p
      - 2.163
@@ -127,62 +127,62 @@ Each level is the median of the last 5 ns of its hold, in volts.
      - 2.452
      - 3.600
    * - xbs.en_b
-     - 0.000
-     - 0.000
+     - -0.000
+     - -0.000
      - 3.300
      - 0.000
      - -0.000
      - 3.000
-     - 0.000
-     - 0.000
+     - -0.000
+     - -0.000
      - 3.000
-     - 0.000
-     - 0.000
+     - -0.000
+     - -0.000
      - 3.600
    * - xbs.out_drain
-     - 0.558
+     - 0.556
      - 0.557
      - -0.000
-     - 0.362
-     - 0.362
+     - 0.361
+     - 0.361
      - -0.000
-     - 0.358
-     - 0.357
+     - 0.356
+     - 0.356
      - -0.000
-     - 0.756
-     - 0.755
+     - 0.753
+     - 0.754
      - -0.000
    * - xbs.out_mid
-     - 1.986
-     - 1.960
+     - 1.984
+     - 1.959
      - 2.401
-     - 1.675
+     - 1.673
      - 1.653
      - 2.034
-     - 1.663
-     - 1.638
+     - 1.661
+     - 1.636
      - 2.129
-     - 2.304
-     - 2.272
-     - 2.770
+     - 2.301
+     - 2.270
+     - 2.769
    * - xbs.ref_drain
-     - 0.587
-     - 0.587
+     - 0.586
+     - 0.586
      - 2.402
-     - 0.398
-     - 0.398
+     - 0.397
+     - 0.397
      - 2.034
-     - 0.409
-     - 0.409
+     - 0.407
+     - 0.408
      - 2.131
-     - 0.778
-     - 0.778
-     - 2.772
+     - 0.776
+     - 0.777
+     - 2.771
    * - xbs.vc
      - 1.622
      - 1.622
      - 0.000
-     - 1.447
+     - 1.446
      - 1.447
      - 0.000
      - 1.440
@@ -223,10 +223,10 @@ Each level is the median of the last 5 ns of its hold, in volts.
      - 2.349
      - 0.505
      - 0.505
-     - 1.991
+     - 1.990
      - 0.561
      - 0.561
-     - 2.092
+     - 2.091
      - 0.857
      - 0.857
      - 2.710
@@ -236,7 +236,7 @@ Each level is the median of the last 5 ns of its hold, in volts.
      - -0.000
      - 0.042
      - 0.042
-     - -0.000
+     - 0.000
      - 0.071
      - 0.071
      - -0.000
@@ -255,7 +255,7 @@ Each level is the median of the last 5 ns of its hold, in volts.
      - -0.000
      - 0.843
      - 0.843
-     - -0.000
+     - 0.000
    * - xbs.vc_sense
      - 2.851
      - 2.851
@@ -283,56 +283,56 @@ Each level is the median of the last 5 ns of its hold, in volts.
      - 0.090
      - 0.000
    * - xbs.vg
-     - 1.062
-     - 1.062
+     - 1.065
+     - 1.064
      - 0.000
-     - 1.121
-     - 1.121
+     - 1.123
+     - 1.122
      - 0.000
-     - 1.137
-     - 1.137
+     - 1.140
+     - 1.139
      - 0.000
-     - 1.003
-     - 1.003
+     - 1.007
+     - 1.005
      - 0.000
    * - xbs.vg_ref
-     - 1.062
-     - 1.062
+     - 1.065
+     - 1.064
      - 0.000
-     - 1.121
-     - 1.121
+     - 1.123
+     - 1.122
      - 0.000
-     - 1.137
-     - 1.137
+     - 1.140
+     - 1.138
      - 0.000
-     - 1.003
-     - 1.003
+     - 1.007
+     - 1.005
      - 0.000
    * - xbs.vg_sense
-     - 2.239
-     - 2.239
-     - 0.000
-     - 2.367
-     - 2.367
+     - 2.243
+     - 2.241
      - -0.000
-     - 2.400
-     - 2.400
+     - 2.370
+     - 2.368
      - 0.000
-     - 2.109
-     - 2.109
-     - 0.000
+     - 2.405
+     - 2.402
+     - -0.000
+     - 2.114
+     - 2.111
+     - -0.000
    * - xbs.vg_sink
      - 0.099
      - 0.099
      - 0.000
      - 0.084
      - 0.084
-     - 0.000
+     - -0.000
      - 0.131
      - 0.131
      - 0.000
-     - 0.108
-     - 0.108
+     - 0.109
+     - 0.109
      - 0.000
    * - xin.center
      - 2.000
@@ -353,38 +353,38 @@ Each level is the median of the last 5 ns of its hold, in volts.
      - -0.000
      - 0.913
      - 0.913
-     - -0.000
+     - 0.000
      - 0.831
      - 0.831
      - -0.000
-     - 0.720
+     - 0.721
      - 0.720
      - -0.000
    * - xin.core_mid
-     - 0.826
-     - 0.826
+     - 0.827
+     - 0.827
      - 2.436
      - 0.926
      - 0.926
      - 2.060
-     - 0.851
-     - 0.851
-     - 2.116
-     - 0.732
-     - 0.732
+     - 0.852
+     - 0.852
+     - 2.115
+     - 0.734
+     - 0.733
      - 2.813
    * - xin.core_off
-     - 0.000
-     - 0.000
+     - -0.000
+     - -0.000
      - 3.300
-     - 0.000
-     - 0.000
+     - -0.000
+     - -0.000
      - 3.000
-     - 0.000
-     - 0.000
+     - -0.000
+     - -0.000
      - 3.000
-     - 0.000
-     - 0.000
+     - -0.000
+     - -0.000
      - 3.600
    * - xin.core_on
      - 3.300
@@ -400,26 +400,26 @@ Each level is the median of the last 5 ns of its hold, in volts.
      - 3.600
      - 0.000
    * - xin.core_sense
-     - 2.135
-     - 2.135
+     - 2.140
+     - 2.137
      - 3.300
-     - 2.271
-     - 2.271
+     - 2.275
+     - 2.273
      - 2.999
-     - 2.306
-     - 2.306
-     - 2.996
-     - 1.994
-     - 1.994
+     - 2.311
+     - 2.308
+     - 2.995
+     - 2.001
+     - 1.997
      - 3.600
    * - xin.en_b
      - 0.000
      - 0.000
      - 3.300
      - 0.000
-     - -0.000
-     - 3.000
      - 0.000
+     - 3.000
+     - -0.000
      - 0.000
      - 3.000
      - 0.000
@@ -429,26 +429,26 @@ Each level is the median of the last 5 ns of its hold, in volts.
      - 0.000
      - 0.000
      - 3.300
-     - 0.000
+     - -0.000
      - 0.000
      - 3.000
-     - 0.000
+     - -0.000
      - 0.000
      - 3.000
      - 0.000
      - 0.000
      - 3.600
    * - xin.follow_drain
+     - 3.206
      - 3.207
-     - 3.207
      - 0.000
-     - 2.891
-     - 2.891
+     - 2.890
+     - 2.890
      - 0.000
-     - 2.860
-     - 2.860
-     - 0.000
-     - 3.517
+     - 2.859
+     - 2.859
+     - 0.001
+     - 3.516
      - 3.517
      - 0.000
    * - xin.nor_mid
@@ -465,30 +465,30 @@ Each level is the median of the last 5 ns of its hold, in volts.
      - 3.600
      - 3.600
    * - xin.shift
-     - 2.944
-     - 2.944
+     - 2.938
+     - 2.941
      - 3.300
-     - 2.622
-     - 2.622
+     - 2.618
+     - 2.620
      - 3.000
-     - 2.619
-     - 2.619
+     - 2.614
+     - 2.616
      - 3.000
-     - 3.266
-     - 3.266
+     - 3.261
+     - 3.264
      - 3.600
    * - xin.sleep_cut
-     - 1.008
-     - 1.008
+     - 1.005
+     - 1.007
      - -0.000
-     - 0.945
-     - 0.945
+     - 0.943
+     - 0.944
      - -0.000
-     - 0.897
-     - 0.897
+     - 0.893
+     - 0.895
      - -0.000
-     - 1.071
-     - 1.071
+     - 1.067
+     - 1.069
      - -0.000
    * - xin.sleep_on
      - 3.300
@@ -504,28 +504,41 @@ Each level is the median of the last 5 ns of its hold, in volts.
      - 3.600
      - 0.000
    * - xin.tail
-     - 1.083
-     - 1.083
+     - 1.081
+     - 1.082
      - 1.534
-     - 1.016
-     - 1.016
+     - 1.014
+     - 1.015
      - 1.416
-     - 1.011
-     - 1.011
+     - 1.009
+     - 1.010
      - 1.520
-     - 1.150
-     - 1.150
+     - 1.147
+     - 1.148
      - 1.647
+   * - xin.tail_gate
+     - 1.027
+     - 1.026
+     - 0.000
+     - 1.080
+     - 1.079
+     - 0.000
+     - 1.112
+     - 1.110
+     - 0.001
+     - 0.972
+     - 0.970
+     - 0.000
    * - xms.bias_degen
      - 0.594
      - 0.594
-     - -0.000
+     - 0.000
      - 0.500
      - 0.500
      - -0.000
+     - 0.494
      - 0.495
-     - 0.495
-     - -0.000
+     - 0.000
      - 0.682
      - 0.682
      - 0.000
@@ -545,10 +558,10 @@ Each level is the median of the last 5 ns of its hold, in volts.
    * - xms.bias_low
      - 0.051
      - 0.051
-     - 2.717
+     - 2.716
      - 0.034
      - 0.034
-     - 2.285
+     - 2.284
      - 0.056
      - 0.056
      - 2.443
@@ -561,13 +574,13 @@ Each level is the median of the last 5 ns of its hold, in volts.
      - 0.000
      - 1.607
      - 1.607
-     - 0.000
+     - -0.000
      - 1.668
      - 1.668
      - 0.000
      - 1.862
      - 1.862
-     - 0.000
+     - -0.000
    * - xms.cascode_240
      - 1.738
      - 1.738
@@ -623,7 +636,7 @@ Each level is the median of the last 5 ns of its hold, in volts.
    * - xms.cascode_sink
      - 0.007
      - 0.007
-     - -0.000
+     - 0.000
      - 0.007
      - 0.007
      - 0.000
@@ -660,39 +673,39 @@ Each level is the median of the last 5 ns of its hold, in volts.
      - 0.109
      - 2.794
    * - xms.drain_80
-     - 0.568
-     - 0.568
-     - 0.000
-     - 0.425
-     - 0.425
+     - 0.566
+     - 0.567
      - -0.000
-     - 0.395
-     - 0.394
+     - 0.423
+     - 0.424
      - 0.000
-     - 0.717
-     - 0.716
+     - 0.391
+     - 0.392
+     - -0.000
+     - 0.714
+     - 0.715
      - 0.000
    * - xms.drain_240
-     - 0.568
-     - 0.568
+     - 0.566
+     - 0.567
+     - 0.000
+     - 0.423
+     - 0.424
      - -0.000
-     - 0.425
-     - 0.425
+     - 0.392
+     - 0.392
      - -0.000
-     - 0.395
-     - 0.394
-     - -0.000
-     - 0.717
-     - 0.716
+     - 0.714
+     - 0.715
      - 0.000
    * - xms.en_b
-     - 0.000
+     - -0.000
      - 0.000
      - 3.300
      - 0.000
      - 0.000
      - 3.000
-     - 0.000
+     - -0.000
      - 0.000
      - 3.000
      - 0.000
@@ -704,52 +717,52 @@ Each level is the median of the last 5 ns of its hold, in volts.
      - -0.000
      - 3.000
      - 3.000
-     - 0.000
-     - 3.000
-     - 3.000
-     - 0.000
-     - 3.600
-     - 3.600
-     - 0.000
-   * - xms.gate
-     - 1.064
-     - 1.064
-     - 0.000
-     - 1.119
-     - 1.119
      - -0.000
-     - 1.136
-     - 1.136
+     - 3.000
+     - 3.000
+     - -0.000
+     - 3.600
+     - 3.600
+     - -0.000
+   * - xms.gate
+     - 1.066
+     - 1.065
      - 0.000
-     - 1.006
-     - 1.006
+     - 1.121
+     - 1.120
+     - -0.000
+     - 1.139
+     - 1.138
+     - 0.000
+     - 1.009
+     - 1.007
      - 0.000
    * - xms.gate_240
-     - 1.064
-     - 1.064
+     - 1.066
+     - 1.065
      - 0.000
-     - 1.119
-     - 1.119
+     - 1.121
+     - 1.120
+     - -0.000
+     - 1.139
+     - 1.138
      - 0.000
-     - 1.136
-     - 1.136
-     - 0.000
-     - 1.006
-     - 1.006
+     - 1.009
+     - 1.007
      - 0.000
    * - xms.gate_near
-     - 1.064
-     - 1.064
-     - 0.000
-     - 1.119
-     - 1.119
+     - 1.066
+     - 1.065
      - -0.000
-     - 1.136
-     - 1.136
+     - 1.121
+     - 1.120
      - -0.000
-     - 1.006
-     - 1.006
-     - 0.000
+     - 1.139
+     - 1.137
+     - -0.000
+     - 1.009
+     - 1.007
+     - -0.000
    * - xms.load_gate
      - 1.618
      - 1.618
@@ -777,22 +790,22 @@ Each level is the median of the last 5 ns of its hold, in volts.
      - 0.217
      - 3.600
    * - xms.mirror_sense
-     - 2.046
-     - 2.046
+     - 2.049
+     - 2.047
      - -0.000
-     - 2.186
-     - 2.186
-     - 0.000
-     - 2.155
-     - 2.155
-     - 0.000
-     - 1.903
-     - 1.903
-     - 0.000
+     - 2.189
+     - 2.187
+     - -0.000
+     - 2.159
+     - 2.157
+     - -0.000
+     - 1.907
+     - 1.905
+     - -0.000
    * - xms.mirror_sink
      - 0.017
      - 0.017
-     - -0.000
+     - 0.000
      - 0.015
      - 0.015
      - 0.000
@@ -808,8 +821,8 @@ Each level is the median of the last 5 ns of its hold, in volts.
      - 2.412
      - 0.000
      - -0.000
-     - 2.047
-     - 0.000
+     - 2.046
+     - -0.000
      - 0.000
      - 2.139
      - 0.000
@@ -825,8 +838,8 @@ Each level is the median of the last 5 ns of its hold, in volts.
      - 1.909
      - 1.909
      - 3.000
-     - 2.678
-     - 2.678
+     - 2.677
+     - 2.677
      - 3.600
    * - xms.range_b
      - 0.000
@@ -835,8 +848,8 @@ Each level is the median of the last 5 ns of its hold, in volts.
      - 0.000
      - -0.000
      - 3.000
-     - 0.000
      - -0.000
+     - 0.000
      - 3.000
      - 0.000
      - -0.000
@@ -847,78 +860,78 @@ Each level is the median of the last 5 ns of its hold, in volts.
      - 0.000
      - 3.000
      - 3.000
-     - -0.000
-     - 3.000
-     - 3.000
-     - -0.000
-     - 3.600
-     - 3.600
      - 0.000
+     - 3.000
+     - 3.000
+     - 0.000
+     - 3.600
+     - 3.600
+     - -0.000
    * - xms.ref_drain
-     - 0.521
-     - 0.521
-     - 0.000
-     - 0.417
-     - 0.417
-     - 0.000
-     - 0.413
-     - 0.413
-     - 0.000
-     - 0.634
-     - 0.634
-     - 0.000
-   * - xpd.en_b
-     - 0.000
+     - 0.519
+     - 0.520
      - -0.000
+     - 0.416
+     - 0.416
+     - -0.000
+     - 0.411
+     - 0.412
+     - -0.000
+     - 0.632
+     - 0.633
+     - -0.000
+   * - xpd.en_b
+     - -0.000
+     - 0.000
      - 3.300
      - 0.000
+     - 0.000
+     - 3.000
      - -0.000
-     - 3.000
-     - 0.000
      - 0.000
      - 3.000
-     - 0.000
+     - -0.000
      - 0.000
      - 3.600
    * - xpd.gn
-     - 2.960
-     - 2.096
+     - 2.956
+     - 2.093
      - 3.300
-     - 2.626
-     - 1.726
+     - 2.623
+     - 1.724
      - 3.000
-     - 2.671
-     - 1.749
+     - 2.667
+     - 1.746
      - 3.000
-     - 3.285
-     - 2.472
+     - 3.281
+     - 2.468
      - 3.600
    * - xpd.gp
-     - 2.096
-     - 2.960
+     - 2.090
+     - 2.958
      - 3.300
-     - 1.726
-     - 2.626
+     - 1.721
+     - 2.625
      - 3.000
-     - 1.749
-     - 2.671
+     - 1.743
+     - 2.669
      - 3.000
-     - 2.472
-     - 3.285
+     - 2.465
+     - 3.283
      - 3.600
    * - xpd.sleep_cut
-     - 1.226
-     - 1.226
+     - 1.217
+     - 1.222
      - -0.000
-     - 0.943
-     - 0.943
+     - 0.936
+     - 0.940
      - -0.000
-     - 0.815
-     - 0.815
+     - 0.806
+     - 0.810
      - -0.000
-     - 1.510
-     - 1.510
-     - 0.000
+     - 1.498
+     - 1.504
+     - -0.000
    * - xpd.sleep_on
      - 3.300
      - 3.300
@@ -933,17 +946,17 @@ Each level is the median of the last 5 ns of its hold, in volts.
      - 3.600
      - 0.000
    * - xpd.tail
-     - 1.300
-     - 1.300
+     - 1.291
+     - 1.296
      - 2.479
-     - 0.999
-     - 0.999
+     - 0.992
+     - 0.996
      - 2.094
-     - 0.898
-     - 0.898
+     - 0.888
+     - 0.893
      - 2.190
-     - 1.599
-     - 1.599
+     - 1.588
+     - 1.594
      - 2.863
    * - inp
      - 1.800
@@ -972,69 +985,69 @@ Each level is the median of the last 5 ns of its hold, in volts.
      - 1.809
      - 1.809
    * - outp
-     - 3.101
-     - 2.297
+     - 3.098
+     - 2.292
      - 3.300
-     - 2.803
-     - 2.005
+     - 2.801
+     - 2.001
      - 3.000
-     - 2.806
-     - 2.017
+     - 2.804
+     - 2.011
      - 3.000
-     - 3.399
-     - 2.595
+     - 3.395
+     - 2.588
      - 3.600
    * - outn
-     - 2.496
+     - 2.487
      - 3.300
      - 3.300
-     - 2.203
+     - 2.195
      - 3.000
      - 3.000
-     - 2.210
+     - 2.201
      - 3.000
      - 3.000
-     - 2.794
+     - 2.784
      - 3.598
      - 3.600
    * - iref_mod
-     - 2.737
-     - 2.737
+     - 2.738
+     - 2.738
      - 3.300
-     - 2.571
+     - 2.572
      - 2.571
      - 3.000
-     - 2.503
+     - 2.504
      - 2.503
      - 3.000
-     - 2.894
+     - 2.895
      - 2.894
      - 3.600
    * - iref_bias
-     - 2.239
-     - 2.239
+     - 2.243
+     - 2.241
      - 3.300
-     - 2.367
-     - 2.367
+     - 2.370
+     - 2.368
      - 3.000
-     - 2.400
-     - 2.400
+     - 2.405
+     - 2.402
      - 3.000
-     - 2.109
-     - 2.109
+     - 2.114
+     - 2.111
      - 3.600
    * - iref_core
-     - 2.210
-     - 2.210
+     - 2.215
+     - 2.212
      - 3.300
-     - 2.333
-     - 2.333
+     - 2.337
+     - 2.335
      - 3.000
-     - 2.381
-     - 2.381
+     - 2.387
+     - 2.384
      - 3.000
-     - 2.087
-     - 2.087
+     - 2.095
+     - 2.091
      - 3.600
 
 Tail currents
@@ -1060,76 +1073,76 @@ The devices are: input stage tail (xin.xmsw), pre-driver tail (xpd.xmsw), modula
      - ff_hot high
      - ff_hot asleep
    * - input stage tail
-     - 5.133
-     - 5.133
+     - 5.206
+     - 5.166
      - 0.000
-     - 5.010
-     - 5.010
+     - 5.067
+     - 5.033
      - 0.000
-     - 5.031
-     - 5.031
+     - 5.099
+     - 5.066
      - 0.000
-     - 5.255
-     - 5.255
+     - 5.344
+     - 5.299
      - 0.000
    * - pre-driver tail
-     - 12.632
-     - 12.632
+     - 12.784
+     - 12.701
      - 0.000
-     - 12.020
-     - 12.020
+     - 12.133
+     - 12.066
      - 0.000
-     - 11.947
-     - 11.947
+     - 12.081
+     - 12.015
      - 0.000
-     - 13.185
-     - 13.185
+     - 13.377
+     - 13.279
      - 0.000
    * - modulation source, 80-unit output
-     - 8.036
-     - 8.035
+     - 8.129
+     - 8.077
      - 0.000
-     - 7.975
-     - 7.974
+     - 8.052
+     - 8.006
      - 0.000
-     - 7.898
-     - 7.895
+     - 7.989
+     - 7.941
      - 0.000
-     - 8.065
-     - 8.065
+     - 8.172
+     - 8.117
      - 0.000
    * - modulation source, 240-unit output
-     - 24.107
-     - 24.105
+     - 24.382
+     - 24.230
      - 0.000
-     - 23.924
-     - 23.922
+     - 24.151
+     - 24.015
      - 0.000
-     - 23.695
-     - 23.686
+     - 23.965
+     - 23.821
      - 0.000
-     - 24.196
-     - 24.195
+     - 24.514
+     - 24.349
      - 0.000
    * - bias source output
-     - 7.976
-     - 7.975
+     - 8.083
+     - 8.024
      - 0.001
-     - 7.886
-     - 7.885
+     - 7.969
+     - 7.919
      - 0.001
-     - 7.751
-     - 7.749
+     - 7.843
+     - 7.796
      - 0.001
-     - 8.014
-     - 8.013
+     - 8.144
+     - 8.077
      - 0.001
 
 Device voltages
 ---------------
 
 Each MOS device's largest gate voltage (the larger of its gate-source and gate-drain voltage) and largest drain-source voltage at ff_hot, with the supply at 3.60 V, in volts.
-Awake runs from the start to the enables' 50% fall, and asleep from there to the end of the run, so the data step and the fall of the enables are included.
+Awake runs from the start to the enables' 50% fall, and asleep from there to the end of the run, so the wake, the data step and the fall of the enables are included.
 A device is flagged when either voltage is above the supply by more than 10 mV, or above 3.3 V on an NMOS shorter than 0.6 um or a PMOS shorter than 0.5 um.
 The flag says 'at an edge only' where every hold's median stays within the supply, so the excess comes from the data step or an enable edge.
 
@@ -1147,135 +1160,135 @@ The flag says 'at an edge only' where every hold's median stays within the suppl
    * - xin.xm1
      - NMOS
      - 0.45
-     - 1.445
-     - 2.158
-     - 1.445
-     - 2.125
+     - 1.848
+     - 2.255
+     - 1.447
+     - 2.137
      - 
    * - xin.xm2
      - NMOS
      - 0.45
-     - 1.462
-     - 2.124
-     - 1.835
-     - 2.154
+     - 1.466
+     - 2.146
+     - 1.847
+     - 2.166
      - 
    * - xin.xmtail
      - NMOS
      - 0.5
+     - 1.367
+     - 1.974
      - 0.971
-     - 1.072
-     - 0.973
-     - 1.076
+     - 1.075
      - 
    * - xin.xmsw
      - NMOS
      - 0.6
-     - 2.548
-     - 0.079
+     - 2.667
+     - 1.899
      - 2.550
      - 1.650
      - 
    * - xin.xmtail_clamp
      - NMOS
      - 0.6
-     - 1.118
-     - 1.072
-     - 3.611
-     - 1.076
+     - 3.654
+     - 1.974
+     - 3.608
+     - 1.075
      - above the supply at an edge only
    * - xin.xmen_n
      - NMOS
      - 0.6
-     - 3.613
-     - 0.046
+     - 3.611
+     - 3.654
      - 3.600
      - 3.600
      - above the supply at an edge only
    * - xin.xmen_p
      - PMOS
      - 0.5
-     - 3.613
-     - 3.646
+     - 3.611
+     - 3.648
      - 3.600
-     - 3.639
+     - 3.625
      - above the supply at an edge only
    * - xin.xmsw_n
      - NMOS
      - 0.6
-     - 3.645
-     - 3.612
-     - 3.640
-     - 3.620
+     - 3.654
+     - 3.609
+     - 3.626
+     - 3.623
      - above the supply at an edge only
    * - xin.xmsw_p
      - PMOS
      - 0.5
-     - 3.646
-     - 0.043
-     - 3.640
+     - 3.653
+     - 3.628
+     - 3.626
      - 3.600
      - above the supply at an edge only
    * - xin.xmnor1
      - NMOS
      - 0.6
-     - 3.602
-     - 0.017
+     - 3.655
+     - 3.652
      - 3.603
      - 3.603
-     - 
+     - above the supply at an edge only
    * - xin.xmnor2
      - NMOS
      - 0.6
-     - 3.602
-     - 0.017
+     - 3.655
+     - 3.652
      - 3.603
      - 3.603
-     - 
+     - above the supply at an edge only
    * - xin.xmnor3
      - PMOS
      - 0.5
-     - 1.293
-     - 0.238
-     - 3.601
+     - 3.600
+     - 0.576
+     - 3.602
      - 0.696
      - 
    * - xin.xmnor4
      - PMOS
      - 0.5
-     - 3.602
-     - 3.602
+     - 3.655
+     - 3.655
      - 3.603
-     - 3.280
-     - 
+     - 3.246
+     - above the supply at an edge only
    * - xin.xmbias_n
      - NMOS
      - 0.6
      - 3.600
-     - 0.060
+     - 3.667
      - 3.600
      - 3.600
-     - 
+     - above the supply at an edge only
    * - xin.xmbias_p
      - PMOS
      - 0.5
      - 3.600
-     - 3.660
+     - 3.663
      - 3.600
-     - 3.661
+     - 3.648
      - above the supply at an edge only
    * - xin.xmnor_keep
      - PMOS
      - 0.5
-     - 3.660
-     - 0.238
-     - 3.661
+     - 3.663
+     - 0.576
+     - 3.648
      - 0.696
      - above the supply at an edge only
    * - xin.xminv1
      - NMOS
      - 0.6
-     - 3.616
+     - 3.652
      - 3.604
      - 3.621
      - 3.620
@@ -1283,273 +1296,273 @@ The flag says 'at an edge only' where every hold's median stays within the suppl
    * - xin.xminv2
      - PMOS
      - 0.5
-     - 3.617
-     - 0.004
+     - 3.655
+     - 3.619
      - 3.622
      - 3.600
      - above the supply at an edge only
    * - xin.xmpin
      - PMOS
      - 0.5
-     - 2.101
-     - 0.094
-     - 2.105
-     - 1.906
+     - 3.432
+     - 0.114
+     - 2.108
+     - 1.931
      - 
    * - xin.xmpreset
      - PMOS
      - 0.5
-     - 1.611
-     - 1.608
+     - 3.655
+     - 1.604
      - 3.600
-     - 2.053
-     - 
+     - 2.080
+     - above the supply at an edge only
    * - xin.xmcore_level
      - NMOS
      - 0.45
-     - 1.264
-     - 1.264
-     - 1.499
-     - 1.499
+     - 2.313
+     - 2.313
+     - 1.483
+     - 1.483
      - 
    * - xin.xmcore_casc
      - NMOS
      - 0.6
-     - 2.881
-     - 0.013
-     - 2.884
+     - 3.011
+     - 3.323
+     - 2.883
      - 2.818
      - 
    * - xin.xmcore
      - NMOS
      - 0.5
-     - 0.971
-     - 0.726
-     - 0.973
+     - 1.676
+     - 2.049
+     - 0.981
      - 0.748
      - 
    * - xin.xmcore_clamp
      - NMOS
      - 0.6
-     - 0.736
-     - 0.726
+     - 3.652
+     - 2.049
      - 3.603
      - 0.748
-     - 
+     - above the supply at an edge only
    * - xin.xmfollow
      - NMOS
      - 0.6
-     - 1.524
-     - 2.555
+     - 3.606
+     - 2.552
      - 3.600
-     - 2.666
+     - 2.643
      - 
    * - xin.xmfsw
      - PMOS
      - 0.5
-     - 3.617
-     - 0.088
+     - 3.655
+     - 3.610
      - 3.622
      - 3.600
      - above the supply at an edge only
    * - xin.xmfbias
      - NMOS
      - 0.5
-     - 0.971
-     - 0.971
-     - 0.973
-     - 0.973
+     - 1.676
+     - 1.676
+     - 0.981
+     - 0.981
      - 
    * - xin.xmoff
      - NMOS
      - 0.6
-     - 0.984
-     - 0.971
+     - 3.652
+     - 1.676
      - 3.603
-     - 0.973
-     - 
+     - 0.981
+     - above the supply at an edge only
    * - xpd.xm1
      - NMOS
      - 0.45
-     - 1.691
-     - 1.932
-     - 1.757
-     - 1.011
+     - 2.306
+     - 2.481
+     - 1.768
+     - 0.996
      - 
    * - xpd.xm2
      - NMOS
      - 0.45
-     - 1.663
-     - 1.930
-     - 1.808
-     - 2.220
+     - 2.406
+     - 1.951
+     - 1.781
+     - 2.231
      - 
    * - xpd.xmhp
      - NMOS
      - 0.45
-     - 1.691
-     - 1.687
-     - 1.757
-     - 1.936
+     - 2.306
+     - 1.693
+     - 1.768
+     - 1.942
      - 
    * - xpd.xmhn
      - NMOS
      - 0.45
-     - 1.663
-     - 1.757
-     - 1.449
-     - 1.008
+     - 2.406
+     - 1.946
+     - 1.483
+     - 1.009
      - 
    * - xpd.xmen_n
      - NMOS
      - 0.6
-     - 3.615
-     - 0.077
-     - 3.607
-     - 3.607
+     - 3.617
+     - 3.726
+     - 3.606
+     - 3.606
      - above the supply at an edge only
    * - xpd.xmen_p
      - PMOS
      - 0.5
-     - 3.615
-     - 3.677
-     - 3.607
-     - 3.669
+     - 3.617
+     - 3.680
+     - 3.606
+     - 3.648
      - above the supply at an edge only
    * - xpd.xmsw_n
      - NMOS
      - 0.6
-     - 3.671
-     - 3.620
-     - 3.671
-     - 3.650
+     - 3.726
+     - 3.629
+     - 3.653
+     - 3.649
      - above the supply at an edge only
    * - xpd.xmsw_p
      - PMOS
      - 0.5
-     - 3.677
-     - 0.062
-     - 3.671
+     - 3.716
+     - 3.691
+     - 3.653
      - 3.600
      - above the supply at an edge only
    * - xpd.xmsw
      - NMOS
      - 0.6
-     - 2.151
-     - 0.091
+     - 3.094
+     - 3.183
      - 2.866
      - 2.866
      - 
    * - xpd.xmtail
      - NMOS
      - 0.5
-     - 0.971
-     - 1.520
-     - 0.973
-     - 1.528
+     - 1.987
+     - 2.510
+     - 0.981
+     - 1.521
      - 
    * - xpd.xmtail_clamp
      - NMOS
      - 0.6
-     - 1.585
-     - 1.520
-     - 3.614
-     - 1.528
+     - 3.726
+     - 2.510
+     - 3.615
+     - 1.521
      - above the supply at an edge only
    * - xpd.xpp
      - PMOS
      - 0.4
-     - 1.128
-     - 1.131
-     - 0.762
-     - 0.833
+     - 1.888
+     - 1.665
+     - 0.815
+     - 0.898
      - 
    * - xpd.xpn
      - PMOS
      - 0.4
-     - 1.144
-     - 1.421
-     - 1.250
+     - 1.810
+     - 1.571
+     - 1.261
      - 1.324
      - 
    * - xos.xmp80
      - NMOS
      - 0.45
-     - 1.792
-     - 1.731
-     - 1.791
-     - 1.457
+     - 1.800
+     - 1.738
+     - 1.795
+     - 1.513
      - 
    * - xos.xmn80
      - NMOS
      - 0.45
-     - 1.775
-     - 1.988
+     - 1.786
+     - 1.989
      - 1.324
-     - 1.893
+     - 1.896
      - 
    * - xos.xmp240
      - NMOS
      - 0.45
-     - 1.795
-     - 1.724
-     - 1.817
-     - 1.714
+     - 1.804
+     - 1.735
+     - 1.820
+     - 1.768
      - 
    * - xos.xmn240
      - NMOS
      - 0.45
-     - 1.775
+     - 1.827
      - 2.000
      - 1.324
-     - 1.927
+     - 1.957
      - 
    * - xms.xmen_n
      - NMOS
      - 0.6
-     - 3.601
-     - 0.076
+     - 3.602
+     - 3.661
      - 3.600
      - 3.600
-     - 
+     - above the supply at an edge only
    * - xms.xmen_p
      - PMOS
      - 0.5
-     - 3.601
-     - 3.676
+     - 3.602
+     - 3.679
      - 3.600
-     - 3.667
+     - 3.645
      - above the supply at an edge only
    * - xms.xmon_n
      - NMOS
      - 0.6
-     - 3.669
-     - 3.600
-     - 3.663
-     - 3.661
+     - 3.672
+     - 3.631
+     - 3.644
+     - 3.660
      - above the supply at an edge only
    * - xms.xmon_p
      - PMOS
      - 0.5
-     - 3.676
-     - 0.007
-     - 3.667
-     - 3.602
+     - 3.679
+     - 3.646
+     - 3.645
+     - 3.603
      - above the supply at an edge only
    * - xms.xmrb_n1
      - NMOS
      - 0.6
      - 3.608
-     - 0.004
+     - 2.208
      - 3.658
-     - 0.923
+     - 0.922
      - above the supply at an edge only
    * - xms.xmrb_n2
      - NMOS
      - 0.6
-     - 3.604
-     - 0.004
-     - 3.661
+     - 3.631
+     - 3.117
+     - 3.660
      - 2.782
      - above the supply at an edge only
    * - xms.xmrb_p1
@@ -1557,32 +1570,32 @@ The flag says 'at an edge only' where every hold's median stays within the suppl
      - 0.5
      - 3.608
      - 3.608
-     - 3.657
-     - 3.657
+     - 3.656
+     - 3.656
      - above the supply at an edge only
    * - xms.xmrb_p2
      - PMOS
      - 0.5
+     - 3.646
      - 3.608
-     - 3.608
-     - 3.660
-     - 3.657
+     - 3.659
+     - 3.656
      - above the supply at an edge only
    * - xms.xmhi_n
      - NMOS
      - 0.6
-     - 3.606
-     - 3.604
-     - 3.638
-     - 3.625
+     - 3.629
+     - 3.607
+     - 3.637
+     - 3.626
      - above the supply at an edge only
    * - xms.xmhi_p
      - PMOS
      - 0.5
-     - 3.608
-     - 0.005
-     - 3.657
-     - 3.602
+     - 3.628
+     - 3.648
+     - 3.656
+     - 3.601
      - above the supply at an edge only
    * - xms.xmlp
      - PMOS
@@ -1595,151 +1608,151 @@ The flag says 'at an edge only' where every hold's median stays within the suppl
    * - xms.xmlcut
      - NMOS
      - 0.6
-     - 3.600
-     - 0.217
-     - 3.661
+     - 3.643
+     - 3.646
+     - 3.660
      - 3.600
      - above the supply at an edge only
    * - xms.xmlup
      - PMOS
      - 0.5
+     - 3.646
      - 1.769
-     - 1.769
-     - 3.602
+     - 3.603
      - 1.812
-     - 
+     - above the supply at an edge only
    * - xms.xmpass
      - PMOS
      - 0.5
-     - 1.062
-     - 0.993
+     - 3.617
+     - 3.619
      - 3.603
      - 3.601
-     - 
+     - above the supply at an edge only
    * - xms.xmpre
      - NMOS
      - 0.6
-     - 1.977
-     - 1.904
+     - 3.661
+     - 2.008
      - 3.603
-     - 1.923
-     - 
+     - 1.924
+     - above the supply at an edge only
    * - xms.xmrc
      - NMOS
      - 0.6
-     - 1.107
-     - 1.270
+     - 3.607
+     - 1.457
      - 3.600
-     - 1.289
+     - 1.291
      - 
    * - xms.xmref
      - NMOS
      - 1
-     - 1.006
-     - 0.635
-     - 1.010
-     - 0.635
+     - 1.114
+     - 1.023
+     - 1.012
+     - 0.634
      - 
    * - xms.xmref_dummy
      - NMOS
      - 1
-     - 0.635
+     - 1.023
      - 0.000
-     - 0.635
+     - 0.634
      - 0.000
      - 
    * - xms.xmfol
      - NMOS
      - 0.6
-     - 0.898
-     - 1.673
+     - 3.616
+     - 3.693
      - 3.600
      - 3.600
-     - 
+     - above the supply at an edge only
    * - xms.xmfload
      - PMOS
      - 1
      - 1.769
-     - 0.925
+     - 2.292
      - 1.812
-     - 0.944
+     - 0.945
      - 
    * - xms.xmpup
      - PMOS
      - 0.5
-     - 0.925
-     - 0.925
-     - 3.602
-     - 0.944
-     - 
+     - 3.646
+     - 2.292
+     - 3.603
+     - 0.945
+     - above the supply at an edge only
    * - xms.xmpush
      - PMOS
      - 0.5
-     - 1.673
-     - 2.596
+     - 3.693
+     - 3.604
      - 3.600
      - 3.600
-     - 
+     - above the supply at an edge only
    * - xms.xmfsink
      - NMOS
      - 0.5
-     - 0.952
-     - 0.988
-     - 0.992
-     - 0.988
+     - 1.575
+     - 1.023
+     - 0.994
+     - 0.989
      - 
    * - xms.xmfcut
      - NMOS
      - 0.6
-     - 3.600
-     - 0.019
-     - 3.661
-     - 0.102
+     - 3.631
+     - 0.177
+     - 3.660
+     - 0.113
      - above the supply at an edge only
    * - xms.xmfclamp
      - NMOS
      - 0.6
-     - 0.094
-     - 0.019
+     - 3.661
+     - 0.177
      - 3.600
-     - 0.102
-     - 
+     - 0.113
+     - above the supply at an edge only
    * - xms.xmgoff
      - NMOS
      - 0.6
-     - 1.082
-     - 1.006
+     - 3.661
+     - 1.012
      - 3.600
-     - 1.007
-     - 
+     - 1.008
+     - above the supply at an edge only
    * - xms.xmg240off
      - NMOS
      - 0.6
-     - 1.082
-     - 1.006
+     - 3.661
+     - 1.031
      - 3.600
-     - 1.006
-     - 
+     - 1.008
+     - above the supply at an edge only
    * - xms.xmhold240
      - NMOS
      - 4
-     - 1.006
+     - 1.031
      - 0.000
-     - 1.006
+     - 1.008
      - 0.000
      - 
    * - xms.xmhold80
      - NMOS
      - 4
-     - 1.006
+     - 1.012
      - 0.000
-     - 1.007
+     - 1.008
      - 0.000
      - 
    * - xms.xmhold_c240
      - NMOS
      - 4
-     - 1.864
+     - 1.966
      - 0.000
      - 1.863
      - 0.000
@@ -1747,7 +1760,7 @@ The flag says 'at an edge only' where every hold's median stays within the suppl
    * - xms.xmhold_c
      - NMOS
      - 4
-     - 1.864
+     - 1.969
      - 0.000
      - 1.867
      - 0.000
@@ -1755,299 +1768,299 @@ The flag says 'at an edge only' where every hold's median stays within the suppl
    * - xms.xmbcut
      - NMOS
      - 0.6
-     - 3.600
-     - 0.070
-     - 3.661
+     - 3.633
+     - 3.648
+     - 3.660
      - 3.151
      - above the supply at an edge only
    * - xms.xmbp
      - PMOS
      - 1
-     - 1.092
-     - 1.092
+     - 1.093
+     - 1.093
      - 1.116
      - 1.116
      - 
    * - xms.xmd
      - NMOS
      - 0.5
-     - 1.049
-     - 1.049
+     - 1.414
+     - 1.414
      - 1.049
      - 1.049
      - 
    * - xms.xmdcut
      - NMOS
      - 0.6
-     - 3.600
-     - 0.109
-     - 3.661
+     - 3.631
+     - 3.085
+     - 3.660
      - 2.797
      - above the supply at an edge only
    * - xms.xmbo
      - PMOS
      - 1
-     - 1.092
-     - 0.849
+     - 3.622
+     - 3.670
      - 3.150
      - 3.599
-     - 
+     - above the supply at an edge only
    * - xms.xmcr
      - NMOS
      - 0.45
-     - 1.181
-     - 2.092
+     - 1.221
+     - 2.345
      - 1.182
      - 2.089
      - 
    * - xms.xmcpre
      - NMOS
      - 0.6
-     - 2.844
-     - 2.774
+     - 3.661
+     - 3.057
      - 3.600
      - 2.774
-     - 
+     - above the supply at an edge only
    * - xms.xmcfol
      - NMOS
      - 0.6
-     - 0.921
-     - 1.769
+     - 3.670
+     - 3.665
      - 3.599
      - 3.600
-     - 
+     - above the supply at an edge only
    * - xms.xmcsink
      - NMOS
      - 0.5
-     - 0.964
-     - 1.857
-     - 1.032
+     - 1.674
+     - 1.971
+     - 1.052
      - 1.856
      - 
    * - xms.xmccut
      - NMOS
      - 0.6
-     - 3.600
-     - 0.007
-     - 3.661
-     - 0.080
+     - 3.632
+     - 0.183
+     - 3.660
+     - 0.096
      - above the supply at an edge only
    * - xms.xmcclamp
      - NMOS
      - 0.6
-     - 0.083
-     - 0.007
+     - 3.661
+     - 0.183
      - 3.600
-     - 0.080
-     - 
+     - 0.096
+     - above the supply at an edge only
    * - xms.xmcoff
      - NMOS
      - 0.6
-     - 1.937
-     - 1.864
+     - 3.661
+     - 1.969
      - 3.600
      - 1.867
-     - 
+     - above the supply at an edge only
    * - xms.xmrs_n
      - NMOS
      - 0.6
-     - 1.780
-     - 0.008
-     - 2.789
-     - 0.667
-     - 
+     - 3.620
+     - 0.274
+     - 2.786
+     - 0.664
+     - above the supply at an edge only
    * - xms.xmrs_p
      - PMOS
      - 0.5
-     - 1.864
-     - 0.008
+     - 3.676
+     - 0.274
      - 3.600
-     - 0.667
-     - 
+     - 0.664
+     - above the supply at an edge only
    * - xms.xmroff
      - NMOS
      - 0.6
-     - 1.864
-     - 1.864
+     - 3.633
+     - 1.966
      - 3.600
      - 1.863
-     - 
+     - above the supply at an edge only
    * - xms.xmo80
      - NMOS
      - 1
-     - 1.006
-     - 0.718
-     - 1.007
-     - 0.721
+     - 1.012
+     - 0.801
+     - 1.008
+     - 0.720
      - 
    * - xms.xmc80
      - NMOS
      - 0.45
-     - 1.146
-     - 1.022
+     - 3.023
+     - 3.010
      - 2.867
      - 2.867
      - 
    * - xms.xmo240
      - NMOS
      - 1
-     - 1.006
-     - 0.718
-     - 1.006
-     - 0.719
+     - 1.031
+     - 0.787
+     - 1.008
+     - 0.717
      - 
    * - xms.xmc240
      - NMOS
      - 0.45
-     - 1.146
-     - 1.022
+     - 2.988
+     - 3.019
      - 2.871
      - 2.871
      - 
    * - xms.xmd80
      - NMOS
      - 0.6
-     - 0.792
-     - 0.718
+     - 3.661
+     - 0.801
      - 3.643
-     - 0.721
+     - 0.720
      - above the supply at an edge only
    * - xms.xmd240
      - NMOS
      - 0.6
-     - 0.792
-     - 0.718
-     - 3.640
-     - 0.719
+     - 3.661
+     - 0.787
+     - 3.641
+     - 0.717
      - above the supply at an edge only
    * - xbs.xmen_n
      - NMOS
      - 0.6
+     - 3.632
+     - 3.661
      - 3.600
-     - 0.070
      - 3.600
-     - 3.600
-     - 
+     - above the supply at an edge only
    * - xbs.xmen_p
      - PMOS
      - 0.5
+     - 3.632
+     - 3.673
      - 3.600
-     - 3.670
-     - 3.600
-     - 3.663
+     - 3.643
      - above the supply at an edge only
    * - xbs.xmref
      - NMOS
      - 1
-     - 1.004
-     - 0.778
+     - 2.985
+     - 3.050
      - 2.775
      - 2.775
      - 
    * - xbs.xmref_casc
      - NMOS
      - 0.6
-     - 1.048
-     - 1.344
-     - 1.352
-     - 1.318
+     - 1.363
+     - 2.289
+     - 1.350
+     - 1.309
      - 
    * - xbs.xmout
      - NMOS
      - 1
-     - 1.004
-     - 0.757
-     - 1.008
-     - 0.763
+     - 1.010
+     - 0.845
+     - 1.010
+     - 0.762
      - 
    * - xbs.xmout_casc
      - NMOS
      - 0.6
-     - 1.039
-     - 1.548
+     - 2.967
+     - 3.073
      - 2.773
      - 2.773
      - 
    * - xbs.xmout_shield
      - NMOS
      - 0.6
-     - 1.329
-     - 1.099
-     - 1.346
+     - 1.333
+     - 1.110
+     - 1.348
      - 1.069
      - 
    * - xbs.xmout_clamp
      - NMOS
      - 0.6
-     - 0.824
-     - 0.757
+     - 3.661
+     - 0.845
      - 3.626
-     - 0.763
+     - 0.762
      - above the supply at an edge only
    * - xbs.xmvg_pass
      - PMOS
      - 0.5
-     - 2.171
-     - 0.018
+     - 3.652
+     - 3.628
      - 3.600
      - 3.600
-     - 
+     - above the supply at an edge only
    * - xbs.xmvg_sense_off
      - NMOS
      - 0.6
-     - 2.153
-     - 2.109
+     - 3.661
+     - 3.094
      - 3.600
-     - 2.346
-     - 
+     - 2.347
+     - above the supply at an edge only
    * - xbs.xmvg_follow
      - NMOS
      - 0.6
-     - 1.517
-     - 2.626
+     - 3.632
+     - 3.609
      - 3.604
      - 3.600
-     - 
+     - above the supply at an edge only
    * - xbs.xmvg_sink
      - NMOS
      - 0.5
-     - 0.959
-     - 0.974
-     - 0.953
-     - 0.955
+     - 1.484
+     - 1.347
+     - 0.950
+     - 0.954
      - 
    * - xbs.xmvg_cut
      - NMOS
      - 0.6
-     - 3.600
-     - 0.109
-     - 1.484
-     - 1.129
+     - 3.606
+     - 0.192
+     - 1.202
+     - 1.126
      - 
    * - xbs.xmvg_clamp
      - NMOS
      - 0.6
-     - 0.109
-     - 0.109
+     - 3.661
+     - 0.192
      - 3.600
-     - 1.129
-     - 
+     - 1.126
+     - above the supply at an edge only
    * - xbs.xmvg_ref_off
      - NMOS
      - 0.6
-     - 1.045
-     - 1.004
+     - 3.661
+     - 1.492
      - 3.600
-     - 1.252
-     - 
+     - 1.254
+     - above the supply at an edge only
    * - xbs.xmvg_off
      - NMOS
      - 0.6
-     - 1.073
-     - 1.004
+     - 3.661
+     - 1.010
      - 3.600
-     - 1.008
-     - 
+     - 1.010
+     - above the supply at an edge only
    * - xbs.xmbias_p
      - PMOS
      - 1
@@ -2059,16 +2072,16 @@ The flag says 'at an edge only' where every hold's median stays within the suppl
    * - xbs.xmvc_ref_up
      - PMOS
      - 0.5
-     - 1.776
-     - 1.794
      - 3.600
-     - 1.773
+     - 1.793
+     - 3.600
+     - 1.758
      - 
    * - xbs.xmvc_ref
      - NMOS
      - 1
-     - 0.967
-     - 0.967
+     - 1.225
+     - 1.225
      - 1.133
      - 1.133
      - 
@@ -2076,79 +2089,79 @@ The flag says 'at an edge only' where every hold's median stays within the suppl
      - NMOS
      - 0.6
      - 3.600
-     - 0.110
+     - 3.044
      - 2.713
      - 2.713
      - 
    * - xbs.xmvc_load
      - PMOS
      - 1
-     - 1.149
-     - 0.598
+     - 3.618
+     - 3.673
      - 3.600
      - 3.643
      - above the supply at an edge only
    * - xbs.xmvc_rep
      - NMOS
      - 1
-     - 1.216
-     - 2.168
+     - 1.412
+     - 2.278
      - 1.329
-     - 2.184
+     - 2.182
      - 
    * - xbs.xmvc_rep_cut
      - NMOS
      - 0.6
-     - 3.600
-     - 0.108
-     - 1.487
-     - 0.752
+     - 3.608
+     - 0.183
+     - 1.204
+     - 0.748
      - 
    * - xbs.xmvc_rep_clamp
      - NMOS
      - 0.6
-     - 0.908
-     - 0.845
+     - 3.661
+     - 0.913
      - 3.623
      - 0.870
      - above the supply at an edge only
    * - xbs.xmvc_sense_off
      - NMOS
      - 0.6
-     - 3.075
-     - 3.009
+     - 3.661
+     - 3.148
      - 3.631
      - 3.014
      - above the supply at an edge only
    * - xbs.xmvc_follow
      - NMOS
      - 0.6
-     - 1.216
-     - 1.814
+     - 3.673
+     - 3.609
      - 3.643
      - 3.600
      - above the supply at an edge only
    * - xbs.xmvc_sink
      - NMOS
      - 0.5
-     - 0.982
-     - 1.806
-     - 0.984
-     - 1.806
+     - 1.674
+     - 1.808
+     - 0.988
+     - 1.808
      - 
    * - xbs.xmvc_cut
      - NMOS
      - 0.6
-     - 3.600
-     - 0.090
-     - 1.757
-     - 1.757
+     - 3.601
+     - 0.365
+     - 1.759
+     - 1.759
      - 
    * - xbs.xmvc_off
      - NMOS
      - 0.6
-     - 1.862
-     - 1.796
+     - 3.661
+     - 1.888
      - 3.600
      - 1.807
-     - 
+     - above the supply at an edge only

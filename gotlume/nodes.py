@@ -11,12 +11,12 @@ from gotlume.waveform import WaveformError, read
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
 STRESS_CORNER = "ff_hot"
-END = 80e-9
+END = 100e-9
 RUNS = Path("build/signoff/gotlume.sim.nodes/spec/nodes")
 PINS = ["inp", "inn", "outp", "outn", "iref_mod", "iref_bias", "iref_core"]
 
 # Each hold's window, the last 5 ns before the next change
-PHASES = {"low": (20e-9, 25e-9), "high": (45e-9, 50e-9), "asleep": (75e-9, 80e-9)}
+PHASES = {"low": (40e-9, 45e-9), "high": (65e-9, 70e-9), "asleep": (95e-9, 100e-9)}
 
 # Each tail: its label, its block and the net that its devices drain into
 TAILS = [
@@ -169,8 +169,8 @@ def main(target):
         "===========",
         "",
         f"This file is written by ``make nodes`` (gotlume/nodes.py) from the nodes bench at {', '.join(CORNERS)}, on the schematic.",
-        "The driver is awake with the burst's settings (iref_mod, iref_bias and iref_core 100 uA, range high).",
-        "Data is held low for 25 ns and then high for 25 ns, and then both enables fall for 30 ns of sleep.",
+        "The driver wakes from sleep with the burst's settings (iref_mod, iref_bias and iref_core 100 uA, range high).",
+        "Both enables rise at 2 ns with data low, data steps high at 45 ns, and both enables fall at 70 ns for 30 ns of sleep.",
         "Each level is the median of the last 5 ns of its hold, in volts.",
         "",
     ]
@@ -189,7 +189,7 @@ def main(target):
         "---------------",
         "",
         f"Each MOS device's largest gate voltage (the larger of its gate-source and gate-drain voltage) and largest drain-source voltage at {STRESS_CORNER}, with the supply at {supply:.2f} V, in volts.",
-        "Awake runs from the start to the enables' 50% fall, and asleep from there to the end of the run, so the data step and the fall of the enables are included.",
+        "Awake runs from the start to the enables' 50% fall, and asleep from there to the end of the run, so the wake, the data step and the fall of the enables are included.",
         f"A device is flagged when either voltage is above the supply by more than {RAIL_SLACK * 1e3:g} mV, or above {RATING} V on an NMOS shorter than {RATED_LENGTH['nmos'] * 1e6:g} um or a PMOS shorter than {RATED_LENGTH['pmos'] * 1e6:g} um.",
         "The flag says 'at an edge only' where every hold's median stays within the supply, so the excess comes from the data step or an enable edge.",
         "",

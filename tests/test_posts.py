@@ -99,9 +99,9 @@ def test_flags_tell_an_edge_from_a_hold(settled, note):
 
 
 def test_settled_stress_takes_the_hold_medians():
-    t = np.arange(0.0, 80 * NS, 50 * PS)
-    drain = np.where(t < 50 * NS, 1.0, 3.0)
-    drain[(t > 60 * NS) & (t < 60.2 * NS)] = 3.9
+    t = np.arange(0.0, 100 * NS, 50 * PS)
+    drain = np.where(t < 70 * NS, 1.0, 3.0)
+    drain[(t > 80 * NS) & (t < 80.2 * NS)] = 3.9
     gate = np.full_like(t, 0.5)
     source = np.zeros_like(t)
     assert nodes.settled_stress(t, drain, gate, source) == pytest.approx(3.0)

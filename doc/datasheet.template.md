@@ -61,7 +61,7 @@ Gotlume is simulated only within the operating conditions above, so no figure co
 
 The kit rates the gate of an sg13_hv device for 3.3 V. Every gate that is driven from rail to rail has the rated length, 0.6 um or more for NMOS and 0.5 um or more for PMOS. At vdd of 3.6 V these gates still see 0.3 V more than the kit's 3.3 V rating. This is an exception to the kit's rating that you accept by running Gotlume above 3.3 V, as the design review records in finding DR10.
 
-The node table (`make nodes`, on the schematic at ff_hot) shows that no device shorter than the rated length sees more than 3.3 V, awake or asleep, and that a node passes the supply only at an edge, by 77 mV or less. On wake, a few internal nodes are kicked past vdd for well under a nanosecond, by up to 0.6 V, which the design review records in finding C3 and leaves unfixed. In sleep every internal node stays within 0.1 V of the rails, which the row `sleep_excursion` below holds.
+The node table (`make nodes`, on the schematic at ff_hot, from a run that starts asleep) shows that no device shorter than the rated length sees more than 3.3 V on wake, awake or asleep, and that a device's voltage passes the supply only at an edge, by 126 mV or less. Finding C3 of the design review records internal nodes kicked past vdd by up to 0.6 V on wake in an earlier version of the design. In the present run the largest device voltage, the wake included, is 3.726 V. In sleep every internal node stays within 0.1 V of the rails, which the row `sleep_excursion` below holds.
 
 ## Electrical characteristics
 

@@ -204,3 +204,9 @@ At 8 mA in the high range the pulses were 1.179 ns wide at ss_cold with the redr
 7. No holds on the cascode lines, drawn: the ss_hot tops crept 0.99 to 1.25%.
 8. Larger cascode-line holds (0.6 and 1.4 pF drawn): ss_cold tops of 0.86 to 0.91%, and only 1.1 ps more at 8 mA high with ideal capacitors added.
 9. Twenty 1.5 um fingers in place of ten 3 um ones: 162 fF more wiring on tail_240. Tail straps moved further from the plane changed nothing or added coupling to vss.
+
+## Pre-driver pair over its rating on wake
+On wake, vbias overshoots to 1.64 V before it settles at 0.94 V (ff, 3.6 V), because the core bias's follower starts with its gate preset at vdd. The input stage's tail then pulled both of its outputs down to 0.4 V, which turned the pre-driver's pair and holds off while the pre-driver's own tail pulled its common source to vss. The pair and holds, at L 0.45 um, took 3.29 to 3.60 V from drain to source for about 2 ns at ff_hot and at ff, 3.6 V, -40 C, against the 3.3 V that the kit allows below 0.6 um. The node table missed it because its run started awake. The input stage's tail gate is now fed through about 6 kohm of rppd, which holds the tail back for the 2 ns of the overshoot, and the node table's run now starts asleep and includes the wake.
+1. A follower drain switch of 1 to 3 um, to limit the follower's current on wake: no overshoot, but at ss_cold the follower ran out of current and the core loop sat at its rail for more than 20 ns (vbias 1.05 to 1.12 V against 1.08 V).
+2. About 3 kohm on the input stage's tail gate: the pair still took 3.03 to 3.07 V at ff and 3.6 V.
+3. The same filter on the pre-driver's tail gate alone: 2.80 V on the pair, but the input pair's outputs still fell to 0.4 V. Both filters together gave 2.1 to 2.3 V, and the input stage's alone 2.26 to 2.51 V.
