@@ -26,45 +26,52 @@ To integrate Gotlume, read its datasheet, doc/datasheet.md: pins, operating cond
 
 ## Results
 
-The figures below come from the CI run (`.ci/run`, which calls `make test`) on a clean clone of commit 50fd35f on 2026-12-21, with the pre-driver, output stage and modulation source drawn and extracted and the input stage and bias source on the schematic, at the corners of the specification: tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C), ss_hot (3.0 V, 85 C) and ff_hot (3.6 V, 85 C). Rows with mismatch ran fixed-seed samples at every corner. The worst value and its corner are given.
+The figures below come from the CI run (`.ci/run`, which calls `make test`) on a clean clone of commit d863bf6 on 2026-12-21, with the pre-driver, output stage and modulation source drawn and extracted and the input stage and bias source on the schematic, at the corners of the specification: tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C), ss_hot (3.0 V, 85 C) and ff_hot (3.6 V, 85 C). Rows with mismatch ran fixed-seed samples at every corner. The worst value and its corner are given.
 
 | Row | Limit | Worst (corner) | Source | Status |
 |---|---|---|---|---|
-| High-range full scale | 28.8 to 35.2 mA | 30.92 to 32.96 mA, farthest at ss_cold sample 2 | extracted, with mismatch | met |
-| Low-range full scale | 7.2 to 8.8 mA | 7.86 to 8.23 mA, farthest at ff_hot sample 4 | extracted, with mismatch | met |
-| Rise at 32 mA (10-90%) | 250 ps | 144.4 ps (ss_hot) | extracted | met |
-| Fall at 32 mA (10-90%) | 250 ps | 179.0 ps (ss_hot) | extracted | met |
-| Pulse width at 400 MHz, 32 mA | 1.20 to 1.30 ns | 1.251 to 1.270 ns, nearest a limit at ff_hot sample 6 | extracted, with mismatch | met |
-| Wake-up to within 10% | 20 ns | 17.8 ns (ss_cold) | extracted | met |
-| Sleep current | 10 uA at ff_hot | 2.37 uA (ff_hot) | extracted | met |
-| Supply power | 70 mW at tt | 66.1 mW (tt) | extracted | met |
-| Buffer loop phase margin | 45 deg | 52.0 deg (ff_hot) | extracted | met |
+| High-range full scale | 28.8 to 35.2 mA | 32.21 to 33.68 mA, nearest a limit at tt sample 9 | extracted, with mismatch | met |
+| Low-range full scale | 7.2 to 8.8 mA | 7.93 to 8.37 mA, nearest a limit at ff_hot sample 9 | extracted, with mismatch | met |
+| Rise at 32 mA (10-90%) | 250 ps | 147.0 ps (ss_hot) | extracted | met |
+| Fall at 32 mA (10-90%) | 250 ps | 156.9 ps (ss_hot) | extracted | met |
+| Pulse width at 400 MHz, 32 mA | 1.20 to 1.30 ns | 1.238 to 1.252 ns, nearest a limit at ss_hot sample 1 | extracted, with mismatch | met |
+| Wake-up to within 10% | 20 ns | 16.99 ns (ss_cold) | extracted | met |
+| Sleep current | 10 uA at ff_hot | 2.64 uA (ff_hot) | extracted | met |
+| Supply power | 70 mW at tt | 67.05 mW (tt) | extracted | met |
+| Buffer loop phase margin | 45 deg | 50.4 deg (ff_hot) | extracted | met |
 | Eight pulses, typical corner | 8 | 8 (tt) | extracted | met |
 | Eight pulses, every corner | 8 | 8 (every corner) | extracted | met |
-| Load self-resonance (own row) | 2 GHz | 2.23 GHz (ss_hot) | extracted | met |
-| Rg times gm (own row) | above 1 | 4.61 (tt) | extracted | met |
-| Rise without peaking over rise with it (own row) | 1.2 or more | 1.28 (ss_cold) | extracted | met |
-| Low-range bursts, 2 and 8 mA (own rows) | 8 pulses, 250 ps | 8 pulses, rise 112 ps, fall 221 ps (ss_hot) | extracted | met |
-| Low-range pulse width (own row) | 1.20 to 1.30 ns | 1.242 to 1.266 ns, nearest a limit at ff_hot | extracted | met |
-| 8 mA high-range bursts (own rows) | 8 pulses, 250 ps | 8 pulses, rise 80 ps (ss_cold), fall 172 ps (ss_hot) | extracted | met |
-| 8 mA high-range pulse width (own row) | 1.20 to 1.30 ns | 1.209 ns (ss_cold) | extracted | met |
-| Hand-over at 32 mA (own row) | 90% | 77.5% (ss_cold) | extracted | open |
-| Hand-over, other settings (own row) | 90% | 35.6% (ss_cold, 8 mA high range) | extracted | open |
-| Emitter peak on wake (own row) | 10% | 1.7% (ss_hot) | extracted | met |
-| Bias current, en_bias alone (own row) | 7.2 to 8.8 mA | 7.92 to 8.16 mA | extracted | met |
-| Bias current, both enables, data low (own row) | 7.2 to 8.8 mA | 7.98 to 8.52 mA, highest at ff_hot | extracted | met |
-| Largest node excursion in sleep (own row) | 0.1 V | 0.073 V (ss_cold) | extracted | met |
-| Lowest tail voltage in a burst (own row) | 0.7 V | 0.779 V (ss_hot) | extracted | met |
-| Model rise agreement | 15% | 1.26% (ff_hot) | model against extracted | met |
-| Model rise (own row) | 250 ps | 145.4 ps (ss_hot) | model | met |
-| Rise time, stretch | 150 ps at tt | 113.7 ps (tt) | extracted | met, printed only |
-| Pulse-width error at 800 MHz, stretch | 60 ps | 13.6 ps (ff_hot) | model | met, printed only |
+| Load self-resonance (own row) | 2 GHz | 2.095 GHz (ss_hot) | extracted | met |
+| Rg times gm (own row) | above 1 | 3.85 (ff_hot) | extracted | met |
+| Rise without peaking over rise with it (own row) | 1.2 or more | 1.42 (ss_cold) | extracted | met |
+| Low-range bursts, 2 and 8 mA (own rows) | 8 pulses, 250 ps | 8 pulses, rise 115.6 ps (ss_hot), fall 191.5 ps (ss_cold) | extracted | met |
+| Low-range pulse width (own row) | 1.20 to 1.30 ns | 1.234 to 1.246 ns, nearest a limit at ss_hot | extracted | met |
+| 8 mA high-range bursts (own rows) | 8 pulses, 250 ps | 8 pulses, rise 73.6 ps, fall 141.7 ps (ss_hot) | extracted | met |
+| 8 mA high-range pulse width (own row) | 1.20 to 1.30 ns | 1.214 ns (ss_hot) | extracted | met |
+| 8 mA high-range pulse width, with mismatch (own row) | 1.20 to 1.30 ns | 1.213 to 1.225 ns, nearest a limit at ss_hot sample 1 | extracted, with mismatch | met |
+| Hand-over at 32 mA (own row) | 90% | 84.1% (ss_cold) | extracted | open |
+| Hand-over, other settings (own row) | 90% | 50.5% (ss_cold, 8 mA high range) | extracted | open |
+| Spread of pulse width over the four settings (own row) | 10 ps | 30.5 ps (ss_cold) | extracted | open |
+| Spread of pulse centre over the four settings (own row) | 5 ps | 15.4 ps (ss_hot) | extracted | open |
+| Pulse tops flat at 32 mA (own row) | 1% of the swing | 0.64% (tt) | extracted | met |
+| Low levels flat at 32 mA (own row) | 1% of the swing | 0.39% (ff_hot) | extracted | met |
+| Width change from 300 to 500 mV of data swing (own row) | 3 ps | 2.39 ps (ss_hot) | extracted | met |
+| Width change from 30 to 150 ps data edges (own row) | 5 ps | 0.19 ps (ss_hot) | extracted | met |
+| Emitter peak on wake (own row) | 10% | 3.6% (ss_hot) | extracted | met |
+| Bias current, en_bias alone (own row) | 7.2 to 8.8 mA | 7.84 to 8.14 mA | extracted | met |
+| Bias current, both enables, data low (own row) | 7.2 to 8.8 mA | 7.88 to 8.23 mA, highest at ff_hot | extracted | met |
+| Largest node excursion in sleep (own row) | 0.1 V | 0.068 V (ff_hot) | extracted | met |
+| Lowest tail voltage in a burst (own row) | 0.7 V | 0.805 V (ss_hot) | extracted | met |
+| Model rise agreement | 15% | 2.06% (ss_hot) | model against extracted | met |
+| Model rise (own row) | 250 ps | 148.5 ps (ss_hot) | model | met |
+| Rise time, stretch | 150 ps at tt | 118.8 ps (tt) | extracted | met, printed only |
+| Pulse-width error at 800 MHz, stretch | 60 ps | 9.2 ps (ss_hot) | model | met, printed only |
 
-The model rows compare the Verilog-A model, fitted at each corner by the model bench, with the extracted driver at the same corner (see Model below).
+The four settings are 32 and 8 mA in the high range and 8 and 2 mA in the low range. The pulse centre is the mean of a pulse's two 50% crossings of load current, less the same mean of the data source. The flat rows hold the load current within 1% of the swing of its level at the data edge, from 300 ps after each 50% crossing to the next data edge. The data-range bench also prints the width change between 1.6 and 2.4 V of common mode (width_common_ps), 0.84 ps at most (ss_hot) in the same run, and has no row for it. The model rows compare the Verilog-A model, fitted at each corner by the model bench, with the extracted driver at the same corner (see Model below).
 
-Each drawn block also passed its own configuration in the same run (SIGNOFF PASS): DRC with no error, LVS matched, and its own row at every corner on the extraction. The pre-driver's swing is 1.05 V or more, the output stage's tails sit at 0.94 V or more at the crossing, and the mirror ratio of the modulation source is 331.9 at its farthest, with mismatch. The open items, with their best figures, are in signoff/pending, which `make test` prints before the sign-off runs.
+Each drawn block also passed its own configuration in the same run (SIGNOFF PASS): DRC with no error, LVS matched, and its own rows at every corner on the extraction. The pre-driver's swing is 1.015 V or more (ff_hot), the output stage's tails sit at 0.937 V or more at the crossing (ss_hot), and the mirror ratio of the modulation source is 316.9 to 324.6 with its tails at 1.5 V and 307.7 or more with them at 0.7 V (76.6 or more in the low range), with mismatch. The open items, with their present figures, are in signoff/pending, which `make test` prints before the sign-off runs. The list also holds `input_limiting`: at 300 mV of data swing the input pair's off device keeps up to 7.8% of its tail at ss_hot, so the input stage does not yet limit fully, although the width rows above are met.
 
-Outside CI, `make crossings` runs each block's shortest bench at the four crossings that the specification's ranges allow, with the drawn blocks extracted. Its results are in doc/crossings.md: every row met at the corners holds there too, and the hand-over misses as it does at the corners.
+Outside CI, `make crossings` runs each block's shortest bench at the four crossings that the specification's ranges allow, with the drawn blocks extracted. Its results in doc/crossings.md come from an earlier commit and were not run again for this one.
 
 The hand-over is the least summed switch current (emitter plus dummy, with the bias taken out) over its held value during a burst. The switch gates still cross under the middle of their top, so the switches break before they make and the tail dips at every crossing. The design failure notes record the ways of raising the crossing that were tried and dropped, and runs with ideal gate drive on the same switches that put 90% out of reach at 8 and 2 mA.
 
@@ -74,17 +81,17 @@ The same dip sets the spread of the pulses over the four settings (32 and 8 mA i
 
 Three blocks are drawn, each by a short Magic script under layout/ that places the kit's device generators and wires them by hand. `make layout` writes each GDS under build/gds/ with EXTBlock added over the rppd bodies, extracts it with `signoff extract`, and merges the parallel fingers of the extraction into devices with m, so that the whole driver simulates the extracted blocks in minutes. Each block has its own configuration of kind analog, signoff/BLOCK.toml, with DRC, LVS, extraction and one row on the block alone.
 
-The areas are those of the drawn blocks' sign-off runs in the CI run of commit 50fd35f.
+The areas are those of the drawn blocks' sign-off runs in the CI run of commit d863bf6.
 
-| Block | Area | Matching | Own row |
+| Block | Area | Matching | Own rows |
 |---|---|---|---|
-| Pre-driver | 4,442 um2 | pair, loads and inductors mirrored about the block's axis, outputs leaving on the output stage's side with 75 fF each | swing at least 1.0 V |
-| Output stage | 5,810 um2 | each switch pair interdigitated ABBA in six-finger units, gate buses mirrored, drains and tails sized for 40 mA at 85 C | tails at 0.75 V or more at the crossing |
-| Modulation source | 57,435 um2 | both segments and the reference unit in one common-centroid array with dummies, cascodes in the same order | mirror ratio 320 within 10%, with mismatch |
+| Pre-driver | 4,618 um2 | pair, loads, inductors and holds mirrored about the block's axis, outputs leaving on the east edge beside the output stage | swing at least 1.0 V |
+| Output stage | 5,810 um2 | each switch pair interdigitated ABBA in six-finger units, gate buses mirrored, inner drain strips 0.86 um, drains and tails sized for 40 mA at 85 C | tails at 0.75 V or more at the crossing |
+| Modulation source | 72,629 um2 | both segments and the reference in one common-centroid array with dummies, the reference drawn like an element (the middle finger of five, with dummies at its ends), cascodes of 3 um units in the same order, a TopMetal1 ground plane along the array fed from both ends, both tails leaving from the array's centre | mirror ratio 320 within 10% with the tails at 1.5 V and at 0.7 V, and 80 within 10% at 0.7 V in the low range, with mismatch |
 
 `make layout-plots` draws each block's GDS with the kit's KLayout layer colours into doc/layout_predriver.png, doc/layout_output_stage.png and doc/layout_modulation_source.png.
 
-The metal of the output stage and the mirror's tails follows the maximum current densities of the SG13G2 process specification. The input stage and bias source are not drawn and are simulated from their schematics.
+Every via stack and strip that carries the modulation current, in the output stage and the modulation source, is sized by the maximum current densities of the SG13G2 process specification, and each script's notes give the estimated drop of each high-current path. In the modulation source an element's source sits 1.8 to 2.8 mV above the vss pins, the reference's 0.35 mV above the elements' mean, and the farthest element's drain 13 to 18 mV below its tail pin. The extraction has capacitance only, so these drops are estimates that no run includes. The input stage and bias source are not drawn and are simulated from their schematics.
 
 ## Planted faults
 
@@ -92,11 +99,11 @@ Each sign-off run also plants three faults, each a patch under tests/faults/ tha
 
 | Fault | Patch | Must fail |
 |---|---|---|
-| Input stage tail written with m=25 for m=50 | half_input_tail.patch | row tail_headroom in signoff/gotlume.toml (0.679 V at ss_hot, run by hand on a patched copy of commit b0023aa) |
-| Bias cascode reference leg with its cut switch's gate on vdd | uncut_reference.patch | row sleep_current in signoff/gotlume.toml (106.6 uA at ff_hot, run by hand on a patched copy of commit 597c120, whose bias source is the present one) |
+| Input stage tail written with m=15 for m=50 | half_input_tail.patch | row tail_headroom in signoff/gotlume.toml (0.678 V at ss_hot, `signoff sim` of the burst on a patched copy of commit 8fb363d) |
+| Bias cascode reference leg with its cut switch's gate on vdd | uncut_reference.patch | row sleep_current in signoff/gotlume.toml |
 | One 80-unit element's tail riser landed on the 240-unit line | tail_riser.patch | the extraction's comparison with the schematic when `make layout` draws the modulation source |
 
-The first fault also slows the edges, and it moves the model. On a patched copy of commit b0023aa, run by hand with the drawn blocks extracted, the mean 32 mA rise at tt went from 113 to 146 ps, the model bench fitted rise poles of 42.6 ps against 32.6 ps, and the model's rise went from 114.7 to 147.0 ps.
+The first fault also slows the edges. In the same run the 32 mA rise at ss_hot was 169.5 to 171.3 ps, against 145.7 to 147.0 ps without it, the pulse tops crept 9.2 to 9.3% of the swing, and the hand-over rose to 92%.
 
 ## Model
 
@@ -126,12 +133,12 @@ The bench prints each of the model's 400 MHz rises (model_rise_ps), the differen
 
 | Corner | Transistor rise | Model rise | Rise error | Rise delay, poles | Fall delay, poles | Width error at 800 MHz |
 |---|---|---|---|---|---|---|
-| tt | 113.4 ps | 114.7 ps | 1.22% | 91.2 ps, 32.6 and 32.6 ps | 78.1 ps, 44.5 and 44.5 ps | 6.6 ps |
-| ss_cold | 117.1 ps | 118.3 ps | 1.03% | 99.2 ps, 33.7 and 33.7 ps | 85.4 ps, 42.4 and 42.4 ps | 0.7 ps |
-| ss_hot | 143.7 ps | 145.4 ps | 1.19% | 86.8 ps, 42.1 and 42.1 ps | 80.2 ps, 51.6 and 51.6 ps | 9.3 ps |
-| ff_hot | 124.0 ps | 125.6 ps | 1.26% | 74.0 ps, 36.0 and 36.0 ps | 69.4 ps, 46.9 and 46.9 ps | 13.6 ps |
+| tt | 118.6 ps | 118.3 ps | 0.28% | 131.7 ps, 33.7 and 33.7 ps | 112.5 ps, 41.2 and 41.2 ps | 6.7 ps |
+| ss_cold | 114.6 ps | 114.9 ps | 0.19% | 140.7 ps, 32.6 and 32.6 ps | 119.7 ps, 39.9 and 39.9 ps | 8.7 ps |
+| ss_hot | 145.5 ps | 148.5 ps | 2.06% | 132.9 ps, 43.0 and 43.0 ps | 117.4 ps, 46.8 and 46.8 ps | 9.2 ps |
+| ff_hot | 130.5 ps | 130.2 ps | 0.21% | 119.4 ps, 37.4 and 37.4 ps | 104.1 ps, 43.8 and 43.8 ps | 4.8 ps |
 
-The table comes from the model bench in the CI run of commit 50fd35f. At every corner the fit puts the two poles of each edge together (a critically damped pair), with a residual of 0.95 to 1.29% of the step, rms. Note that the model leaves out the slow part of the transistors' response. Between the bit that the fit uses and the end of the 10 ns hold, their load current still moves by -0.6% (ff_hot) to +3.2% (ss_cold) of the swing, and the model holds its level from the first bit on.
+The table comes from the model bench in the CI run of commit d863bf6. At every corner the fit puts the two poles of each edge together (a critically damped pair), with a residual of 1.08 to 1.49% of the step, rms. Note that the model holds its level from the first bit after an edge on, so it leaves out any slower settling of the transistors after that bit.
 
 `make records`, which CI does not run, runs the model bench at the four corners into build/records/fit and then gotlume/records.py. That script runs the model with each corner's fit for a burst of 1000 pulses at 400 MHz and at 800 MHz and writes doc/records.md, with the mean, spread and error of the pulse width, the first-pulse error and any failure.
 
@@ -158,7 +165,7 @@ The project needs the `signoff` command, installed on the machine, to judge its 
 
 At commit 54693d4, one burst run with the three blocks extracted (`signoff sim signoff/gotlume.toml burst --corner CORNER --samples 0 -j 1`, including the measurement) took 44.6 s at tt, 49.2 s at ss_cold, 45.9 s at ss_hot and 45.4 s at ff_hot, and the model bench (`signoff sim signoff/gotlume.toml model --corner CORNER -j 1`) took 52.2, 58.3, 56.0 and 55.3 s. The eight runs ran side by side, each pinned to a core of its own. `make records` took 3 min 39 s with three jobs (commit 6b5c2d0).
 
-The whole CI run (`.ci/run` on a clean clone with an empty HOME, package installation, drawing and extraction included) took 8 min 56 s on eight cores (commit 50fd35f, with the model bench and the planted faults). Pinned to two cores with taskset it took 20 min 1 s (commit 6c872d8, whose circuits, benches and configurations are those of 50fd35f). The targets are 30 and 120 minutes.
+The whole CI run (`.ci/run` on a clean clone with an empty HOME, package installation, drawing and extraction included) took 12 min 9 s on eight cores (commit d863bf6, with the model bench, the data-range and settings benches and the planted faults). The driver's sign-off took 495 s of it for its rows and 47 s for its faults. A run pinned to two cores took 20 min 1 s at commit 6c872d8, before the settings, data-range and 8 mA mismatch benches were added, and was not repeated. The targets are 30 and 120 minutes.
 
 With two cores on this machine, the runs behind the first draft of the datasheet (commit 597c120) took 12 min 33 s for `signoff run signoff/gotlume.toml --only spec -j 2`, 25 s, 19 s and 119 s for the predriver, output_stage and modulation_source configurations, 3 min 45 s for `make curves`, and under a second for `make datasheet`.
 
