@@ -13,8 +13,8 @@ XM2 outp inn tail vss sg13_hv_nmos w=400u l=0.45u ng=40
 XMtail sleep_cut tail_gate vss vss sg13_hv_nmos w=5u l=0.5u m=50  $ 50 core units, 5 mA
 * Filter the tail's gate, so that the overshoot of vbias on wake does not pull both
 * outputs down to 0.4 V. Without it the pre-driver's pair and holds, at L 0.45 um, take
-* 3.4 to 3.6 V from drain to source at ff and 3.6 V.
-XRtail_gate vbias tail_gate vss rppd w=1u l=19u b=0  $ about 6 kohm, 2 ns with the tail's gates
+* 3.3 to 3.6 V from drain to source at ff and 3.6 V.
+XRtail_gate vbias tail_gate vss rppd w=1u l=19u b=0  $ 4.5 to 5.4 kohm over the corners
 XMsw tail sleep_on sleep_cut vss sg13_hv_nmos w=200u l=0.6u ng=20
 XMtail_clamp sleep_cut en_b vss vss sg13_hv_nmos w=4u l=0.6u
 

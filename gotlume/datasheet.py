@@ -322,10 +322,10 @@ def source_of(spec, values, run):
     if netlists == {"layout"}:
         return "extracted"
     if netlists == {"schematic"}:
-        # The whole driver is listed as schematic while the input stage and bias source are undrawn.
+        # Signoff lists the whole driver as schematic while the input stage and bias source are undrawn.
         drawn = run.config.extracted
         if drawn and all(name in run.report["inputs"] for name in drawn):
-            return "extracted"
+            return "schematic, drawn blocks extracted"
         return "schematic"
     raise DatasheetError(f"{run.name}: row {spec.name} mixes layout and schematic values")
 

@@ -26,48 +26,48 @@ To integrate Gotlume, read its datasheet, doc/datasheet.md: pins, operating cond
 
 ## Results
 
-The figures below come from the CI run (`.ci/run`, which calls `make test`) on a clean clone of commit d863bf6 on 2026-12-21, with the pre-driver, output stage and modulation source drawn and extracted and the input stage and bias source on the schematic, at the corners of the specification: tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C), ss_hot (3.0 V, 85 C) and ff_hot (3.6 V, 85 C). Rows with mismatch ran fixed-seed samples at every corner. The worst value and its corner are given.
+The figures below come from the CI run (`.ci/run`, which calls `make test`) on a clean clone of commit d863bf6 on 2026-12-21, with the pre-driver, output stage and modulation source drawn and extracted and the input stage and bias source on the schematic (signoff judges this whole driver on the schematic), at the corners of the specification: tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C), ss_hot (3.0 V, 85 C) and ff_hot (3.6 V, 85 C). Rows with mismatch ran fixed-seed samples at every corner. The worst value and its corner are given.
 
 | Row | Limit | Worst (corner) | Source | Status |
 |---|---|---|---|---|
-| High-range full scale | 28.8 to 35.2 mA | 32.21 to 33.68 mA, nearest a limit at tt sample 9 | extracted, with mismatch | met |
-| Low-range full scale | 7.2 to 8.8 mA | 7.93 to 8.37 mA, nearest a limit at ff_hot sample 9 | extracted, with mismatch | met |
-| Rise at 32 mA (10-90%) | 250 ps | 147.0 ps (ss_hot) | extracted | met |
-| Fall at 32 mA (10-90%) | 250 ps | 156.9 ps (ss_hot) | extracted | met |
-| Pulse width at 400 MHz, 32 mA | 1.20 to 1.30 ns | 1.238 to 1.252 ns, nearest a limit at ss_hot sample 1 | extracted, with mismatch | met |
-| Wake-up to within 10% | 20 ns | 16.99 ns (ss_cold) | extracted | met |
-| Sleep current | 10 uA at ff_hot | 2.64 uA (ff_hot) | extracted | met |
-| Supply power | 70 mW at tt | 67.05 mW (tt) | extracted | met |
-| Buffer loop phase margin | 45 deg | 50.4 deg (ff_hot) | extracted | met |
-| Eight pulses, typical corner | 8 | 8 (tt) | extracted | met |
-| Eight pulses, every corner | 8 | 8 (every corner) | extracted | met |
-| Load self-resonance (own row) | 2 GHz | 2.095 GHz (ss_hot) | extracted | met |
-| Rg times gm (own row) | above 1 | 3.85 (ff_hot) | extracted | met |
-| Rise without peaking over rise with it (own row) | 1.2 or more | 1.42 (ss_cold) | extracted | met |
-| Low-range bursts, 2 and 8 mA (own rows) | 8 pulses, 250 ps | 8 pulses, rise 115.6 ps (ss_hot), fall 191.5 ps (ss_cold) | extracted | met |
-| Low-range pulse width (own row) | 1.20 to 1.30 ns | 1.234 to 1.246 ns, nearest a limit at ss_hot | extracted | met |
-| 8 mA high-range bursts (own rows) | 8 pulses, 250 ps | 8 pulses, rise 73.6 ps, fall 141.7 ps (ss_hot) | extracted | met |
-| 8 mA high-range pulse width (own row) | 1.20 to 1.30 ns | 1.214 ns (ss_hot) | extracted | met |
-| 8 mA high-range pulse width, with mismatch (own row) | 1.20 to 1.30 ns | 1.213 to 1.225 ns, nearest a limit at ss_hot sample 1 | extracted, with mismatch | met |
-| Hand-over at 32 mA (own row) | 90% | 84.1% (ss_cold) | extracted | open |
-| Hand-over, other settings (own row) | 90% | 50.5% (ss_cold, 8 mA high range) | extracted | open |
-| Spread of pulse width over the four settings (own row) | 10 ps | 30.5 ps (ss_cold) | extracted | open |
-| Spread of pulse centre over the four settings (own row) | 5 ps | 15.4 ps (ss_hot) | extracted | open |
-| Pulse tops flat at 32 mA (own row) | 1% of the swing | 0.64% (tt) | extracted | met |
-| Low levels flat at 32 mA (own row) | 1% of the swing | 0.39% (ff_hot) | extracted | met |
-| Width change from 300 to 500 mV of data swing (own row) | 3 ps | 2.39 ps (ss_hot) | extracted | met |
-| Width change from 30 to 150 ps data edges (own row) | 5 ps | 0.19 ps (ss_hot) | extracted | met |
-| Emitter peak on wake (own row) | 10% | 3.6% (ss_hot) | extracted | met |
-| Bias current, en_bias alone (own row) | 7.2 to 8.8 mA | 7.84 to 8.14 mA | extracted | met |
-| Bias current, both enables, data low (own row) | 7.2 to 8.8 mA | 7.88 to 8.23 mA, highest at ff_hot | extracted | met |
-| Largest node excursion in sleep (own row) | 0.1 V | 0.068 V (ff_hot) | extracted | met |
-| Lowest tail voltage in a burst (own row) | 0.7 V | 0.805 V (ss_hot) | extracted | met |
-| Model rise agreement | 15% | 2.06% (ss_hot) | model against extracted | met |
+| High-range full scale | 28.8 to 35.2 mA | 32.21 to 33.68 mA, nearest a limit at tt sample 9 | schematic, drawn blocks extracted, with mismatch | met |
+| Low-range full scale | 7.2 to 8.8 mA | 7.93 to 8.37 mA, nearest a limit at ff_hot sample 9 | schematic, drawn blocks extracted, with mismatch | met |
+| Rise at 32 mA (10-90%) | 250 ps | 147.0 ps (ss_hot) | schematic, drawn blocks extracted | met |
+| Fall at 32 mA (10-90%) | 250 ps | 156.9 ps (ss_hot) | schematic, drawn blocks extracted | met |
+| Pulse width at 400 MHz, 32 mA | 1.20 to 1.30 ns | 1.238 to 1.252 ns, nearest a limit at ss_hot sample 1 | schematic, drawn blocks extracted, with mismatch | met |
+| Wake-up to within 10% | 20 ns | 16.99 ns (ss_cold) | schematic, drawn blocks extracted | met |
+| Sleep current | 10 uA at ff_hot | 2.64 uA (ff_hot) | schematic, drawn blocks extracted | met |
+| Supply power | 70 mW at tt | 67.05 mW (tt) | schematic, drawn blocks extracted | met |
+| Buffer loop phase margin | 45 deg | 50.4 deg (ff_hot) | schematic, drawn blocks extracted | met |
+| Eight pulses, typical corner | 8 | 8 (tt) | schematic, drawn blocks extracted | met |
+| Eight pulses, every corner | 8 | 8 (every corner) | schematic, drawn blocks extracted | met |
+| Load self-resonance (own row) | 2 GHz | 2.095 GHz (ss_hot) | schematic, drawn blocks extracted | met |
+| Rg times gm (own row) | above 1 | 3.85 (ff_hot) | schematic, drawn blocks extracted | met |
+| Rise without peaking over rise with it (own row) | 1.2 or more | 1.42 (ss_cold) | schematic, drawn blocks extracted | met |
+| Low-range bursts, 2 and 8 mA (own rows) | 8 pulses, 250 ps | 8 pulses, rise 115.6 ps (ss_hot), fall 191.5 ps (ss_cold) | schematic, drawn blocks extracted | met |
+| Low-range pulse width (own row) | 1.20 to 1.30 ns | 1.234 to 1.246 ns, nearest a limit at ss_hot | schematic, drawn blocks extracted | met |
+| 8 mA high-range bursts (own rows) | 8 pulses, 250 ps | 8 pulses, rise 73.6 ps, fall 141.7 ps (ss_hot) | schematic, drawn blocks extracted | met |
+| 8 mA high-range pulse width (own row) | 1.20 to 1.30 ns | 1.214 ns (ss_hot) | schematic, drawn blocks extracted | met |
+| 8 mA high-range pulse width, with mismatch (own row) | 1.20 to 1.30 ns | 1.213 to 1.225 ns, nearest a limit at ss_hot sample 1 | schematic, drawn blocks extracted, with mismatch | met |
+| Hand-over at 32 mA (own row) | 90% | 84.1% (ss_cold) | schematic, drawn blocks extracted | open |
+| Hand-over, other settings (own row) | 90% | 50.5% (ss_cold, 8 mA high range) | schematic, drawn blocks extracted | open |
+| Spread of pulse width over the four settings (own row) | 10 ps | 30.5 ps (ss_cold) | schematic, drawn blocks extracted | open |
+| Spread of pulse centre over the four settings (own row) | 5 ps | 15.4 ps (ss_hot) | schematic, drawn blocks extracted | open |
+| Pulse tops flat at 32 mA (own row) | 1% of the swing | 0.64% (tt) | schematic, drawn blocks extracted | met |
+| Low levels flat at 32 mA (own row) | 1% of the swing | 0.39% (ff_hot) | schematic, drawn blocks extracted | met |
+| Width change from 300 to 500 mV of data swing (own row) | 3 ps | 2.39 ps (ss_hot) | schematic, drawn blocks extracted | met |
+| Width change from 30 to 150 ps data edges (own row) | 5 ps | 0.19 ps (ss_hot) | schematic, drawn blocks extracted | met |
+| Emitter peak on wake (own row) | 10% | 3.6% (ss_hot) | schematic, drawn blocks extracted | met |
+| Bias current, en_bias alone (own row) | 7.2 to 8.8 mA | 7.84 to 8.14 mA | schematic, drawn blocks extracted | met |
+| Bias current, both enables, data low (own row) | 7.2 to 8.8 mA | 7.88 to 8.23 mA, highest at ff_hot | schematic, drawn blocks extracted | met |
+| Largest node excursion in sleep (own row) | 0.1 V | 0.068 V (ff_hot) | schematic, drawn blocks extracted | met |
+| Lowest tail voltage in a burst (own row) | 0.7 V | 0.805 V (ss_hot) | schematic, drawn blocks extracted | met |
+| Model rise agreement | 15% | 2.06% (ss_hot) | model against the same | met |
 | Model rise (own row) | 250 ps | 148.5 ps (ss_hot) | model | met |
-| Rise time, stretch | 150 ps at tt | 118.8 ps (tt) | extracted | met, printed only |
+| Rise time, stretch | 150 ps at tt | 118.8 ps (tt) | schematic, drawn blocks extracted | met, printed only |
 | Pulse-width error at 800 MHz, stretch | 60 ps | 9.2 ps (ss_hot) | model | met, printed only |
 
-The four settings are 32 and 8 mA in the high range and 8 and 2 mA in the low range. The pulse centre is the mean of a pulse's two 50% crossings of load current, less the same mean of the data source. The flat rows hold the load current within 1% of the swing of its level at the data edge, from 300 ps after each 50% crossing to the next data edge. The data-range bench also prints the width change between 1.6 and 2.4 V of common mode (width_common_ps), 0.84 ps at most (ss_hot) in the same run, and has no row for it. The model rows compare the Verilog-A model, fitted at each corner by the model bench, with the extracted driver at the same corner (see Model below).
+The four settings are 32 and 8 mA in the high range and 8 and 2 mA in the low range. The pulse centre is the mean of a pulse's two 50% crossings of load current, less the same mean of the data source. The flat rows hold the load current within 1% of the swing of its level at the data edge, from 300 ps after each 50% crossing to the next data edge. The data-range bench also prints the width change between 1.6 and 2.4 V of common mode (width_common_ps), 0.84 ps at most (ss_hot) in the same run, and has no row for it. The model rows compare the Verilog-A model, fitted at each corner by the model bench, with the driver at the same corner, drawn blocks extracted (see Model below).
 
 Each drawn block also passed its own configuration in the same run (SIGNOFF PASS): DRC with no error, LVS matched, and its own rows at every corner on the extraction. The pre-driver's swing is 1.015 V or more (ff_hot), the output stage's tails sit at 0.937 V or more at the crossing (ss_hot), and the mirror ratio of the modulation source is 316.9 to 324.6 with its tails at 1.5 V and 307.7 or more with them at 0.7 V (76.6 or more in the low range), with mismatch. The open items, with their present figures, are in signoff/pending, which `make test` prints before the sign-off runs. The list also holds `input_limiting`: at 300 mV of data swing the input pair's off device keeps up to 7.8% of its tail at ss_hot, so the input stage does not yet limit fully, although the width rows above are met.
 

@@ -61,11 +61,11 @@ Gotlume is simulated only within the operating conditions above, so no figure co
 
 The kit rates the gate of an sg13_hv device for 3.3 V. Every gate that is driven from rail to rail has the rated length, 0.6 um or more for NMOS and 0.5 um or more for PMOS. At vdd of 3.6 V these gates still see 0.3 V more than the kit's 3.3 V rating. This is an exception to the kit's rating that you accept by running Gotlume above 3.3 V, as the design review records in finding DR10.
 
-The node table (`make nodes`, on the schematic at ff_hot, from a run that starts asleep) shows that no device shorter than the rated length sees more than 3.3 V on wake, awake or asleep, and that a device's voltage passes the supply only at an edge, by 126 mV or less. Finding C3 of the design review records internal nodes kicked past vdd by up to 0.6 V on wake in an earlier version of the design. In the present run the largest device voltage, the wake included, is 3.726 V. In sleep every internal node stays within 0.1 V of the rails, which the row `sleep_excursion` below holds.
+The node table (`make nodes` on the circuits of commit 8fb363d, on the schematic at ff_hot, from a run that starts asleep) shows that no device shorter than the rated length sees more than 3.3 V on wake, awake or asleep, and that a device's voltage passes the supply only at an edge, by 126 mV or less. Finding C3 of the design review records internal nodes kicked past vdd by up to 0.6 V on wake in an earlier version of the design. In the present run the largest device voltage, the wake included, is 3.726 V. In sleep every internal node stays within 0.1 V of the rails, which the row `sleep_excursion` below holds.
 
 ## Electrical characteristics
 
-Min and Max are taken over every corner of the row, and over its mismatch samples where it has them. Typ is the middle value at tt, over the edges, pulses or cases that the run prints and over the samples at tt. The limit is the specification's for the specification's rows and the project's own for the others. Extracted means that the pre-driver, output stage and modulation source are simulated from their extracted layout, and the input stage and bias source, which are not drawn, from their schematics. Model means the Verilog-A model. A row marked open stands on the project's open list, and its reason is given under Open and unmet items.
+Min and Max are taken over every corner of the row, and over its mismatch samples where it has them. Typ is the middle value at tt, over the edges, pulses or cases that the run prints and over the samples at tt. The limit is the specification's for the specification's rows and the project's own for the others. Signoff judges the whole driver on the schematic, because the input stage and bias source are not drawn. "Schematic, drawn blocks extracted" means that the pre-driver, output stage and modulation source in that schematic are their extracted layouts. Extracted alone means a drawn block's own run on its extraction. Model means the Verilog-A model. A row marked open stands on the project's open list, and its reason is given under Open and unmet items.
 
 <!-- generated runs -->
 

@@ -206,7 +206,7 @@ At 8 mA in the high range the pulses were 1.179 ns wide at ss_cold with the redr
 9. Twenty 1.5 um fingers in place of ten 3 um ones: 162 fF more wiring on tail_240. Tail straps moved further from the plane changed nothing or added coupling to vss.
 
 ## Pre-driver pair over its rating on wake
-On wake, vbias overshoots to 1.64 V before it settles at 0.94 V (ff, 3.6 V), because the core bias's follower starts with its gate preset at vdd. The input stage's tail then pulled both of its outputs down to 0.4 V, which turned the pre-driver's pair and holds off while the pre-driver's own tail pulled its common source to vss. The pair and holds, at L 0.45 um, took 3.29 to 3.60 V from drain to source for about 2 ns at ff_hot and at ff, 3.6 V, -40 C, against the 3.3 V that the kit allows below 0.6 um. The node table missed it because its run started awake. The input stage's tail gate is now fed through about 6 kohm of rppd, which holds the tail back for the 2 ns of the overshoot, and the node table's run now starts asleep and includes the wake.
-1. A follower drain switch of 1 to 3 um, to limit the follower's current on wake: no overshoot, but at ss_cold the follower ran out of current and the core loop sat at its rail for more than 20 ns (vbias 1.05 to 1.12 V against 1.08 V).
-2. About 3 kohm on the input stage's tail gate: the pair still took 3.03 to 3.07 V at ff and 3.6 V.
-3. The same filter on the pre-driver's tail gate alone: 2.80 V on the pair, but the input pair's outputs still fell to 0.4 V. Both filters together gave 2.1 to 2.3 V, and the input stage's alone 2.26 to 2.51 V.
+On wake, vbias overshoots to 1.64 V before it settles at 0.94 V (ff, 3.6 V), because the core bias's follower starts with its gate preset at vdd. The input stage's tail then pulled both of its outputs down to 0.4 V, which turned the pre-driver's pair and holds off while the pre-driver's own tail pulled its common source to vss. The pair and holds, at L 0.45 um, took 3.29 to 3.60 V from drain to source for about 2 ns at ff_hot and at ff, 3.6 V, -40 C, against the 3.3 V that the kit allows below 0.6 um. The node table missed it because its run started awake. The input stage's tail gate is now fed through 4.5 to 5.4 kohm of rppd (w 1 um, l 19 um), which holds the tail back for the 2 ns of the overshoot, and the node table's run now starts asleep and includes the wake.
+1. A follower drain switch of 1 to 3 um in place of 20 um, to limit the follower's current on wake (probe runs on the schematic): the overshoot fell to 0 to 0.2 V, but the follower ran short of current. With 2 um the core loop still sat at its rail 40 ns after wake at ss_cold, and with 3 um it took 20 to 40 ns to settle.
+2. Half that rppd (l 9.5 um) on the input stage's tail gate: the pair still took 3.03 to 3.07 V at ff and 3.6 V.
+3. An ideal 3 kohm on the pre-driver's tail gate alone: 2.80 V on the pair at ff, 3.6 V, -40 C, but the pre-driver's inputs still fell to 0.4 V. Ideal 3 kohm on both tail gates gave 2.1 to 2.3 V. The rppd of l 19 um on the input stage's alone, which was kept, gave 2.26 V there and 2.51 V at ff_hot.
