@@ -155,12 +155,12 @@ The plan was reviewed before any circuit was drawn, and again later by a second 
    * - DR17
      - With equal input-stage loads the output stage takes 15 to 18 ps off each 32 mA pulse and 57 to 63 ps off each 8 mA high-range pulse, the unequal load that widened every pulse by 22 to 25 ps centres one data swing only, and the 8 mA high-range pulse centre sits 12 to 13 ps earlier than the 32 mA one.
      - serious
-     - The input stage has equal loads again. In the pre-driver, a small device beside each side of the pair draws about 0.5 mA through the rising side's gate resistor, so that side's active inductor keeps conducting until its output reaches the top, and its pair (150 um) and loads (200 ohm) are sized so the rising switch gate follows; and the modulation source's cascodes are 3 um units at 0.45 um so the tails carry less capacitance for their current. The spreads stay open: width spread 27.7 to 30.5 ps and centre spread 13.8 to 15.4 ps over the corners in the CI run of commit d863bf6 (schematic top level, drawn blocks extracted), against 11.5 to 16.6 ps and 11.9 ps with ideal gate ramps on the same switches in probe runs.
+     - The input stage has equal loads again. In the pre-driver, a small device beside each side of the pair draws about 0.5 mA through the rising side's gate resistor, so that side's active inductor keeps conducting until its output reaches the top, and its pair (150 um) and loads (200 ohm) are sized so the rising switch gate follows; and the modulation source's cascodes are 3 um units at 0.45 um so the tails carry less capacitance for their current. The spreads stay open: width spread 27.7 to 30.5 ps and centre spread 13.8 to 15.4 ps over the corners in the CI run of commit 2b31d92 (schematic top level, drawn blocks extracted), against 11.5 to 16.6 ps and 11.9 ps with ideal gate ramps on the same switches in probe runs.
      - burst_settings: width_spread, centre_spread, pulse_width_high8; burst_high8: pulse_width_high8_mismatch; data_range: width_swing, width_edge
    * - DR18
      - At ss_cold each 32 mA pulse top creeps 2.45% of the swing and each low level 2.55%, from the tail's kick on the mirror's lines and the bias source answering the step on outp.
      - serious
-     - A second cascode with its gate on vdd shields the bias source from outp, MOS capacitors hold the mirror's gate lines at the array (2.3 to 2.4 pF and 1.0 pF), and smaller MOS capacitors hold the rebuilt cascode lines (0.63 and 0.21 pF) behind a 212 ohm isolating resistor. Larger holds tip the tops into overshoot at ss_cold (design failure notes). The flat rows are met: tops 0.64% and low levels 0.39% at worst over the corners in the CI run of commit d863bf6 (schematic top level, drawn blocks extracted).
+     - A second cascode with its gate on vdd shields the bias source from outp, MOS capacitors hold the mirror's gate lines at the array (2.3 to 2.4 pF and 1.0 pF), and smaller MOS capacitors hold the rebuilt cascode lines (0.63 and 0.21 pF) behind a 212 ohm isolating resistor. Larger holds tip the tops into overshoot at ss_cold (design failure notes). The flat rows are met: tops 0.64% and low levels 0.39% at worst over the corners in the CI run of commit 2b31d92 (schematic top level, drawn blocks extracted).
      - burst: flat_top, flat_low
    * - DR19
      - The modulation source's ground was fed from one end, its tails from one end, and its via stacks carried more than the current-density table allows, which raised full scale by about 2% and took 60 to 95% of the tail margin, simulated nowhere.
@@ -190,12 +190,12 @@ The plan was reviewed before any circuit was drawn, and again later by a second 
    * - F1
      - Wake at ff and 3.6 V, 85 C and -40 C. vbias overshoots to 1.64 V, the input stage pulls both outputs down to 0.4 V, and the pre-driver's pair and its new holds, at L 0.45 um, take 3.29 to 3.60 V from drain to source for about 2 ns while the pre-driver's tail sits at vss. The node table missed it because its run started awake.
      - serious
-     - The input stage's tail gate is fed through 4.5 to 5.4 kohm of rppd, which holds its tail back for the 2 ns of the overshoot. In probe runs on the schematic, outside the project's benches, the pre-driver's devices now take 2.26 V (ff, 3.6 V, -40 C) and 2.51 V (ff_hot) at most, and the inputs of the pre-driver stay above 1.5 V. The node table's run now starts asleep, and it flags no device under the rated length above 3.3 V. The wake-up row is 16.99 ns at ss_cold in the CI run of commit d863bf6.
+     - The input stage's tail gate is fed through 4.5 to 5.4 kohm of rppd, which holds its tail back for the 2 ns of the overshoot. In probe runs on the schematic, outside the project's benches, the pre-driver's devices now take 2.26 V (ff, 3.6 V, -40 C) and 2.51 V (ff_hot) at most, and the inputs of the pre-driver stay above 1.5 V. The node table's run now starts asleep, and it flags no device under the rated length above 3.3 V. The wake-up row is 16.99 ns at ss_cold in the CI run of commit 2b31d92.
      - node table, wakeup
    * - F2
      - Wake in the high range. On the schematic modulation source the emitter overshoots 16.7% at ss_hot with data high and 100 uA, gate_240 overshoots its final level, and the mirror loop keeps 54.3 degrees at ss_hot against 62.2 before.
      - minor
-     - Not changed. With the drawn modulation source extracted, the same case peaks at 40.67 mA on 39.78 mA (2.2%), every wake case peaks at 3.6% or less at ss_hot, and the loops keep 50.4 degrees or more at ff_hot, in the CI run of commit d863bf6 (schematic top level, drawn blocks extracted). Why the schematic and the extracted block differ this much was not run down.
+     - Not changed. With the drawn modulation source extracted, the same case peaks at 40.67 mA on 39.78 mA (2.2%), every wake case peaks at 3.6% or less at ss_hot, and the loops keep 50.4 degrees or more at ff_hot, in the CI run of commit 2b31d92 (schematic top level, drawn blocks extracted). Why the schematic and the extracted block differ this much was not run down.
      - wakeup: wakeup, wake_peak; loops: stability
    * - F3
      - Hand-over. The switch gates cross at 0.49 to 0.55 of their swing at 32 mA, so the summed current dips to 84 to 88% at 32 mA and to 45 to 53% at 8 mA high and 2 mA low.

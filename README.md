@@ -26,7 +26,7 @@ To integrate Gotlume, read its datasheet, doc/datasheet.md: pins, operating cond
 
 ## Results
 
-The figures below come from the CI run (`.ci/run`, which calls `make test`) on a clean clone of commit d863bf6 on 2026-12-21, with the pre-driver, output stage and modulation source drawn and extracted and the input stage and bias source on the schematic (signoff judges this whole driver on the schematic), at the corners of the specification: tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C), ss_hot (3.0 V, 85 C) and ff_hot (3.6 V, 85 C). Rows with mismatch ran fixed-seed samples at every corner. The worst value and its corner are given.
+The figures below come from the CI run (`.ci/run`, which calls `make test`) on a clean clone of commit 2b31d92 on 2026-12-21, with the pre-driver, output stage and modulation source drawn and extracted and the input stage and bias source on the schematic (signoff judges this whole driver on the schematic), at the corners of the specification: tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C), ss_hot (3.0 V, 85 C) and ff_hot (3.6 V, 85 C). Rows with mismatch ran fixed-seed samples at every corner. The worst value and its corner are given.
 
 | Row | Limit | Worst (corner) | Source | Status |
 |---|---|---|---|---|
@@ -81,7 +81,7 @@ The same dip sets the spread of the pulses over the four settings (32 and 8 mA i
 
 Three blocks are drawn, each by a short Magic script under layout/ that places the kit's device generators and wires them by hand. `make layout` writes each GDS under build/gds/ with EXTBlock added over the rppd bodies, extracts it with `signoff extract`, and merges the parallel fingers of the extraction into devices with m, so that the whole driver simulates the extracted blocks in minutes. Each block has its own configuration of kind analog, signoff/BLOCK.toml, with DRC, LVS, extraction and one row on the block alone.
 
-The areas are those of the drawn blocks' sign-off runs in the CI run of commit d863bf6.
+The areas are those of the drawn blocks' sign-off runs in the CI run of commit 2b31d92.
 
 | Block | Area | Matching | Own rows |
 |---|---|---|---|
@@ -99,11 +99,11 @@ Each sign-off run also plants three faults, each a patch under tests/faults/ tha
 
 | Fault | Patch | Must fail |
 |---|---|---|
-| Input stage tail written with m=15 for m=50 | half_input_tail.patch | row tail_headroom in signoff/gotlume.toml (0.678 V at ss_hot, `signoff sim` of the burst on a patched copy of commit 8fb363d) |
-| Bias cascode reference leg with its cut switch's gate on vdd | uncut_reference.patch | row sleep_current in signoff/gotlume.toml |
+| Input stage tail written with m=15 for m=50 | half_input_tail.patch | row tail_headroom in signoff/gotlume.toml (0.678 V at ss_hot in the faults check of the CI run of commit 2b31d92) |
+| Bias cascode reference leg with its cut switch's gate on vdd | uncut_reference.patch | row sleep_current in signoff/gotlume.toml (107.0 uA at ff_hot in the same check) |
 | One 80-unit element's tail riser landed on the 240-unit line | tail_riser.patch | the extraction's comparison with the schematic when `make layout` draws the modulation source |
 
-The first fault also slows the edges. In the same run the 32 mA rise at ss_hot was 169.5 to 171.3 ps, against 145.7 to 147.0 ps without it, the pulse tops crept 9.2 to 9.3% of the swing, and the hand-over rose to 92%.
+The first fault also slows the edges. In a `signoff sim` of the burst on a patched copy of commit 8fb363d, whose circuits differ from those of 2b31d92 only in comments, the 32 mA rise at ss_hot was 169.5 to 171.3 ps, against 145.7 to 147.0 ps without it, the pulse tops crept 9.2 to 9.3% of the swing, and the hand-over rose to 92%.
 
 ## Model
 
@@ -138,7 +138,7 @@ The bench prints each of the model's 400 MHz rises (model_rise_ps), the differen
 | ss_hot | 145.5 ps | 148.5 ps | 2.06% | 132.9 ps, 43.0 and 43.0 ps | 117.4 ps, 46.8 and 46.8 ps | 9.2 ps |
 | ff_hot | 130.5 ps | 130.2 ps | 0.21% | 119.4 ps, 37.4 and 37.4 ps | 104.1 ps, 43.8 and 43.8 ps | 4.8 ps |
 
-The table comes from the model bench in the CI run of commit d863bf6. At every corner the fit puts the two poles of each edge together (a critically damped pair), with a residual of 1.08 to 1.49% of the step, rms. Note that the model holds its level from the first bit after an edge on, so it leaves out any slower settling of the transistors after that bit.
+The table comes from the model bench in the CI run of commit 2b31d92. At every corner the fit puts the two poles of each edge together (a critically damped pair), with a residual of 1.08 to 1.49% of the step, rms. Note that the model holds its level from the first bit after an edge on, so it leaves out any slower settling of the transistors after that bit.
 
 `make records`, which CI does not run, runs the model bench at the four corners into build/records/fit and then gotlume/records.py. That script runs the model with each corner's fit for a burst of 1000 pulses at 400 MHz and at 800 MHz and writes doc/records.md, with the mean, spread and error of the pulse width, the first-pulse error and any failure.
 
@@ -165,7 +165,7 @@ The project needs the `signoff` command, installed on the machine, to judge its 
 
 At commit 54693d4, one burst run with the three blocks extracted (`signoff sim signoff/gotlume.toml burst --corner CORNER --samples 0 -j 1`, including the measurement) took 44.6 s at tt, 49.2 s at ss_cold, 45.9 s at ss_hot and 45.4 s at ff_hot, and the model bench (`signoff sim signoff/gotlume.toml model --corner CORNER -j 1`) took 52.2, 58.3, 56.0 and 55.3 s. The eight runs ran side by side, each pinned to a core of its own. `make records` took 3 min 39 s with three jobs (commit 6b5c2d0).
 
-The whole CI run (`.ci/run` on a clean clone with an empty HOME, package installation, drawing and extraction included) took 12 min 9 s on eight cores (commit d863bf6, with the model bench, the data-range and settings benches and the planted faults). The driver's sign-off took 495 s of it for its rows and 47 s for its faults. A run pinned to two cores took 20 min 1 s at commit 6c872d8, before the settings, data-range and 8 mA mismatch benches were added, and was not repeated. The targets are 30 and 120 minutes.
+The whole CI run (`.ci/run` on a clean clone with an empty HOME, package installation, drawing and extraction included) took 13 min 4 s on eight cores (commit 2b31d92, with the model bench, the data-range and settings benches and the planted faults). The driver's sign-off took 498 s of it for its rows and 49 s for its faults. A run pinned to two cores took 20 min 1 s at commit 6c872d8, before the settings, data-range and 8 mA mismatch benches were added, and was not repeated. The targets are 30 and 120 minutes.
 
 With two cores on this machine, the runs behind the first draft of the datasheet (commit 597c120) took 12 min 33 s for `signoff run signoff/gotlume.toml --only spec -j 2`, 25 s, 19 s and 119 s for the predriver, output_stage and modulation_source configurations, 3 min 45 s for `make curves`, and under a second for `make datasheet`.
 

@@ -137,7 +137,7 @@ Raise the enables at least 20 ns before your first data edge. Hold data low whil
 
 Drive inp and inn differentially, each from 50 ohm with 400 mV of swing at the pin and a common mode of 2.0 V, as the benches do. The input stage's two loads are equal, so the stage passes the data's crossings on without moving them, and the width of every pulse comes from the pre-driver, the switches and the mirror (rows `width_spread` and `centre_spread`).
 
-The bench data_range runs the 32 mA burst with the data source changed one way at a time: 300 and 500 mV of swing at each pin, 30 and 150 ps edges (0 to 100%) at 400 mV, and common modes of 1.6 and 2.4 V. The rows `width_swing` and `width_edge` in the table above give how far the pulse width moves between the two swings and between the two edges. The shift between the two common modes is printed by the bench as `width_common_ps` and has no row. In the CI run of commit d863bf6 it was 0.84 ps at most, at ss_hot. These are the tested ranges of the input: 300 to 500 mV of swing, 30 to 150 ps edges and 1.6 to 2.4 V of common mode. Nothing outside them was simulated.
+The bench data_range runs the 32 mA burst with the data source changed one way at a time: 300 and 500 mV of swing at each pin, 30 and 150 ps edges (0 to 100%) at 400 mV, and common modes of 1.6 and 2.4 V. The rows `width_swing` and `width_edge` in the table above give how far the pulse width moves between the two swings and between the two edges. The shift between the two common modes is printed by the bench as `width_common_ps` and has no row. In the CI run of commit 2b31d92 it was 0.84 ps at most, at ss_hot. These are the tested ranges of the input: 300 to 500 mV of swing, 30 to 150 ps edges and 1.6 to 2.4 V of common mode. Nothing outside them was simulated.
 
 At 300 mV the input pair does not switch its tail over fully: the off device keeps up to 7.8% of it at ss_hot with data held (schematic), which stands on the open list as `input_limiting`. The pulse widths still meet `width_swing` there.
 
