@@ -217,3 +217,8 @@ The plan was reviewed before any circuit was drawn, and again later by a second 
      - minor
      - Not changed. The full-scale rows and the mirror ratios with the tails at 0.7 V are met, and the burst's lowest tail voltage is 0.80 V at ss_hot with the blocks drawn.
      - fullscale: full_scale_high, full_scale_low; modulation source: full_scale_ratio_compliance, low_ratio_compliance; burst: tail_headroom
+   * - A1
+     - Datasheet: it omitted the bench mirrors' 20 pF gate capacitors, stated wake_peak beyond 8 mA of bias, and missed the emitter's pulse as en_mod falls.
+     - minor
+     - Application notes corrected; circuit not changed.
+     - none

@@ -57,7 +57,7 @@ The figures below come from the CI run (`.ci/run`, which calls `make test`) on a
 | Low levels flat at 32 mA (own row) | 1% of the swing | 0.39% (ff_hot) | schematic, drawn blocks extracted | met |
 | Width change from 300 to 500 mV of data swing (own row) | 3 ps | 2.39 ps (ss_hot) | schematic, drawn blocks extracted | met |
 | Width change from 30 to 150 ps data edges (own row) | 5 ps | 0.19 ps (ss_hot) | schematic, drawn blocks extracted | met |
-| Emitter peak on wake (own row) | 10% | 3.6% (ss_hot) | schematic, drawn blocks extracted | met |
+| Emitter peak on wake, 8 mA of bias (own row) | 10% | 3.6% (ss_hot) | schematic, drawn blocks extracted | met |
 | Bias current, en_bias alone (own row) | 7.2 to 8.8 mA | 7.84 to 8.14 mA | schematic, drawn blocks extracted | met |
 | Bias current, both enables, data low (own row) | 7.2 to 8.8 mA | 7.88 to 8.23 mA, highest at ff_hot | schematic, drawn blocks extracted | met |
 | Largest node excursion in sleep (own row) | 0.1 V | 0.068 V (ff_hot) | schematic, drawn blocks extracted | met |

@@ -123,15 +123,15 @@ The chip supply, vdd, carries only the driver's own current, since the modulatio
 
 Gotlume takes three reference currents, each sunk by its pin from a source that you connect to vdd. iref_mod sets the modulation current (320 x iref_mod with range high, 80 x iref_mod with range low), iref_bias sets the bias current (80 x iref_bias), and iref_core biases the input stage, the pre-driver and the gate-line buffers at 100 uA. None of them is trimmed.
 
-While Gotlume is awake, iref_mod sits 0.43 to 0.71 V below vdd, closest to it at ss_cold, and iref_bias and iref_core sit 0.60 V or more below it (node table, schematic). Your sources must hold their current with that little voltage across them. The benches' sources are PMOS mirrors of 200 um by 2 um on rails of their own, which hold their current down to 0.4 V across them. A source with less compliance takes the current down with it. With a 20 um by 2 um PMOS as the iref_mod source, the high-range full scale fell to 29.4 mA at ss_hot (design review, finding P2), and a weak iref_core source lowers both tails by about 10% (finding C5).
+While Gotlume is awake, iref_mod sits 0.43 to 0.71 V below vdd, closest to it at ss_cold, and iref_bias and iref_core sit 0.60 V or more below it (node table, schematic). Your sources must hold their current with that little voltage across them. The benches' sources are PMOS mirrors of 200 um by 2 um on rails of their own, which hold their current down to 0.4 V across them. Each bench mirror also has 20 pF from its gate to its rail, which holds the gate still when the pin falls on wake. Give your sources the same. A mirror whose gate is not decoupled, or more capacitance on a pin than the mirror's own, iref_mod most of all, makes the currents overshoot on wake and can take the wake-up past the specification's 20 ns. A source with less compliance takes the current down with it. With a 20 um by 2 um PMOS as the iref_mod source, the high-range full scale fell to 29.4 mA at ss_hot (design review, finding P2), and a weak iref_core source lowers both tails by about 10% (finding C5).
 
 In sleep every leg is cut, the reference diodes included, so each reference pin rises toward the compliance of your source, which is vdd for the benches' sources.
 
 ### Enables and wake-up
 
-en_mod wakes the input stage, the pre-driver and the modulation source, and en_bias wakes the bias source. Either enable keeps the core bias alive, so en_bias alone gives the bias current with no modulation. In the burst benches both enables rise together with a 100 ps edge, 20 ns before the first data edge. The wake-up row holds every case within 10% of its own final current 20 ns after the enable's 50% point, at every corner, for data held high or low, iref_mod of 25 or 100 uA, either range, and en_bias alone. The row `wake_peak` limits the emitter's overshoot on wake to 10% of its final current.
+en_mod wakes the input stage, the pre-driver and the modulation source, and en_bias wakes the bias source. Either enable keeps the core bias alive, so en_bias alone gives the bias current with no modulation. In the burst benches both enables rise together with a 100 ps edge, 20 ns before the first data edge. The wake-up row holds every case within 10% of its own final current 20 ns after the enable's 50% point, at every corner, for data held high or low, iref_mod of 25 or 100 uA, either range, and en_bias alone. These cases ran at 8 mA of bias. A smaller bias wakes more slowly and overshoots more. Well below 1 mA the bias takes longer than 20 ns to come within 10% of its final value, and at 1 mA or less the emitter's peak on wake is far more than 10% over its final current. At 8 mA of bias the row `wake_peak` holds the emitter's overshoot on wake within 10% of its final current.
 
-Raise the enables at least 20 ns before your first data edge. Hold data low while Gotlume sleeps and until your burst starts, so that the modulation current flows into the dummy and the emitter carries only the bias. The burst benches hold data low before the first pulse and after the last, and the sleep rows were simulated with data held low as the enables fall, so lower the enables only after data has returned low.
+Raise the enables at least 20 ns before your first data edge. Hold data low while Gotlume sleeps and until your burst starts, so that the modulation current flows into the dummy and the emitter carries only the bias. The burst benches hold data low before the first pulse and after the last, and the sleep rows were simulated with data held low as the enables fall, so lower the enables only after data has returned low. Note that the emitter takes a short pulse of extra current as en_mod falls, even with data held low, and that raising en_mod while en_bias is high moves the bias briefly. Change en_mod outside the time in which your sensor collects light.
 
 ### Data input
 
